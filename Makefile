@@ -1,0 +1,44 @@
+# =============================================================================
+# Makefile    Build, simulation and test targets of majolica-gauge
+# =============================================================================
+
+PYTHON  ?= python3
+CONFIG  := signoff/cdc.toml
+BUILD   := build
+
+.PHONY: all logic tables test conv64 signoff clean
+
+all: logic
+
+# -----------------------------------------------------------------------------
+# Logic for d_cosim
+# -----------------------------------------------------------------------------
+
+logic: $(BUILD)/logic/cdc_ctrl.vvp
+
+$(BUILD)/logic/cdc_ctrl.vvp: logic/cdc_ctrl.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+# -----------------------------------------------------------------------------
+# Sizing tables
+# -----------------------------------------------------------------------------
+
+tables:
+	$(PYTHON) sizing/gmid.py
+
+# -----------------------------------------------------------------------------
+# Tests and runs
+# -----------------------------------------------------------------------------
+
+test: logic
+	$(PYTHON) -m pytest -q tests
+
+conv64: logic
+	signoff sim $(CONFIG) conv64 --corner tt
+
+signoff: logic
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf $(BUILD)
