@@ -1,0 +1,69 @@
+* =============================================================================
+* cdc_ctrl_cosim.sp    Control logic in d_cosim behind standard cells
+* =============================================================================
+
+.subckt cdc_logic CLK RST_N START MODE64 DEC
++ COUNT9 COUNT8 COUNT7 COUNT6 COUNT5 COUNT4 COUNT3 COUNT2 COUNT1 COUNT0
++ DONE OVR INT_RST CR_EN CH_EN VDDD VSS
+
+* -----------------------------------------------------------------------------
+* Input cells
+* -----------------------------------------------------------------------------
+
+Xin_clk    clk_cell    CLK    VDDD VSS sg13g2_buf_1
+Xin_rst_n  rst_n_cell  RST_N  VDDD VSS sg13g2_buf_1
+Xin_start  start_cell  START  VDDD VSS sg13g2_buf_1
+Xin_mode64 mode64_cell MODE64 VDDD VSS sg13g2_buf_1
+Xin_dec    dec_cell    DEC    VDDD VSS sg13g2_buf_1
+
+* -----------------------------------------------------------------------------
+* Analog to digital
+* -----------------------------------------------------------------------------
+
+Ain_bridge [clk_cell rst_n_cell start_cell mode64_cell dec_cell]
++ [clk_d rst_n_d start_d mode64_d dec_d] cosim_in
+.model cosim_in adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=100p fall_delay=100p)
+
+* -----------------------------------------------------------------------------
+* Logic
+* -----------------------------------------------------------------------------
+
+* Icarus orders each vector as the module declares its ports, and a bus
+* goes most significant bit first.
+Alogic [clk_d rst_n_d start_d mode64_d dec_d]
++ [count9_d count8_d count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d
++ done_d ovr_d int_rst_d cr_en_d ch_en_d] cdc_ctrl_vvp
+.model cdc_ctrl_vvp d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/logic/cdc_ctrl.vvp"]
+
+* -----------------------------------------------------------------------------
+* Digital to analog
+* -----------------------------------------------------------------------------
+
+Aout_bridge
++ [count9_d count8_d count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d
++ done_d ovr_d int_rst_d cr_en_d ch_en_d]
++ [count9_a count8_a count7_a count6_a count5_a count4_a count3_a count2_a count1_a count0_a
++ done_a ovr_a int_rst_a cr_en_a ch_en_a] cosim_out
+.model cosim_out dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=100p t_fall=100p)
+
+* -----------------------------------------------------------------------------
+* Output cells
+* -----------------------------------------------------------------------------
+
+Xout_count9  COUNT9  count9_a  VDDD VSS sg13g2_buf_1
+Xout_count8  COUNT8  count8_a  VDDD VSS sg13g2_buf_1
+Xout_count7  COUNT7  count7_a  VDDD VSS sg13g2_buf_1
+Xout_count6  COUNT6  count6_a  VDDD VSS sg13g2_buf_1
+Xout_count5  COUNT5  count5_a  VDDD VSS sg13g2_buf_1
+Xout_count4  COUNT4  count4_a  VDDD VSS sg13g2_buf_1
+Xout_count3  COUNT3  count3_a  VDDD VSS sg13g2_buf_1
+Xout_count2  COUNT2  count2_a  VDDD VSS sg13g2_buf_1
+Xout_count1  COUNT1  count1_a  VDDD VSS sg13g2_buf_1
+Xout_count0  COUNT0  count0_a  VDDD VSS sg13g2_buf_1
+Xout_done    DONE    done_a    VDDD VSS sg13g2_buf_1
+Xout_ovr     OVR     ovr_a     VDDD VSS sg13g2_buf_1
+Xout_int_rst INT_RST int_rst_a VDDD VSS sg13g2_buf_1
+Xout_cr_en   CR_EN   cr_en_a   VDDD VSS sg13g2_buf_1
+Xout_ch_en   CH_EN   ch_en_a   VDDD VSS sg13g2_buf_1
+
+.ends cdc_logic

@@ -1,0 +1,65 @@
+* =============================================================================
+* cdc_top.sp    Analog top level of the capacitance-to-digital converter
+* =============================================================================
+
+.subckt cdc_top VDDA VDDD VSS VREF EXC SNS CLK TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++ INT_RST CR_EN CH_EN DEC
+
+* -----------------------------------------------------------------------------
+* Bias and gate rail
+* -----------------------------------------------------------------------------
+
+XBIAS   VDDA  VSS   IBSH  IBINT IBCMP IBGR  bias
+XRAIL   VREF  RAIL  IBGR  VDDA  VSS   gaterail
+
+* VREF decoupling, 10 units of 400 fF
+XCDR1   VREF  VSS   cap_cmim w=16.28u l=16.28u
+XCDR2   VREF  VSS   cap_cmim w=16.28u l=16.28u
+XCDR3   VREF  VSS   cap_cmim w=16.28u l=16.28u
+XCDR4   VREF  VSS   cap_cmim w=16.28u l=16.28u
+XCDR5   VREF  VSS   cap_cmim w=16.28u l=16.28u
+XCDR6   VREF  VSS   cap_cmim w=16.28u l=16.28u
+XCDR7   VREF  VSS   cap_cmim w=16.28u l=16.28u
+XCDR8   VREF  VSS   cap_cmim w=16.28u l=16.28u
+XCDR9   VREF  VSS   cap_cmim w=16.28u l=16.28u
+XCDR10  VREF  VSS   cap_cmim w=16.28u l=16.28u
+
+* -----------------------------------------------------------------------------
+* Clock phases
+* -----------------------------------------------------------------------------
+
+XLSCK   CLK   CLKA  VDDD  VDDA  VSS   levelshift_up
+XCLK    CLKA  P1    P1B   P2    P2B   P1E   P1EB  P2E   P2EB  VDDA  VSS   clockgen
+
+* -----------------------------------------------------------------------------
+* Logic inputs, shifted up and retimed into phi2
+* -----------------------------------------------------------------------------
+
+XLST0   TRIM0 TR0   VDDD  VDDA  VSS   levelshift_up
+XLST1   TRIM1 TR1   VDDD  VDDA  VSS   levelshift_up
+XLST2   TRIM2 TR2   VDDD  VDDA  VSS   levelshift_up
+XLST3   TRIM3 TR3   VDDD  VDDA  VSS   levelshift_up
+XLST4   TRIM4 TR4   VDDD  VDDA  VSS   levelshift_up
+XLST5   TRIM5 TR5   VDDD  VDDA  VSS   levelshift_up
+
+XLSRS   INT_RST RSTL VDDD VDDA  VSS   levelshift_up
+XLSCR   CR_EN CRL   VDDD  VDDA  VSS   levelshift_up
+XLSCH   CH_EN CHL   VDDD  VDDA  VSS   levelshift_up
+
+XRTRS   RSTL  RSTR  P2    P2B   VDDA  VSS   retime
+XRTCR   CRL   CRR   P2    P2B   VDDA  VSS   retime
+XRTCH   CHL   CHR   P2    P2B   VDDA  VSS   retime
+
+* -----------------------------------------------------------------------------
+* Signal path
+* -----------------------------------------------------------------------------
+
+XSH     EXC   SNS   T     VREF  RAIL  P1    P1B   P2    P2B   IBSH  VDDA  VSS   sample_hold
+XINT    T     AOUT  VREF  RAIL  TR5   TR4   TR3   TR2   TR1   TR0   D     CRR   CHR   RSTR
++       P1    P1B   P2    P2B   P1E   P1EB  P2E   P2EB  IBINT VDDA  VSS   integrator
+XCMP    AOUT  VREF  P2    D     IBCMP VDDA  VSS   comparator
+
+* decision to the logic
+XLSD    D     DEC   VDDD  VSS   levelshift_down
+
+.ends cdc_top

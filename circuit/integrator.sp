@@ -1,0 +1,246 @@
+* =============================================================================
+* integrator.sp    Charge-balancing integrator with offset and reference arrays
+* =============================================================================
+
+.subckt integrator T OUT VREF RAIL TR5 TR4 TR3 TR2 TR1 TR0 D CR_EN CH_EN RST
++ P1 P1B P2 P2B P1E P1EB P2E P2EB IB VDDA VSS
+
+* -----------------------------------------------------------------------------
+* Integrator A2 and Ci
+* -----------------------------------------------------------------------------
+
+XA2     VREF  S     OUT   IB    VDDA  VSS   ota_int
+
+* Ci, 24 units of 400 fF, so that one Cr step is 0.25 V
+XCI1    S     OUT   cap_cmim w=16.28u l=16.28u
+XCI2    S     OUT   cap_cmim w=16.28u l=16.28u
+XCI3    S     OUT   cap_cmim w=16.28u l=16.28u
+XCI4    S     OUT   cap_cmim w=16.28u l=16.28u
+XCI5    S     OUT   cap_cmim w=16.28u l=16.28u
+XCI6    S     OUT   cap_cmim w=16.28u l=16.28u
+XCI7    S     OUT   cap_cmim w=16.28u l=16.28u
+XCI8    S     OUT   cap_cmim w=16.28u l=16.28u
+XCI9    S     OUT   cap_cmim w=16.28u l=16.28u
+XCI10   S     OUT   cap_cmim w=16.28u l=16.28u
+XCI11   S     OUT   cap_cmim w=16.28u l=16.28u
+XCI12   S     OUT   cap_cmim w=16.28u l=16.28u
+XCI13   S     OUT   cap_cmim w=16.28u l=16.28u
+XCI14   S     OUT   cap_cmim w=16.28u l=16.28u
+XCI15   S     OUT   cap_cmim w=16.28u l=16.28u
+XCI16   S     OUT   cap_cmim w=16.28u l=16.28u
+XCI17   S     OUT   cap_cmim w=16.28u l=16.28u
+XCI18   S     OUT   cap_cmim w=16.28u l=16.28u
+XCI19   S     OUT   cap_cmim w=16.28u l=16.28u
+XCI20   S     OUT   cap_cmim w=16.28u l=16.28u
+XCI21   S     OUT   cap_cmim w=16.28u l=16.28u
+XCI22   S     OUT   cap_cmim w=16.28u l=16.28u
+XCI23   S     OUT   cap_cmim w=16.28u l=16.28u
+XCI24   S     OUT   cap_cmim w=16.28u l=16.28u
+
+XMRST   S     RST   OUT   VSS   sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ clears Ci in tens of ns, leakage at 125 C far below a count
+
+* -----------------------------------------------------------------------------
+* T switches with half-size dummies
+* -----------------------------------------------------------------------------
+
+XMTV    T     GTV   VREF  VSS   sg13_hv_nmos w=2.5u l=0.45u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u  $ 2 to 3.3 kohm at the rail's overdrive, 10.6 pF on T settles within 300 ns
+XMTVD   T     GTVB  T     VSS   sg13_hv_nmos w=1.25u l=0.45u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u  $ dummy on T, which holds the charge that is integrated
+XMTS    T     GTS   S     VSS   sg13_hv_nmos w=2.5u l=0.45u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u  $ same size as the VREF switch so that the two injections are alike
+XMTSD   S     GTSB  S     VSS   sg13_hv_nmos w=1.25u l=0.45u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u  $ dummy on S, the integrated side
+
+* Gate drivers from RAIL, early phases so that T opens before the bottom plates move
+XDTV    P2EB  GTV   RAIL  VSS   integrator_railinv
+XDTVD   P2E   GTVB  RAIL  VSS   integrator_railinv
+XDTS    P1EB  GTS   RAIL  VSS   integrator_railinv
+XDTSD   P1E   GTSB  RAIL  VSS   integrator_railinv
+
+* -----------------------------------------------------------------------------
+* Offset capacitor Cc, 4 units and the 6-bit trim
+* -----------------------------------------------------------------------------
+
+XCC1    T     CCB   cap_cmim w=16.28u l=16.28u
+XCC2    T     CCB   cap_cmim w=16.28u l=16.28u
+XCC3    T     CCB   cap_cmim w=16.28u l=16.28u
+XCC4    T     CCB   cap_cmim w=16.28u l=16.28u
+
+XMCR    CCB   P1    VREF  VSS   sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ Cc and the set trim bits, up to 2.2 pF, settle in a few ns
+XMCG    CCB   P2    VSS   VSS   sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ full drive to ground
+
+* bit 0, 1 units of 10 fF
+XCT0_1  T     TB0   cap_cmim w=2.53u l=2.53u
+
+* bit 1, 2 units of 10 fF
+XCT1_1  T     TB1   cap_cmim w=2.53u l=2.53u
+XCT1_2  T     TB1   cap_cmim w=2.53u l=2.53u
+
+* bit 2, 4 units of 10 fF
+XCT2_1  T     TB2   cap_cmim w=2.53u l=2.53u
+XCT2_2  T     TB2   cap_cmim w=2.53u l=2.53u
+XCT2_3  T     TB2   cap_cmim w=2.53u l=2.53u
+XCT2_4  T     TB2   cap_cmim w=2.53u l=2.53u
+
+* bit 3, 8 units of 10 fF
+XCT3_1  T     TB3   cap_cmim w=2.53u l=2.53u
+XCT3_2  T     TB3   cap_cmim w=2.53u l=2.53u
+XCT3_3  T     TB3   cap_cmim w=2.53u l=2.53u
+XCT3_4  T     TB3   cap_cmim w=2.53u l=2.53u
+XCT3_5  T     TB3   cap_cmim w=2.53u l=2.53u
+XCT3_6  T     TB3   cap_cmim w=2.53u l=2.53u
+XCT3_7  T     TB3   cap_cmim w=2.53u l=2.53u
+XCT3_8  T     TB3   cap_cmim w=2.53u l=2.53u
+
+* bit 4, 16 units of 10 fF
+XCT4_1  T     TB4   cap_cmim w=2.53u l=2.53u
+XCT4_2  T     TB4   cap_cmim w=2.53u l=2.53u
+XCT4_3  T     TB4   cap_cmim w=2.53u l=2.53u
+XCT4_4  T     TB4   cap_cmim w=2.53u l=2.53u
+XCT4_5  T     TB4   cap_cmim w=2.53u l=2.53u
+XCT4_6  T     TB4   cap_cmim w=2.53u l=2.53u
+XCT4_7  T     TB4   cap_cmim w=2.53u l=2.53u
+XCT4_8  T     TB4   cap_cmim w=2.53u l=2.53u
+XCT4_9  T     TB4   cap_cmim w=2.53u l=2.53u
+XCT4_10 T     TB4   cap_cmim w=2.53u l=2.53u
+XCT4_11 T     TB4   cap_cmim w=2.53u l=2.53u
+XCT4_12 T     TB4   cap_cmim w=2.53u l=2.53u
+XCT4_13 T     TB4   cap_cmim w=2.53u l=2.53u
+XCT4_14 T     TB4   cap_cmim w=2.53u l=2.53u
+XCT4_15 T     TB4   cap_cmim w=2.53u l=2.53u
+XCT4_16 T     TB4   cap_cmim w=2.53u l=2.53u
+
+* bit 5, 32 units of 10 fF
+XCT5_1  T     TB5   cap_cmim w=2.53u l=2.53u
+XCT5_2  T     TB5   cap_cmim w=2.53u l=2.53u
+XCT5_3  T     TB5   cap_cmim w=2.53u l=2.53u
+XCT5_4  T     TB5   cap_cmim w=2.53u l=2.53u
+XCT5_5  T     TB5   cap_cmim w=2.53u l=2.53u
+XCT5_6  T     TB5   cap_cmim w=2.53u l=2.53u
+XCT5_7  T     TB5   cap_cmim w=2.53u l=2.53u
+XCT5_8  T     TB5   cap_cmim w=2.53u l=2.53u
+XCT5_9  T     TB5   cap_cmim w=2.53u l=2.53u
+XCT5_10 T     TB5   cap_cmim w=2.53u l=2.53u
+XCT5_11 T     TB5   cap_cmim w=2.53u l=2.53u
+XCT5_12 T     TB5   cap_cmim w=2.53u l=2.53u
+XCT5_13 T     TB5   cap_cmim w=2.53u l=2.53u
+XCT5_14 T     TB5   cap_cmim w=2.53u l=2.53u
+XCT5_15 T     TB5   cap_cmim w=2.53u l=2.53u
+XCT5_16 T     TB5   cap_cmim w=2.53u l=2.53u
+XCT5_17 T     TB5   cap_cmim w=2.53u l=2.53u
+XCT5_18 T     TB5   cap_cmim w=2.53u l=2.53u
+XCT5_19 T     TB5   cap_cmim w=2.53u l=2.53u
+XCT5_20 T     TB5   cap_cmim w=2.53u l=2.53u
+XCT5_21 T     TB5   cap_cmim w=2.53u l=2.53u
+XCT5_22 T     TB5   cap_cmim w=2.53u l=2.53u
+XCT5_23 T     TB5   cap_cmim w=2.53u l=2.53u
+XCT5_24 T     TB5   cap_cmim w=2.53u l=2.53u
+XCT5_25 T     TB5   cap_cmim w=2.53u l=2.53u
+XCT5_26 T     TB5   cap_cmim w=2.53u l=2.53u
+XCT5_27 T     TB5   cap_cmim w=2.53u l=2.53u
+XCT5_28 T     TB5   cap_cmim w=2.53u l=2.53u
+XCT5_29 T     TB5   cap_cmim w=2.53u l=2.53u
+XCT5_30 T     TB5   cap_cmim w=2.53u l=2.53u
+XCT5_31 T     TB5   cap_cmim w=2.53u l=2.53u
+XCT5_32 T     TB5   cap_cmim w=2.53u l=2.53u
+
+* Trim bits are static during a conversion, so a set bit ties its bottom plates
+* to Cc's and a cleared bit holds them at VSS. No trim gate switches per cycle.
+XMTP0   TB0   TR0   CCB   VSS   sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMTG0   TB0   TN0   VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XTI0    TR0   TN0   VDDA  VSS   integrator_inv
+
+XMTP1   TB1   TR1   CCB   VSS   sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMTG1   TB1   TN1   VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XTI1    TR1   TN1   VDDA  VSS   integrator_inv
+
+XMTP2   TB2   TR2   CCB   VSS   sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMTG2   TB2   TN2   VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XTI2    TR2   TN2   VDDA  VSS   integrator_inv
+
+XMTP3   TB3   TR3   CCB   VSS   sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMTG3   TB3   TN3   VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XTI3    TR3   TN3   VDDA  VSS   integrator_inv
+
+XMTP4   TB4   TR4   CCB   VSS   sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMTG4   TB4   TN4   VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XTI4    TR4   TN4   VDDA  VSS   integrator_inv
+
+XMTP5   TB5   TR5   CCB   VSS   sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ passes 0 to 1 V with at least 1.7 V of overdrive
+XMTG5   TB5   TN5   VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ holds a cleared bit at VSS
+XTI5    TR5   TN5   VDDA  VSS   integrator_inv
+
+* -----------------------------------------------------------------------------
+* Reference capacitor Cr, switched by the held decision
+* -----------------------------------------------------------------------------
+
+XCR1    T     CRB   cap_cmim w=16.28u l=16.28u
+XCR2    T     CRB   cap_cmim w=16.28u l=16.28u
+XCR3    T     CRB   cap_cmim w=16.28u l=16.28u
+XCR4    T     CRB   cap_cmim w=16.28u l=16.28u
+XCR5    T     CRB   cap_cmim w=16.28u l=16.28u
+XCR6    T     CRB   cap_cmim w=16.28u l=16.28u
+
+XCRG    D     CR_EN CRSEL VDDA  VSS   integrator_and
+XCRS    CRSEL GRR   GGR   P1    P2B   VDDA  VSS   integrator_select
+XMRR    CRB   GRR   VREF  VSS   sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 2.4 pF to VREF, about 30 ns to 0.02 % at 2.7 V
+XMRG    CRB   GGR   VSS   VSS   sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ full drive to ground
+
+* -----------------------------------------------------------------------------
+* Half-step capacitor Ch, first cycle only
+* -----------------------------------------------------------------------------
+
+XCH1    T     CHB   cap_cmim w=16.28u l=16.28u
+XCH2    T     CHB   cap_cmim w=16.28u l=16.28u
+XCH3    T     CHB   cap_cmim w=16.28u l=16.28u
+
+XCHS    CH_EN GRH   GGH   P1    P2B   VDDA  VSS   integrator_select
+XMHR    CHB   GRH   VREF  VSS   sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 1.2 pF to VREF
+XMHG    CHB   GGH   VSS   VSS   sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ full drive to ground
+
+* -----------------------------------------------------------------------------
+* Estimated wire loads until the layout exists
+* -----------------------------------------------------------------------------
+
+CWT     T     VSS   40f   $ top-plate bus across the array and to CH
+CWS     S     VSS   20f   $ summing node
+CWOUT   OUT   VSS   60f   $ 24 Ci bottom plates and the route to the comparator
+CWCC    CCB   VSS   15f   $ Cc bottom plates
+CWCR    CRB   VSS   20f   $ Cr bottom plates
+CWCH    CHB   VSS   10f   $ Ch bottom plates
+
+.ends integrator
+
+* -----------------------------------------------------------------------------
+* Bottom-plate switch control
+* -----------------------------------------------------------------------------
+
+* GREF follows P1 while SEL is set, GGND follows P2 then and stays high otherwise
+.subckt integrator_select SEL GREF GGND P1 P2B VDDA VSS
+XNR     P1    SEL   NR    VDDA  VSS   integrator_nand
+XIR     NR    GREF  VDDA  VSS   integrator_inv
+XNG     P2B   SEL   GGND  VDDA  VSS   integrator_nand
+.ends integrator_select
+
+.subckt integrator_and A B Y VDDA VSS
+XN      A     B     NY    VDDA  VSS   integrator_nand
+XI      NY    Y     VDDA  VSS   integrator_inv
+.ends integrator_and
+
+.subckt integrator_nand A B Y VDDA VSS
+XMNA    Y     A     NM    VSS   sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ two in series, twice the inverter NMOS
+XMNB    NM    B     VSS   VSS   sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ two in series, twice the inverter NMOS
+XMPA    Y     A     VDDA  VDDA  sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ one on at a time, as the inverter PMOS
+XMPB    Y     B     VDDA  VDDA  sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ one on at a time, as the inverter PMOS
+.ends integrator_nand
+
+.subckt integrator_inv A Y VDDA VSS
+XMN     Y     A     VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ minimum, drives a switch gate
+XMP     Y     A     VDDA  VDDA  sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ twice the NMOS for similar edges
+.ends integrator_inv
+
+* -----------------------------------------------------------------------------
+* Inverter powered from the gate rail
+* -----------------------------------------------------------------------------
+
+.subckt integrator_railinv IN OUT RAIL VSS
+XMN     OUT   IN    VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ minimum, drives one switch gate
+XMP     OUT   IN    RAIL  RAIL  sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ twice the NMOS for similar edges
+.ends integrator_railinv

@@ -1,0 +1,177 @@
+.. ============================================================================
+.. design_review.rst    Faults found in the plan and their cover
+.. ============================================================================
+
+==========================
+1  Design review of the plan
+==========================
+
+The plan was broken by hand calculation before any circuit existed: headroom,
+range, stability and start-up at the worst corner, the logic's sequences, and
+the CPU time of the longest run. Each accepted fault changed the plan. The
+table below lists every fault with its severity, the fix and the test or run
+that covers it. A cover marked *later* belongs to a part that is not built
+yet, and its row stands in ``signoff/pending`` until then.
+
+1.1  First review
+=================
+
+The first review found the following faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - DR-1
+     - VREF on the comparator's non-inverting input turns the loop into
+       positive feedback, so the count runs to 64 at x = 0.5 and to 0 at
+       x = 0.75.
+     - high
+     - A2's output drives the non-inverting input, VREF the inverting one,
+       and a decision of 1 applies Cr.
+     - conv64 at x = 0, 0.5 and 0.75 (count rises with x), row count64_tt.
+   * - DR-2
+     - A1 moves 2 C(x) Vr, 8.6 pC a phase at x = 0.75. A 90 uA amplifier
+       with a tail of 26 uA at ss_cold slews for 275 of 470 ns and leaves
+       about 14 counts of 1024 at the top.
+     - high
+     - A1 gets 150 uA with a tail of at least 65 uA at ss_cold, sized at
+       ss_cold, and the bias keeps that current at -40 C.
+     - conv64 and supply now; the settling block bench feeding the model is
+       *later*.
+   * - DR-3
+     - The loop benches looked only at the easier phase. A1 as a reset
+       follower and A2 in the phi2 hold cross over much higher.
+     - high
+     - Each loop bench breaks its amplifier's loop in every configuration and
+       prints the least margin. A2 carries a fixed output load.
+     - loop_sh (transfer, reset) and loop_int (integration, hold, reset), rows
+       pm_sh and pm_int.
+   * - DR-4
+     - At cap bcs Cr is 2.162 pF against a 2.16 pF span, so the 1024-cycle
+       count is over range above x = 0.749 for every trim code.
+     - high
+     - INL is judged below the onset of OVR, the model prints that onset
+       (ovr_x), and the datasheet states the range at cap bcs.
+     - conv64 at ff_cold now; model rows inl and ovr_x *later*.
+   * - DR-5
+     - Without a reset the logic starts unknown and COUNT stays unknown
+       through the first conversion.
+     - high
+     - RST_N clears the logic asynchronously, is released on CLK, and holds
+       the integrator in reset with the Cr and Ch enables off.
+     - conv64 and steps assert RST_N at the start; logic bench reset test
+       *later*.
+   * - DR-6
+     - Logic outputs change on the falling edge of CLK, which ends phi1, so
+       the Ch enable could fall while T is still on S and return half of the
+       half step.
+     - high
+     - Every logic-driven enable passes a latch in the VDDA domain that is
+       transparent in phi2 and holds through phi1.
+     - conv64 at every corner with explicit bridge delays; steps prints the
+       first-cycle half step (half_step_ratio).
+   * - DR-7
+     - In 64-cycle mode the count never reaches 1023, so a shorted sensor
+       reads 64 with no flag.
+     - medium
+     - OVR is set when every counted decision was 1, in either mode. COUNT
+       then reads N, or 1023 for N = 1024.
+     - In the logic now; the logic bench and an over-range conversion at
+       x = 0.85 are *later*.
+   * - DR-8
+     - A1's reset switch drops about 2.3 fC a cycle on SNS, and the charge
+       follows VDDA.
+     - medium
+     - Half-size dummy and a gate high level from the VREF-referred rail.
+     - In sample_hold now; the zero-cycle charge bench feeding zero_drift is
+       *later*.
+   * - DR-9
+     - The two T switches do not cancel, and their charge moves by 4.6 fC a
+       cycle between 3.3 V at 27 C and 2.7 V at -40 C.
+     - medium to high
+     - Half-size dummies and the gate rail (gaterail) for both T switches.
+     - In integrator now; the injection bench feeding zero_drift is *later*.
+   * - DR-10
+     - CI time was undercounted by a factor of about three.
+     - medium
+     - The first circuit measures the CPU time of one conversion, and the
+       planted faults aim at short benches.
+     - .ci/run prints its wall time; the README records one conversion's CPU
+       time.
+   * - DR-11
+     - The steps row at all four corners would see the cap corners' ratios of
+       0.82 and 1.00.
+     - rejected
+     - signoff runs a row with samples at the typical corner only.
+     - none needed
+
+1.2  Second review
+==================
+
+A second reading of the plan found six more cases, worked by hand and not
+simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - SR-1
+     - A2's offset times 10.6 pF is integrated every cycle. A 3 % current
+       imbalance gives about 1 mV that grows to 1.33 mV at 125 C, 1.5 counts of
+       drift that nominal block benches never show.
+     - high
+     - The model takes A2's offset over supply and temperature from
+       fixed-seed mismatch samples. Chopping A2 is the fallback if the drift
+       exceeds its share.
+     - model row zero_drift *later*.
+   * - SR-2
+     - A start-up bench that compares the bias current with its own final
+       value passes a bias stuck at zero, and a 10 us ramp can start a loop
+       that a slow ramp leaves off.
+     - high
+     - startup compares with the running current of a copy held in its
+       running state at the same corner, fails when that is never reached,
+       and ramps over 10 us and 10 ms.
+     - startup at every corner, row startup.
+   * - SR-3
+     - A model that takes A1's gain at one point cannot show its curvature,
+       which can reach 2.6 counts of 1024 at ss_cold.
+     - medium
+     - The model interpolates the charge delivered by the transistor
+       sample/hold at five or more values of x at each corner.
+     - model row inl *later*.
+   * - SR-4
+     - If the counter's latched decision drives Cr, Cr acts one cycle late,
+       counts come in pairs near zero pressure, and conv64 still passes.
+     - medium
+     - The comparator's held output D drives the Cr switch directly, gated by
+       the retimed CR_EN, in the phi1 right after the strobe. The logic only
+       counts D.
+     - In integrator now; conv64 (row count64_tt).
+   * - SR-5
+     - A trim code taken from capacitor values alone can leave a zero count
+       of 0, which hides drift and loses the first counts.
+     - medium
+     - The trim code is chosen from the total zero charge at 27 C and 3.3 V,
+       for 3 to 7 counts. Drift is computed from unclamped charge, and a zero
+       count of 0 fails.
+     - model row zero_drift *later*.
+   * - SR-6
+     - START held until DONE restarts the conversion on every falling edge,
+       and a live MODE64 can end a conversion at the wrong length.
+     - medium
+     - START is obeyed only when idle, and MODE64 is captured when START is
+       accepted.
+     - In cdc_ctrl now; the logic bench with START held and MODE64 changed
+       is *later*.
