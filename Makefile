@@ -2,6 +2,8 @@
 # Makefile    Build, simulation and test targets of majolica-gauge
 # =============================================================================
 
+export PATH := $(CURDIR)/build/venv/bin:$(PATH)
+
 PYTHON  ?= python3
 CONFIG  := signoff/cdc.toml
 BUILD   := build

@@ -31,15 +31,17 @@
 * Supplies, reference, clock and pins (START comes from each bench)
 * =============================================================================
 
-* supplies ramp up from zero, as at power-on
+* supplies ramp up from zero, as at power-on, with board decoupling
 .param tramp  = 1u
 .param trst   = {max(4.2*tclk, 5u)}
 .param first  = {ceil(trst/tclk) + 3}
 
 VDDA    vdda_s  0       PWL(0 0 {tramp} {vdd})
 RDDA    vdda_s  vdda    0.5
+CDDA    vdda    0       1n
 VDDD    vddd_s  0       PWL(0 0 {tramp} {vddd})
 RDDD    vddd_s  vddd    0.5
+CDDD    vddd    0       1n
 VREF    vref_s  0       PWL(0 0 {tramp} 1.0)
 RREF    vref_s  vref    100
 
