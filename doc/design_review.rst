@@ -58,7 +58,8 @@ The first review found the following faults.
      - high
      - INL is judged below the onset of OVR, the model prints that onset
        (ovr_x), and the datasheet states the range at cap bcs.
-     - conv64 at ff_cold now; model rows inl and ovr_x *later*.
+     - conv64 at ff_cold, which stops with a timestep too small so far
+       (pending); model rows inl and ovr_x *later*.
    * - DR-5
      - Without a reset the logic starts unknown and COUNT stays unknown
        through the first conversion.

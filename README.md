@@ -36,7 +36,41 @@ in `circuit/`, and the control logic is `logic/cdc_ctrl.sv`.
 
 ## 2  Results
 
-RESULTS_TABLE
+The table below is signoff's specification table from `bash .ci/run` (which
+runs `signoff run signoff/cdc.toml`) in a fresh clone of commit 416e7f4. Every
+transistor figure comes from the schematic netlists, because no block is
+drawn yet. The verdict of that run was SIGNOFF OPEN, and every row that is
+not met stands in `signoff/pending` with its reason.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| 64-cycle count against 64 dC/Cr at x = 0, 0.5, 0.75, typical | at most 1 | 0.8195 | counts | tt | 0.24285 | 0.8195 | met on the schematic |
+| 64-cycle count against 64 dC/Cr at x = 0, 0.5, 0.75, core extracted | at most 1 |  | counts |  |  |  | not measured |
+| 64-cycle count with a 2 MHz clock | at most 1 |  | counts |  |  |  | not measured (stretch) |
+| charge-amplifier OTA phase margin, real load | at least 55 | 73.888 | deg | ff_cold | 73.888 | 96.266 | met on the schematic |
+| integrator OTA phase margin, real load | at least 55 | 69.513 | deg | ff_cold | 69.513 | 115.71 | met on the schematic |
+| bias start-up after a supply ramp | at most 20 | 0 | us | tt | 0 | 0 | met on the schematic |
+| integrator step difference x = 0.75 to 0 over the Cr step, 20 mismatch samples | at least 0.8955, at most 0.9045 | 0.89161 |  | tt sample 15 | 0.89161 | 0.89699 | missed on the schematic |
+| VDDA supply current during conversion, 3.3 V, 27 C | at most 350 | 290.8 | uA | tt | 290.8 | 290.8 | met on the schematic |
+| count INL of 1024, each corner's parameters | at most 2 |  | counts |  |  |  | not measured |
+| linearized pressure error over x = 0 to 0.75, with quantization | at most 1.5 |  | %FS |  |  |  | not measured |
+| zero-pressure count drift of 1024 over 2.7 to 3.6 V and -40 to 125 C | at most 2 |  | counts |  |  |  | not measured |
+| model against transistors, 64-cycle count | at most 1 |  | counts |  |  |  | not measured |
+| self-checking bench of the control logic | at most 0 |  |  |  |  |  | not measured |
+| outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| routing and DRC violations of the logic | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+
+At the other corners conv64 gave the following errors (counts at x = 0, 0.5
+and 0.75). The ff_cold run stopped at 173.5 us with a timestep too small.
+
+| Corner | Errors | Counts |
+|---|---|---|
+| tt | 0.24, 0.44, 0.82 | 0, 19, 57 |
+| ss_hot | 0.24, 0.70, 1.62 | 0, 17, 51 |
+| ss_cold | 0.24, 0.70, 0.62 | 0, 17, 52 |
+| ff_cold | no value | run stopped |
 
 ## 3  Ports
 
@@ -77,4 +111,13 @@ Rows not met yet are listed with their reasons in `signoff/pending`.
 
 ## 5  Simulation time
 
-CPU_TIME
+One 64-cycle conversion at tt takes about 13 minutes of one core. The conv64
+bench runs three conversions (217 us of simulated time) and took about 39
+minutes of CPU in the clean-clone CI run of commit 416e7f4, read from the
+process table near its end. The cost is set by the clock edges: each one
+starts a cascade of digital transitions that takes about 300 time points, and
+the d_cosim instance makes ngspice tighten its truncation tolerance for the
+whole circuit (`doc/design_notes/top-simulation-time.md`). CI runs conv64 at
+four corners at 1 and 2 MHz, the 20 steps samples and the supply bench in
+parallel, and that run took 3745 s of wall time on 8 cores, against an aim of
+30 minutes.
