@@ -26,6 +26,12 @@ Lfb   lev inn 1G
 Cgnd  inn 0 1G
 XCMP  out 0 cap_cmim w=5.7u l=5.7u
 
+* wire loads at the pins, estimated
+Cwout out   0 30f
+Cwinn inn   0 10f
+Cwinp vref  0 10f
+Cwib  ibint 0 10f
+
 .nodeset v(xbias.p)={vdd-0.85} v(xbias.n1)=0.7 v(xbias.vcn)=1.8 v(xbias.n3)=0.8 v(xbias.su)=0
 
 .control

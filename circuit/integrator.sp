@@ -2,7 +2,7 @@
 * integrator.sp    Charge-balancing integrator with offset and reference arrays
 * =============================================================================
 
-.subckt integrator T OUT VREF RAIL TR5 TR4 TR3 TR2 TR1 TR0 D CR_EN CH_EN RST
+.subckt integrator T OUT CIO VREF RAIL TR5 TR4 TR3 TR2 TR1 TR0 D CR_EN CH_EN RST
 + P1 P1B P2 P2B P1E P1EB P2E P2EB IB VDDA VSS
 
 * -----------------------------------------------------------------------------
@@ -11,33 +11,35 @@
 
 XA2     VREF  S     OUT   IB    VDDA  VSS   ota_int
 
-* Ci, 24 units of 400 fF, so that one Cr step is 0.25 V
-XCI1    S     OUT   cap_cmim w=16.28u l=16.28u
-XCI2    S     OUT   cap_cmim w=16.28u l=16.28u
-XCI3    S     OUT   cap_cmim w=16.28u l=16.28u
-XCI4    S     OUT   cap_cmim w=16.28u l=16.28u
-XCI5    S     OUT   cap_cmim w=16.28u l=16.28u
-XCI6    S     OUT   cap_cmim w=16.28u l=16.28u
-XCI7    S     OUT   cap_cmim w=16.28u l=16.28u
-XCI8    S     OUT   cap_cmim w=16.28u l=16.28u
-XCI9    S     OUT   cap_cmim w=16.28u l=16.28u
-XCI10   S     OUT   cap_cmim w=16.28u l=16.28u
-XCI11   S     OUT   cap_cmim w=16.28u l=16.28u
-XCI12   S     OUT   cap_cmim w=16.28u l=16.28u
-XCI13   S     OUT   cap_cmim w=16.28u l=16.28u
-XCI14   S     OUT   cap_cmim w=16.28u l=16.28u
-XCI15   S     OUT   cap_cmim w=16.28u l=16.28u
-XCI16   S     OUT   cap_cmim w=16.28u l=16.28u
-XCI17   S     OUT   cap_cmim w=16.28u l=16.28u
-XCI18   S     OUT   cap_cmim w=16.28u l=16.28u
-XCI19   S     OUT   cap_cmim w=16.28u l=16.28u
-XCI20   S     OUT   cap_cmim w=16.28u l=16.28u
-XCI21   S     OUT   cap_cmim w=16.28u l=16.28u
-XCI22   S     OUT   cap_cmim w=16.28u l=16.28u
-XCI23   S     OUT   cap_cmim w=16.28u l=16.28u
-XCI24   S     OUT   cap_cmim w=16.28u l=16.28u
+* Ci, 24 units of 400 fF, so that one Cr step is 0.25 V. Its bottom plates
+* and the reset switch sit on CIO, joined to OUT one level up, so that a loop
+* bench can break every feedback path of A2 at that junction.
+XCI1    S     CIO   cap_cmim w=16.28u l=16.28u
+XCI2    S     CIO   cap_cmim w=16.28u l=16.28u
+XCI3    S     CIO   cap_cmim w=16.28u l=16.28u
+XCI4    S     CIO   cap_cmim w=16.28u l=16.28u
+XCI5    S     CIO   cap_cmim w=16.28u l=16.28u
+XCI6    S     CIO   cap_cmim w=16.28u l=16.28u
+XCI7    S     CIO   cap_cmim w=16.28u l=16.28u
+XCI8    S     CIO   cap_cmim w=16.28u l=16.28u
+XCI9    S     CIO   cap_cmim w=16.28u l=16.28u
+XCI10   S     CIO   cap_cmim w=16.28u l=16.28u
+XCI11   S     CIO   cap_cmim w=16.28u l=16.28u
+XCI12   S     CIO   cap_cmim w=16.28u l=16.28u
+XCI13   S     CIO   cap_cmim w=16.28u l=16.28u
+XCI14   S     CIO   cap_cmim w=16.28u l=16.28u
+XCI15   S     CIO   cap_cmim w=16.28u l=16.28u
+XCI16   S     CIO   cap_cmim w=16.28u l=16.28u
+XCI17   S     CIO   cap_cmim w=16.28u l=16.28u
+XCI18   S     CIO   cap_cmim w=16.28u l=16.28u
+XCI19   S     CIO   cap_cmim w=16.28u l=16.28u
+XCI20   S     CIO   cap_cmim w=16.28u l=16.28u
+XCI21   S     CIO   cap_cmim w=16.28u l=16.28u
+XCI22   S     CIO   cap_cmim w=16.28u l=16.28u
+XCI23   S     CIO   cap_cmim w=16.28u l=16.28u
+XCI24   S     CIO   cap_cmim w=16.28u l=16.28u
 
-XMRST   S     RST   OUT   VSS   sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ clears Ci in tens of ns, leakage at 125 C far below a count
+XMRST   S     RST   CIO   VSS   sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ clears Ci in tens of ns, leakage at 125 C far below a count
 
 * -----------------------------------------------------------------------------
 * T switches with half-size dummies
@@ -194,17 +196,6 @@ XCH3    T     CHB   cap_cmim w=16.28u l=16.28u
 XCHS    CH_EN GRH   GGH   P1    P2B   VDDA  VSS   integrator_select
 XMHR    CHB   GRH   VREF  VSS   sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 1.2 pF to VREF
 XMHG    CHB   GGH   VSS   VSS   sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ full drive to ground
-
-* -----------------------------------------------------------------------------
-* Estimated wire loads until the layout exists
-* -----------------------------------------------------------------------------
-
-CWT     T     VSS   40f   $ top-plate bus across the array and to CH
-CWS     S     VSS   20f   $ summing node
-CWOUT   OUT   VSS   60f   $ 24 Ci bottom plates and the route to the comparator
-CWCC    CCB   VSS   15f   $ Cc bottom plates
-CWCR    CRB   VSS   20f   $ Cr bottom plates
-CWCH    CHB   VSS   10f   $ Ch bottom plates
 
 .ends integrator
 

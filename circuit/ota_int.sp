@@ -50,13 +50,4 @@ XMPC2 OUT  vcp  z    VDDA sg13_hv_pmos w=30u l=1u ng=3 as=7.2p ad=7.2p ps=41.44u
 * does not depend on the comparator or on wiring.
 XCL   OUT  VSS  cap_cmim w=44.7u l=44.7u                                                 $ 3 pF, hold margin 70 deg at ff_cold
 
-* -----------------------------------------------------------------------------
-* Estimated wire loads until the layout exists
-* -----------------------------------------------------------------------------
-
-Cwout OUT  VSS 30f
-Cwinn INN  VSS 10f
-Cwinp INP  VSS 10f
-Cwib  IB   VSS 10f
-
 .ends ota_int
