@@ -3,197 +3,61 @@ A2 loop gain in integration, hold and reset
 * loop_int.sp    A2 return ratio, integration, hold and reset
 * =============================================================================
 
+* The integrator cell is the one under test (the drawn and extracted core
+* where a layout exists). The other blocks are included here, and a
+* configuration that lists them uses its own copies.
+.include ../circuit/bias.sp
+.include ../circuit/gaterail.sp
+.include ../circuit/comparator.sp
+.include ../circuit/sample_hold.sp
+.include ../circuit/ota_sh.sp
+.include common/loop_case.sp
+
 Vdda vdda 0 {vdd}
 
 * -----------------------------------------------------------------------------
-* Capacitor arrays of 400 fF cap_cmim units
+* Integration (phi1): Ci, T on S with CH, Cc, Cr and Ch, A1 in reset
 * -----------------------------------------------------------------------------
 
-.subckt loop_int_unit TOP BOT
-XC TOP BOT cap_cmim w=16.28u l=16.28u
-.ends loop_int_unit
-
-.subckt loop_int_four TOP BOT
-X1 TOP BOT loop_int_unit
-X2 TOP BOT loop_int_unit
-X3 TOP BOT loop_int_unit
-X4 TOP BOT loop_int_unit
-.ends loop_int_four
-
-* Ci, 24 units from S (top) to OUT
-.subckt loop_int_ci S OUT
-X1 S OUT loop_int_four
-X2 S OUT loop_int_four
-X3 S OUT loop_int_four
-X4 S OUT loop_int_four
-X5 S OUT loop_int_four
-X6 S OUT loop_int_four
-.ends loop_int_ci
-
-* CH (12 units) to the A1 output, Cc (about 2 pF), Cr and Ch to their bottoms
-.subckt loop_int_tnode T A1OUT BOT
-XH1 T A1OUT loop_int_four
-XH2 T A1OUT loop_int_four
-XH3 T A1OUT loop_int_four
-XC1 T BOT loop_int_four
-XC2 T BOT loop_int_unit
-XR1 T BOT loop_int_four
-XR2 T BOT loop_int_unit
-XR3 T BOT loop_int_unit
-XK1 T BOT loop_int_unit
-XK2 T BOT loop_int_unit
-XK3 T BOT loop_int_unit
-.ends loop_int_tnode
-
-* The comparator input is taken as 50 fF until the comparator is characterized
-.subckt loop_int_cmp IN
-XC IN 0 cap_cmim w=5.7u l=5.7u
-.ends loop_int_cmp
-
-* -----------------------------------------------------------------------------
-* Integration (phi1): Ci, T on S with CH, Cc, Cr and Ch
-* -----------------------------------------------------------------------------
-
-* Every copy has its own VREF source and 100 ohm, so that no AC current of one
-* copy reaches another.
-Vrsi  vrsi  0 1.0
-Rri   vrsi  vri 100
-Xbi   vdda 0 ibsi ibi ibci ibgi bias
-XLsi  ibsi ibsi vdda vdda sg13_hv_pmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLci  ibci ibci vdda vdda sg13_hv_pmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-Xgi   vri raili ibgi vdda 0 gaterail
-Xai   vri si pg ibi vdda 0 ota_int
-
-* Loop probes
+Xgi   a1i a1i pg qg ti snsi vdda vdda 0 0 vdda 0 loop_case
 Vpg   qg pg dc 0 ac 1
 Ipg   0 qg dc 0 ac 0
 
-* Ci, reset switch open, comparator on OUT
-XCii  si qg loop_int_ci
-XMRi  si 0 qg 0 sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xcpi  qg loop_int_cmp
-Cwqi  qg 0 60f
-Cwsi  si 0 20f
-
-* T switches with dummies, T on S. A1 sits in reset and is taken as an AC ground.
-XMTVi ti 0 vri 0 sg13_hv_nmos w=2.5u l=0.45u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-XMTDi ti raili ti 0 sg13_hv_nmos w=1.25u l=0.45u as=0.425p ad=0.425p ps=3.18u pd=3.18u
-XMTSi ti raili si 0 sg13_hv_nmos w=2.5u l=0.45u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-XMSDi si 0 si 0 sg13_hv_nmos w=1.25u l=0.45u as=0.425p ad=0.425p ps=3.18u pd=3.18u
-Va1i  a1i 0 1.0
-XTi   ti a1i 0 loop_int_tnode
-Cwti  ti 0 40f
-
-* DC path that holds OUT at VREF
-Vlvi  qg lvi dc 0
-Llvi  lvi si 1G
+* DC path from the Ci side to S through T, open at every frequency of interest
+Llvi  qg ti 1G
 
 * -----------------------------------------------------------------------------
-* Hold (phi2): Ci alone on S, T on VREF
+* Hold (phi2): Ci alone on S, T on VREF, comparator strobing
 * -----------------------------------------------------------------------------
 
-Vrsh  vrsh  0 1.0
-Rrh   vrsh  vrh 100
-Xbh   vdda 0 ibsh ibh ibch ibgh bias
-XLsh  ibsh ibsh vdda vdda sg13_hv_pmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLch  ibch ibch vdda vdda sg13_hv_pmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-Xgh   vrh railh ibgh vdda 0 gaterail
-Xah   vrh sh ph ibh vdda 0 ota_int
-
-* Loop probes
+* S has no DC path here but the leakage of the open reset and T switches, and
+* A2 holds it through the reset switch's leakage.
+Xgh   a1h a1h ph qh th snsh vdda 0 vdda vdda 0 0 loop_case
 Vph   qh ph dc 0 ac 1
 Iph   0 qh dc 0 ac 0
-
-* Ci, reset switch open, comparator on OUT
-XCih  sh qh loop_int_ci
-XMRh  sh 0 qh 0 sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xcph  qh loop_int_cmp
-Cwqh  qh 0 60f
-Cwsh  sh 0 20f
-
-* T switches with dummies, T on VREF
-XMTVh th railh vrh 0 sg13_hv_nmos w=2.5u l=0.45u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-XMTDh th 0 th 0 sg13_hv_nmos w=1.25u l=0.45u as=0.425p ad=0.425p ps=3.18u pd=3.18u
-XMTSh th 0 sh 0 sg13_hv_nmos w=2.5u l=0.45u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-XMSDh sh railh sh 0 sg13_hv_nmos w=1.25u l=0.45u as=0.425p ad=0.425p ps=3.18u pd=3.18u
-Va1h  a1h 0 1.4
-XTh   th a1h 0 loop_int_tnode
-Cwth  th 0 40f
-
-* DC path that holds OUT at VREF
-Vlvh  qh lvh dc 0
-Llvh  lvh sh 1G
 
 * -----------------------------------------------------------------------------
 * Reset in phi1: Ci shorted, T on S
 * -----------------------------------------------------------------------------
 
-Vrsr  vrsr  0 1.0
-Rrr   vrsr  vrr 100
-Xbr   vdda 0 ibsr ibr ibcr ibgr bias
-XLsr  ibsr ibsr vdda vdda sg13_hv_pmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLcr  ibcr ibcr vdda vdda sg13_hv_pmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-Xgr   vrr railr ibgr vdda 0 gaterail
-Xar   vrr sr pr ibr vdda 0 ota_int
-
-* Loop probes
+Xgr   a1r a1r pr qr tr snsr vdda vdda 0 0 vdda vdda loop_case
 Vpr   qr pr dc 0 ac 1
 Ipr   0 qr dc 0 ac 0
-
-* Ci shorted by the reset switch at VDDA, comparator on OUT
-XCir  sr qr loop_int_ci
-XMRr  sr vdda qr 0 sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xcpr  qr loop_int_cmp
-Cwqr  qr 0 60f
-Cwsr  sr 0 20f
-
-* T switches with dummies, T on S
-XMTVr tr 0 vrr 0 sg13_hv_nmos w=2.5u l=0.45u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-XMTDr tr railr tr 0 sg13_hv_nmos w=1.25u l=0.45u as=0.425p ad=0.425p ps=3.18u pd=3.18u
-XMTSr tr railr sr 0 sg13_hv_nmos w=2.5u l=0.45u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-XMSDr sr 0 sr 0 sg13_hv_nmos w=1.25u l=0.45u as=0.425p ad=0.425p ps=3.18u pd=3.18u
-Va1r  a1r 0 1.0
-XTr   tr a1r 0 loop_int_tnode
-Cwtr  tr 0 40f
 
 * -----------------------------------------------------------------------------
 * Reset in phi2: Ci shorted, T on VREF, nothing else on S
 * -----------------------------------------------------------------------------
 
-Vrsz  vrsz  0 1.0
-Rrz   vrsz  vrz 100
-Xbz   vdda 0 ibsz ibz ibcz ibgz bias
-XLsz  ibsz ibsz vdda vdda sg13_hv_pmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XLcz  ibcz ibcz vdda vdda sg13_hv_pmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-Xgz   vrz railz ibgz vdda 0 gaterail
-Xaz   vrz sz pz ibz vdda 0 ota_int
-
-* Loop probes
+Xgz   a1z a1z pz qz tz snsz vdda 0 vdda vdda 0 vdda loop_case
 Vpz   qz pz dc 0 ac 1
 Ipz   0 qz dc 0 ac 0
 
-* Ci shorted by the reset switch at VDDA, comparator on OUT
-XCiz  sz qz loop_int_ci
-XMRz  sz vdda qz 0 sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xcpz  qz loop_int_cmp
-Cwqz  qz 0 60f
-Cwsz  sz 0 20f
-
-* T switches with dummies, T on VREF
-XMTVz tz railz vrz 0 sg13_hv_nmos w=2.5u l=0.45u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-XMTDz tz 0 tz 0 sg13_hv_nmos w=1.25u l=0.45u as=0.425p ad=0.425p ps=3.18u pd=3.18u
-XMTSz tz 0 sz 0 sg13_hv_nmos w=2.5u l=0.45u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-XMSDz sz railz sz 0 sg13_hv_nmos w=1.25u l=0.45u as=0.425p ad=0.425p ps=3.18u pd=3.18u
-Va1z  a1z 0 1.4
-XTz   tz a1z 0 loop_int_tnode
-Cwtz  tz 0 40f
-
 * Operating point hints, because the kit's hv MOS can miss the DC solution of
 * the larger decks without them
-.nodeset v(xbi.p)={vdd-0.85} v(xbi.n1)=0.7 v(xbi.vcn)=1.8 v(xbi.n3)=0.8 v(xbi.su)=0
-.nodeset v(xbh.p)={vdd-0.85} v(xbh.n1)=0.7 v(xbh.vcn)=1.8 v(xbh.n3)=0.8 v(xbh.su)=0
-.nodeset v(xbr.p)={vdd-0.85} v(xbr.n1)=0.7 v(xbr.vcn)=1.8 v(xbr.n3)=0.8 v(xbr.su)=0
-.nodeset v(xbz.p)={vdd-0.85} v(xbz.n1)=0.7 v(xbz.vcn)=1.8 v(xbz.n3)=0.8 v(xbz.su)=0
+.nodeset v(xgi.xbias.p)={vdd-0.85} v(xgi.xbias.n1)=0.7 v(xgi.xbias.vcn)=1.8 v(xgi.xbias.n3)=0.8 v(xgi.xbias.su)=0
+.nodeset v(xgh.xbias.p)={vdd-0.85} v(xgh.xbias.n1)=0.7 v(xgh.xbias.vcn)=1.8 v(xgh.xbias.n3)=0.8 v(xgh.xbias.su)=0
+.nodeset v(xgr.xbias.p)={vdd-0.85} v(xgr.xbias.n1)=0.7 v(xgr.xbias.vcn)=1.8 v(xgr.xbias.n3)=0.8 v(xgr.xbias.su)=0
+.nodeset v(xgz.xbias.p)={vdd-0.85} v(xgz.xbias.n1)=0.7 v(xgz.xbias.vcn)=1.8 v(xgz.xbias.n3)=0.8 v(xgz.xbias.su)=0
 
 * -----------------------------------------------------------------------------
 * Return ratios
@@ -203,6 +67,17 @@ Cwtz  tz 0 40f
 set noaskquit
 set wr_singlescale
 set wr_vecnames
+
+* Output levels at the operating point
+op
+let out_integrate = v(pg)
+let out_hold      = v(ph)
+let out_reset     = v(pr)
+let out_reset_p2  = v(pz)
+echo "out_integrate_v = $&out_integrate"
+echo "out_hold_v = $&out_hold"
+echo "out_reset_v = $&out_reset"
+echo "out_reset_p2_v = $&out_reset_p2"
 
 * Voltage injection at every cut, then current injection
 ac dec 40 10 1g

@@ -54,7 +54,7 @@ XRTCH   CHL   CHR   P2    P2B   VDDA  VSS   retime
 * Signal path
 * -----------------------------------------------------------------------------
 
-XSH     EXC   SNS   T     VREF  RAIL  P1    P1B   P2    P2B   IBSH  VDDA  VSS   sample_hold
+XSH     EXC   SNS   T     OUT1  OUT1  VREF  RAIL  P1    P1B   P2    P2B   IBSH  VDDA  VSS   sample_hold
 XINT    T     AOUT  AOUT  VREF  RAIL  TR5   TR4   TR3   TR2   TR1   TR0   D     CRR   CHR   RSTR
 +       P1    P1B   P2    P2B   P1E   P1EB  P2E   P2EB  IBINT VDDA  VSS   integrator
 XCMP    AOUT  VREF  P2    D     IBCMP VDDA  VSS   comparator

@@ -2,47 +2,49 @@
 * sample_hold.sp    Sensor charge amplifier with hold capacitor
 * =============================================================================
 
-.subckt sample_hold EXC SNS T VREF RAIL P1 P1B P2 P2B IB VDDA VSS
+.subckt sample_hold EXC SNS T OUT CFO VREF RAIL P1 P1B P2 P2B IB VDDA VSS
 
 * -----------------------------------------------------------------------------
 * Charge amplifier A1
 * -----------------------------------------------------------------------------
 
-XA1     VREF  SNS   OUT1  IB    VDDA  VSS   ota_sh
+XA1     VREF  SNS   OUT   IB    VDDA  VSS   ota_sh
 
-* Cf, 12 units of 400 fF, top plates on the summing node
-XCF1   SNS   OUT1  cap_cmim w=16.28u l=16.28u
-XCF2   SNS   OUT1  cap_cmim w=16.28u l=16.28u
-XCF3   SNS   OUT1  cap_cmim w=16.28u l=16.28u
-XCF4   SNS   OUT1  cap_cmim w=16.28u l=16.28u
-XCF5   SNS   OUT1  cap_cmim w=16.28u l=16.28u
-XCF6   SNS   OUT1  cap_cmim w=16.28u l=16.28u
-XCF7   SNS   OUT1  cap_cmim w=16.28u l=16.28u
-XCF8   SNS   OUT1  cap_cmim w=16.28u l=16.28u
-XCF9   SNS   OUT1  cap_cmim w=16.28u l=16.28u
-XCF10  SNS   OUT1  cap_cmim w=16.28u l=16.28u
-XCF11  SNS   OUT1  cap_cmim w=16.28u l=16.28u
-XCF12  SNS   OUT1  cap_cmim w=16.28u l=16.28u
+* Cf, 12 units of 400 fF, top plates on the summing node. The Cf and CH
+* bottom plates and the reset switch sit on CFO, joined to A1's output one
+* level up, so that a loop bench can break A1's feedback there.
+XCF1   SNS   CFO   cap_cmim w=16.28u l=16.28u
+XCF2   SNS   CFO   cap_cmim w=16.28u l=16.28u
+XCF3   SNS   CFO   cap_cmim w=16.28u l=16.28u
+XCF4   SNS   CFO   cap_cmim w=16.28u l=16.28u
+XCF5   SNS   CFO   cap_cmim w=16.28u l=16.28u
+XCF6   SNS   CFO   cap_cmim w=16.28u l=16.28u
+XCF7   SNS   CFO   cap_cmim w=16.28u l=16.28u
+XCF8   SNS   CFO   cap_cmim w=16.28u l=16.28u
+XCF9   SNS   CFO   cap_cmim w=16.28u l=16.28u
+XCF10  SNS   CFO   cap_cmim w=16.28u l=16.28u
+XCF11  SNS   CFO   cap_cmim w=16.28u l=16.28u
+XCF12  SNS   CFO   cap_cmim w=16.28u l=16.28u
 
 * CH, 12 units matched to Cf, top plates on T
-XCH1   T     OUT1  cap_cmim w=16.28u l=16.28u
-XCH2   T     OUT1  cap_cmim w=16.28u l=16.28u
-XCH3   T     OUT1  cap_cmim w=16.28u l=16.28u
-XCH4   T     OUT1  cap_cmim w=16.28u l=16.28u
-XCH5   T     OUT1  cap_cmim w=16.28u l=16.28u
-XCH6   T     OUT1  cap_cmim w=16.28u l=16.28u
-XCH7   T     OUT1  cap_cmim w=16.28u l=16.28u
-XCH8   T     OUT1  cap_cmim w=16.28u l=16.28u
-XCH9   T     OUT1  cap_cmim w=16.28u l=16.28u
-XCH10  T     OUT1  cap_cmim w=16.28u l=16.28u
-XCH11  T     OUT1  cap_cmim w=16.28u l=16.28u
-XCH12  T     OUT1  cap_cmim w=16.28u l=16.28u
+XCH1   T     CFO   cap_cmim w=16.28u l=16.28u
+XCH2   T     CFO   cap_cmim w=16.28u l=16.28u
+XCH3   T     CFO   cap_cmim w=16.28u l=16.28u
+XCH4   T     CFO   cap_cmim w=16.28u l=16.28u
+XCH5   T     CFO   cap_cmim w=16.28u l=16.28u
+XCH6   T     CFO   cap_cmim w=16.28u l=16.28u
+XCH7   T     CFO   cap_cmim w=16.28u l=16.28u
+XCH8   T     CFO   cap_cmim w=16.28u l=16.28u
+XCH9   T     CFO   cap_cmim w=16.28u l=16.28u
+XCH10  T     CFO   cap_cmim w=16.28u l=16.28u
+XCH11  T     CFO   cap_cmim w=16.28u l=16.28u
+XCH12  T     CFO   cap_cmim w=16.28u l=16.28u
 
 * -----------------------------------------------------------------------------
 * Reset switch with half-size dummy on SNS
 * -----------------------------------------------------------------------------
 
-XMRS    OUT1  RSG   SNS   VSS   sg13_hv_nmos w=2.5u  l=0.45u ng=1 as=0.85p  ad=0.85p  ps=5.68u pd=5.68u  $ Ron near 2 kohm with RAIL drive, pole of the reset follower well above A1's crossover
+XMRS    CFO   RSG   SNS   VSS   sg13_hv_nmos w=2.5u  l=0.45u ng=1 as=0.85p  ad=0.85p  ps=5.68u pd=5.68u  $ Ron near 2 kohm with RAIL drive, pole of the reset follower well above A1's crossover
 XMRD    SNS   RSGB  SNS   VSS   sg13_hv_nmos w=1.25u l=0.45u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u  $ half of the switch, takes back the charge that the switch drops on SNS
 
 * Gate drivers from RAIL, so the channel charge follows VREF and not VDDA
@@ -60,7 +62,7 @@ XMEG    EXC   P2    VSS   VSS   sg13_hv_nmos w=4u    l=0.45u ng=1 as=1.36p  ad=1
 * Estimated wire loads until the layout exists
 * -----------------------------------------------------------------------------
 
-CWOUT   OUT1  VSS   90f   $ 24 bottom plates at about 3 fF each and the route to CH
+CWOUT   CFO   VSS   90f   $ 24 bottom plates at about 3 fF each and the route to CH
 CWSNS   SNS   VSS   20f   $ route to the pad
 CWEXC   EXC   VSS   15f   $ route to the pad
 

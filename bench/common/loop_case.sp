@@ -1,0 +1,45 @@
+* =============================================================================
+* loop_case.sp    Signal path held in one phase for loop benches
+* =============================================================================
+
+* A1OUT and A2OUT are the amplifier outputs, A1FB and A2FB the nodes that
+* carry every feedback path back to their inputs (CFO and CIO). A bench joins
+* each pair directly or through its loop probe. PH1 to PH2B and RST are DC
+* levels, so the switches sit in the configuration under test.
+.subckt loop_case A1OUT A1FB A2OUT A2FB T SNS VDDA PH1 PH1B PH2 PH2B RST csense=2p
+
+* -----------------------------------------------------------------------------
+* Own reference, so that no AC current of one case reaches another
+* -----------------------------------------------------------------------------
+
+VREFS   vref_s  0       1.0
+RREF    vref_s  vref    100
+
+* -----------------------------------------------------------------------------
+* Bias and gate rail
+* -----------------------------------------------------------------------------
+
+XBIAS   VDDA    0       ibsh    ibint   ibcmp   ibgr    bias
+XRAIL   vref    rail    ibgr    VDDA    0       gaterail
+
+* -----------------------------------------------------------------------------
+* Sensor with its pads
+* -----------------------------------------------------------------------------
+
+CSNS    exc     SNS     {csense}
+CPEXC   exc     0       1p
+CPSNS   SNS     0       1p
+
+* -----------------------------------------------------------------------------
+* Charge amplifier, integrator and comparator
+* -----------------------------------------------------------------------------
+
+XSH     exc     SNS     T       A1OUT   A1FB    vref    rail    PH1     PH1B    PH2     PH2B
++       ibsh    VDDA    0       sample_hold
+* trim code 40 (101000), Cr enabled, Ch off
+XINT    T       A2OUT   A2FB    vref    rail    VDDA    0       VDDA    0       0       0
++       decision VDDA   0       RST     PH1     PH1B    PH2     PH2B    PH1     PH1B    PH2
++       PH2B    ibint   VDDA    0       integrator
+XCMP    A2OUT   vref    PH2     decision ibcmp  VDDA    0       comparator
+
+.ends loop_case
