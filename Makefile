@@ -8,7 +8,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/cdc.toml
 BUILD   := build
 
-.PHONY: all logic tables test conv64 signoff clean
+.PHONY: all logic tables layout layout-image test conv64 signoff clean
 
 all: logic
 
@@ -28,6 +28,22 @@ $(BUILD)/logic/cdc_ctrl.vvp: logic/cdc_ctrl.sv
 
 tables:
 	$(PYTHON) sizing/gmid.py
+
+# -----------------------------------------------------------------------------
+# Drawn integrator core
+# -----------------------------------------------------------------------------
+
+PYTHON_EXE ?= python3
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout: $(BUILD)/gds/integrator.gds
+
+$(BUILD)/gds/integrator.gds: layout/integrator.py
+	mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/integrator.py $@
+
+layout-image: $(BUILD)/gds/integrator.gds
+	klayout -zz -r layout/picture.py -rd gds=$< -rd png=doc/integrator_layout.png
 
 # -----------------------------------------------------------------------------
 # Tests and runs
