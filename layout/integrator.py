@@ -124,14 +124,18 @@ def gate_devices(prefix, kind):
     return [name for name in DEVICES if name.startswith(prefix) and DEVICES[name][0] == kind and "XA2" not in name]
 
 
-SWITCH_ROW = (["XMTV", "XMTVD", "XMTS", "XMTSD", "XMRST", "XMCR", "XMCG", "XMRR", "XMRG", "XMHR", "XMHG"]
+SWITCH_ROW = (["XMRST", "XMTSD", "XMTS", "XMTV", "XMTVD", "XMCR", "XMCG", "XMRR", "XMRG", "XMHR", "XMHG"]
               + [f"XMT{kind}{bit}" for bit in range(6) for kind in "PG"])
 LOGIC_N_ROW = gate_devices("XD", "n") + gate_devices("XCR", "n") + gate_devices("XCH", "n") + gate_devices("XTI", "n")
 LOGIC_P_ROW = gate_devices("XCR", "p") + gate_devices("XCH", "p") + gate_devices("XTI", "p") + gate_devices("XD", "p")
 OTA_N_ROW = ["XA2.XMNK", "XA2.XMNR", "XA2.XMNP", "XA2.XMNC1", "XA2.XMS1", "XA2.XMS2", "XA2.XMNC2"]
 OTA_P_ROW = ["XA2.XMPK2", "XA2.XMPK", "XA2.XMPN", "XA2.XMPB", "XA2.XMT",
              "XA2.XMPC1", "XA2.XMP1", "XA2.XMP2", "XA2.XMPC2"]
-ROWS = [SWITCH_ROW + LOGIC_N_ROW, LOGIC_P_ROW, OTA_N_ROW, PAIR, OTA_P_ROW]
+# (entries, device placed under the middle of the unit array or None)
+ROWS = [(OTA_P_ROW + LOGIC_P_ROW, None), (PAIR, None), (OTA_N_ROW + LOGIC_N_ROW, None), (SWITCH_ROW, "XMTV")]
+
+# drawn with the source on the upper bar
+FLIPPED = {"XA2.XMS1", "XA2.XMS2"}
 
 # Unit capacitor array, top row first: I Ci, r Cr, c Cc, D ring dummy,
 # d inner dummy. Every plate of a dummy is on VSS.
@@ -286,6 +290,8 @@ class Unit:
         self.strips = [b for b in shapes_of(self.cell, "Metal1")]
         self.polys = [b for b in shapes_of(self.cell, "GatPoly")]
         self.nets = {"bottom": source, "top": drain, "gate": gate}
+        if name in FLIPPED:
+            self.nets.update(bottom=drain, top=source)
         self.size_x = self.active[2] - self.active[0]
 
     def draw(self, x, y_active):
@@ -335,6 +341,25 @@ Y_ACTIVE = 1.55          # active bottom above the row's base
 ROW_TOP = 0.95 + 0.4     # gate bar top above the active top
 
 
+ARRAY_X = X0 + CAP_LOAD + 10.0
+
+
+def row_start(units, anchor):
+    """Row origin; an anchored row puts that device under the array's centre gap."""
+    if anchor is None:
+        return X0
+    x, previous = 0.0, None
+    for unit in units:
+        if previous is not None and well_net(unit) != previous:
+            x += WELL_GAP - FINGER_GAP
+        if unit.name == anchor:
+            break
+        x += unit.size_x + FINGER_GAP
+        previous = well_net(unit)
+    centre = ARRAY_X + (len(ARRAY) // 2 - 1) * (CAP_UNIT + CAP_GAP) + CAP_UNIT + CAP_GAP / 2
+    return max(X0, snap(centre - x))
+
+
 def row_units(entries):
     units = []
     for entry in entries:
@@ -360,9 +385,9 @@ def tap_strip(kind, x1, x2, y, net):
     return Pin(net, (x1, y + 0.02, x2, y + TAP_H - 0.02), "down")
 
 
-def draw_row(units, y0):
+def draw_row(units, y0, x_start):
     """Draws one row from its base; returns its pins and its top."""
-    pins, x, groups = [], X0, []
+    pins, x, groups = [], x_start, []
     y_active = y0 + Y_ACTIVE
     previous = None
     for unit in units:
@@ -381,7 +406,7 @@ def draw_row(units, y0):
         pins.append(tap_strip(kind, x1 - 0.6, x2 + 0.6, y0, net))
         if kind == "p":
             rect("NWell", x1 - 1.3, y0 - 0.7, x2 + 1.3, y_active + height + 0.7)
-    rect("ThickGateOx", X0 - 1.5, y0 - 0.8, x + 0.5, y_active + height + ROW_TOP + 0.3)
+    rect("ThickGateOx", x_start - 1.5, y0 - 0.8, x + 0.5, y_active + height + ROW_TOP + 0.3)
     return pins, y_active + height + ROW_TOP, x
 
 
@@ -416,6 +441,14 @@ def place_stubs(channel, bottom_y):
         return above - (len(pins) - above + sum(drop == net for drop in channel.drops))
 
     channel.nets.sort(key=side)
+    # T keeps to the channel edge on its own side with VSS beside it, so that
+    # it runs beside no bottom-plate net, which would add to Cr or Cc
+    if "T" in channel.nets:
+        channel.nets.remove("T")
+        guard = "VSS" in channel.nets and channel.nets.remove("VSS") is None
+        upper = side("T") >= 0
+        order = ["VSS", "T"] if guard else ["T"]
+        channel.nets[:] = channel.nets + order if upper else order[::-1] + channel.nets
     tracks = {net: bottom_y + CHANNEL_MARGIN + i * TRACK_PITCH for i, net in enumerate(channel.nets)}
     used, spans = [], {net: [] for net in channel.nets}
     # narrow bars choose first
@@ -622,7 +655,7 @@ def draw_load(x0, y0):
 # -----------------------------------------------------------------------------
 
 def build():
-    all_rows = [row_units(entries) for entries in ROWS]
+    all_rows = [row_units(entries) for entries, _ in ROWS]
     for name in DEVICES:
         placed = sum(1 for units in all_rows for unit in units if unit.name == name)
         assert placed == DEVICES[name][5], f"{name} placed {placed} times"
@@ -651,7 +684,7 @@ def build():
         channel_y.append(y)
         y += 2 * CHANNEL_MARGIN + len(channel.nets) * TRACK_PITCH
         if index < len(all_rows):
-            pins, y_top, _ = draw_row(all_rows[index], y)
+            pins, y_top, _ = draw_row(all_rows[index], y, row_start(all_rows[index], ROWS[index][1]))
             row_pins.append(pins)
             y = y_top + 0.5
     y_top_channel = y
@@ -663,7 +696,7 @@ def build():
     # capacitors above the last channel
     ay = y_top_channel + 9.0
     exits, x_end = draw_load(X0, ay)
-    array_exits, x_end, _ = draw_unit_array(x_end + 10.0, ay)
+    array_exits, x_end, _ = draw_unit_array(ARRAY_X, ay)
     exits += array_exits
     more, x_end = draw_half_step(x_end + 4.0, ay)
     exits += more
