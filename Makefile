@@ -36,14 +36,13 @@ tables:
 PYTHON_EXE ?= python3
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-layout: $(BUILD)/gds/integrator.gds
+# The script takes seconds, so the GDS is always drawn afresh.
+layout:
+	mkdir -p $(BUILD)/gds
+	$(PYTHON_EXE) layout/integrator.py $(BUILD)/gds/integrator.gds
 
-$(BUILD)/gds/integrator.gds: layout/integrator.py
-	mkdir -p $(dir $@)
-	$(PYTHON_EXE) layout/integrator.py $@
-
-layout-image: $(BUILD)/gds/integrator.gds
-	klayout -zz -r layout/picture.py -rd gds=$< -rd png=doc/integrator_layout.png
+layout-image: layout
+	klayout -zz -r layout/picture.py -rd gds=$(BUILD)/gds/integrator.gds -rd png=doc/integrator_layout.png
 
 # -----------------------------------------------------------------------------
 # Tests and runs
