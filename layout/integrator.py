@@ -165,9 +165,8 @@ TRIM = ["2222110.",
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
           "ThickGateOx": (44, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
           "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
-          "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0),
-          "TopMetal2": (134, 0)}
-LABEL = {"Metal3": (30, 25), "Metal4": (50, 25)}
+          "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0)}
+LABEL = {"Metal3": (30, 25)}
 
 GRID = 0.005
 FINGER_GAP = 2.0        # active to active between devices
@@ -229,26 +228,24 @@ def cut(layer, x, y, size=0.19):
 
 
 def stack(x, y, low, high, size=1.6):
-    """Via stack between two metal levels (1 Metal1 .. 7 TopMetal2) over a square."""
-    names = METALS + ["TopMetal1", "TopMetal2"]
+    """Via stack over a square, levels 1 (Metal1) to 6 (TopMetal1)."""
+    names = METALS + ["TopMetal1"]
     half = size / 2
     for level in range(low, high + 1):
-        grow = 0.5 if level >= 6 else 0.0
+        grow = 0.5 if level == 6 else 0.0
         rect(names[level - 1], x - half - grow, y - half - grow, x + half + grow, y + half + grow)
     for level in range(low, high):
         if level <= 4:
             via_array(f"Via{level}", x - half, y - half, x + half, y + half, 0.19, 0.29, 0.06)
-        elif level == 5:
-            via_array("TopVia1", x - half, y - half, x + half, y + half, 0.42, 0.42, 0.1)
         else:
-            via_array("TopVia2", x - half - 0.5, y - half - 0.5, x + half + 0.5, y + half + 0.5, 0.9, 1.06, 0.5)
+            via_array("TopVia1", x - half, y - half, x + half, y + half, 0.42, 0.42, 0.1)
 
 
 # -----------------------------------------------------------------------------
 # MOS units
 # -----------------------------------------------------------------------------
 
-library = pya.Library.library_by_name("SG13_dev")
+assert pya.Library.library_by_name("SG13_dev"), "the kit's PCell library did not load"
 pcell_cache = {}
 
 
@@ -277,18 +274,17 @@ class Unit:
         drain, gate, source, bulk = nets.split()
         self.name, self.index, self.kind, self.bulk = name, index, kind, bulk
         self.fingers = ng // units
-        assert self.fingers * units == ng, name
+        assert self.fingers * units == ng, f"{name}: {ng} fingers do not divide into {units} units"
         self.width = w / units
         self.finger_w = snap(self.width / self.fingers)
-        assert abs(self.finger_w * self.fingers - self.width) < 1e-6, name
-        self.length = l
+        assert abs(self.finger_w * self.fingers - self.width) < 1e-6, f"{name}: finger off the 10 nm grid"
         self.cell = pcell("nmosHV" if kind == "n" else "pmosHV",
                           {"w": fmt(self.width), "l": fmt(l), "ng": str(self.fingers)})
         active = shapes_of(self.cell, "Activ")
         self.active = (min(b[0] for b in active), min(b[1] for b in active),
                        max(b[2] for b in active), max(b[3] for b in active))
-        self.strips = [b for b in shapes_of(self.cell, "Metal1")]
-        self.polys = [b for b in shapes_of(self.cell, "GatPoly")]
+        self.strips = shapes_of(self.cell, "Metal1")
+        self.polys = shapes_of(self.cell, "GatPoly")
         self.nets = {"bottom": source, "top": drain, "gate": gate}
         if name in FLIPPED:
             self.nets.update(bottom=drain, top=source)
@@ -319,7 +315,6 @@ class Unit:
         rect("GatPoly", *gate)
         rect("Metal1", *gate)
         via_array("Cont", gate[0], gate[1], gate[2], gate[3], 0.16, 0.2, 0.07)
-        self.extent = (x - 0.6, y_bar_low, self.active[2] + dx + 0.6, y_gate + 0.4)
         return [Pin(self.nets["bottom"], low, "down"), Pin(self.nets["top"], high, "up"),
                 Pin(self.nets["gate"], gate, "up")]
 
@@ -336,12 +331,10 @@ class Pin:
 # -----------------------------------------------------------------------------
 
 X0 = 0.0
+ARRAY_X = X0 + CAP_LOAD + 10.0
 TAP_H = 0.4
 Y_ACTIVE = 1.55          # active bottom above the row's base
 ROW_TOP = 0.95 + 0.4     # gate bar top above the active top
-
-
-ARRAY_X = X0 + CAP_LOAD + 10.0
 
 
 def row_start(units, anchor):
@@ -401,6 +394,7 @@ def draw_row(units, y0, x_start):
         x += unit.size_x + FINGER_GAP
         previous = group
     kind = units[0].kind
+    assert all(unit.kind == kind for unit in units), "a row holds one kind of MOS"
     height = max(unit.finger_w for unit in units)
     for net, x1, x2 in groups:
         pins.append(tap_strip(kind, x1 - 0.6, x2 + 0.6, y0, net))
@@ -416,8 +410,8 @@ def draw_row(units, y0, x_start):
 
 class Channel:
     def __init__(self):
-        self.pins = []      # (net, x range, y of the pin, from below)
-        self.drops = []     # (net, x, y top) Metal4 lines from above
+        self.pins = []      # bars of the rows below and above
+        self.drops = []     # nets that come down from the capacitors
         self.nets = []
 
     def add(self, net):
@@ -657,8 +651,8 @@ def draw_load(x0, y0):
 def build():
     all_rows = [row_units(entries) for entries, _ in ROWS]
     for name in DEVICES:
-        placed = sum(1 for units in all_rows for unit in units if unit.name == name)
-        assert placed == DEVICES[name][5], f"{name} placed {placed} times"
+        placed = {unit.index for units in all_rows for unit in units if unit.name == name}
+        assert placed == set(range(DEVICES[name][5])), f"{name}: units {sorted(placed)} placed"
 
     # nets of each channel, known before any geometry
     channels = [Channel() for _ in range(len(all_rows) + 1)]
