@@ -106,6 +106,12 @@ for bit in range(6):
     DEVICES[f"XMTG{bit}"] = ("n", f"TB{bit} TN{bit} VSS VSS", TRIM_SWITCHES[bit][1], TRIM_L, 1, 1)
     inverter(f"XTI{bit}", f"TR{bit}", f"TN{bit}", "VDDA")
 
+# Dummy ends of the input-pair row, two fingers each, every terminal on the
+# tail so that LVS drops them as shorted devices
+_, _, PAIR_W, PAIR_L, PAIR_NG, _ = DEVICES["XA2.XMI1"]
+for side in ("L", "R"):
+    DEVICES[f"XA2.DUMMY{side}"] = ("p", "tail tail tail tail", 2 * PAIR_W / PAIR_NG, PAIR_L, 2, 1)
+
 PORTS = ("T OUT CIO VREF RAIL TR5 TR4 TR3 TR2 TR1 TR0 D CR_EN CH_EN RST "
          "P1 P1B P2 P2B P1E P1EB P2E P2EB IB VDDA VSS").split()
 
@@ -116,8 +122,8 @@ PORTS = ("T OUT CIO VREF RAIL TR5 TR4 TR3 TR2 TR1 TR0 D CR_EN CH_EN RST "
 # Rows from the bottom up. An entry is a device or (device, unit); a device
 # listed bare is drawn whole. The PMOS of a row are grouped by bulk net, each
 # group in its own n-well.
-PAIR = [("XA2.XMI1", 0), ("XA2.XMI2", 0), ("XA2.XMI2", 1), ("XA2.XMI1", 1),
-        ("XA2.XMI2", 2), ("XA2.XMI1", 2), ("XA2.XMI1", 3), ("XA2.XMI2", 3)]
+PAIR = ["XA2.DUMMYL", ("XA2.XMI1", 0), ("XA2.XMI2", 0), ("XA2.XMI2", 1), ("XA2.XMI1", 1),
+        ("XA2.XMI2", 2), ("XA2.XMI1", 2), ("XA2.XMI1", 3), ("XA2.XMI2", 3), "XA2.DUMMYR"]
 
 
 def gate_devices(prefix, kind):
