@@ -21,7 +21,7 @@ A lone 16.28 um cap_cmim PCell, extracted the same way, gives 1.35 fF between
 its plates besides the device, from the TopMetal1 plate's edge to the Metal5
 rim that the PCell draws 0.6 um beyond the MIM. The kit's model already holds
 a perimeter term of 0.04 fF/um (2.6 fF a unit), so about half of the extracted
-figure is counted twice. The rest comes from the straps and from the plates
+figure is probably counted twice. The rest comes from the straps and from the plates
 of neighbouring units.
 
 ## 3 Consequence
