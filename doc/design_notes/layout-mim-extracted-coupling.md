@@ -2,10 +2,10 @@
 
 ## 1 Finding
 
-The extracted integrator carries wiring capacitance between the two plates
-of every MIM group, in parallel with the cap_cmim devices. With the unit
-array as drawn, `signoff extract signoff/integrator.toml` gave the following
-plate-to-plate totals.
+The extracted integrator carries wiring capacitance between the two plates of
+every MIM group, in parallel with the cap_cmim devices. With the unit array
+as drawn, `signoff extract signoff/integrator.toml` gave the following plate-
+to-plate totals.
 
 | Plates    | Units      | Extracted | Per unit | Share of the group |
 |-----------|------------|-----------|----------|--------------------|
@@ -20,16 +20,16 @@ plate-to-plate totals.
 A lone 16.28 um cap_cmim PCell, extracted the same way, gives 1.35 fF between
 its plates besides the device, from the TopMetal1 plate's edge to the Metal5
 rim that the PCell draws 0.6 um beyond the MIM. The kit's model already holds
-a perimeter term of 0.04 fF/um (2.6 fF a unit), so about half of the extracted
-figure is probably counted twice. The rest comes from the straps and from the plates
-of neighbouring units.
+a perimeter term of 0.04 fF/um (2.6 fF a unit), so about half of the
+extracted figure is probably counted twice. The rest comes from the straps
+and from the plates of neighbouring units.
 
 ## 3 Consequence
 
 Cr, Cc and Ci rise by nearly the same fraction, so the Cr to Ci ratio (the
 integrator step) moves by less than 0.02 %. The count, however, is a ratio to
 the off-chip sensor: a Cr that reads 0.63 % high lowers the 64-cycle count at
-x = 0.75 by about 0.36, and 12 fF more on Cc shifts the zero by about 0.3 of a
-count unless the trim code is taken from the extracted Cc. A bench that
+x = 0.75 by about 0.36, and 12 fF more on Cc shifts the zero by about 0.3 of
+a count unless the trim code is taken from the extracted Cc. A bench that
 computes its expected count and trim code from the kit's nominal values will
 see both as errors once the core is simulated extracted.
