@@ -436,19 +436,17 @@ def place_stubs(channel, bottom_y):
     """Picks each pin's stub x and draws the stubs. Nets reached mostly from
     below get the low tracks, so that stubs from the two sides seldom meet."""
     def side(net):
-        pins = [pin for pin in channel.pins if pin.net == net]
-        above = sum(pin.direction == "down" for pin in pins) + sum(drop == net for drop in channel.drops)
-        return above - (len(pins) - above + sum(drop == net for drop in channel.drops))
+        above = sum(pin.net == net and pin.direction == "down" for pin in channel.pins) + channel.drops.count(net)
+        below = sum(pin.net == net and pin.direction == "up" for pin in channel.pins)
+        return above - below
 
     channel.nets.sort(key=side)
     # T keeps to the channel edge on its own side with VSS beside it, so that
     # it runs beside no bottom-plate net, which would add to Cr or Cc
     if "T" in channel.nets:
-        channel.nets.remove("T")
-        guard = "VSS" in channel.nets and channel.nets.remove("VSS") is None
-        upper = side("T") >= 0
-        order = ["VSS", "T"] if guard else ["T"]
-        channel.nets[:] = channel.nets + order if upper else order[::-1] + channel.nets
+        edge = ["VSS", "T"] if "VSS" in channel.nets else ["T"]
+        rest = [net for net in channel.nets if net not in edge]
+        channel.nets[:] = rest + edge if side("T") >= 0 else edge[::-1] + rest
     tracks = {net: bottom_y + CHANNEL_MARGIN + i * TRACK_PITCH for i, net in enumerate(channel.nets)}
     used, spans = [], {net: [] for net in channel.nets}
     # narrow bars choose first
