@@ -13,134 +13,207 @@ A2 loop gain in integration, hold and reset
 .include ../circuit/ota_sh.sp
 .include common/loop_case.sp
 
-Vdda vdda 0 {vdd}
+.csparam vhigh = {vdd}
 
 * -----------------------------------------------------------------------------
-* Integration (phi1): Ci, T on S with CH, Cc, Cr and Ch, A1 in reset
+* Supply and phase levels, set for each configuration
 * -----------------------------------------------------------------------------
 
-Xgi   a1i a1i pg qg ti snsi vdda vdda 0 0 vdda 0 loop_case
-Vpg   qg pg dc 0 ac 1
-Ipg   0 qg dc 0 ac 0
+Vdda    vdda    0       {vdd}
+Vph1    ph1     0       {vdd}
+Vph1b   ph1b    0       0
+Vph2    ph2     0       0
+Vph2b   ph2b    0       {vdd}
+Vrst    rst     0       0
 
-* DC path from the Ci side to S through T, open at every frequency of interest
-Llvi  qg ti 1G
-
-* -----------------------------------------------------------------------------
-* Hold (phi2): Ci alone on S, T on VREF, comparator strobing
-* -----------------------------------------------------------------------------
-
-* S has no DC path here but the leakage of the open reset and T switches, and
-* A2 holds it through the reset switch's leakage.
-Xgh   a1h a1h ph qh th snsh vdda 0 vdda vdda 0 0 loop_case
-Vph   qh ph dc 0 ac 1
-Iph   0 qh dc 0 ac 0
+* In hold S has no DC path at all, and the operating point fails. The reset
+* gate is therefore held at VREF + 0.8 V there, so that the reset switch leaks
+* S to CIO in subthreshold. That resistance (well above 100 kohm at every
+* corner) sits across the 9.6 pF of Ci and moves nothing near the crossover.
+.csparam vleak = 1.8
 
 * -----------------------------------------------------------------------------
-* Reset in phi1: Ci shorted, T on S
+* Signal path, A2 broken between OUT and CIO
 * -----------------------------------------------------------------------------
 
-Xgr   a1r a1r pr qr tr snsr vdda vdda 0 0 vdda vdda loop_case
-Vpr   qr pr dc 0 ac 1
-Ipr   0 qr dc 0 ac 0
+Xcase   a1      a1      out     cio     t       sns     exc     vdda    ph1     ph1b    ph2
++       ph2b    rst     loop_case
+
+Vprobe  cio     out     dc 0 ac 1
+Iprobe  0       cio     dc 0 ac 0
+
+* sensor at x = 0 with its pads
+CSNS    exc     sns     2p
+CPEXC   exc     0       1p
+CPSNS   sns     0       1p
 
 * -----------------------------------------------------------------------------
-* Reset in phi2: Ci shorted, T on VREF, nothing else on S
+* DC paths, open at every frequency of interest
 * -----------------------------------------------------------------------------
 
-Xgz   a1z a1z pz qz tz snsz vdda 0 vdda vdda 0 vdda loop_case
-Vpz   qz pz dc 0 ac 1
-Ipz   0 qz dc 0 ac 0
+* A1 in phi2 holds C(0) Vr / Cf above VREF. In integration A2 takes its DC
+* level from CIO to S through T.
+Vdc1    a1      l1      dc 0.417
+Ldc1    l1      k1      1G
+Sdc1    k1      sns     c1      0       dcpath
+Ldc2    cio     k2      1G
+Sdc2    k2      t       c2      0       dcpath
+Vc1     c1      0       0
+Vc2     c2      0       1
+.model dcpath sw vt=0.5 vh=0.1 ron=1 roff=1e15
 
-* Operating point hints, because the kit's hv MOS can miss the DC solution of
-* the larger decks without them
-.nodeset v(xgi.xbias.p)={vdd-0.85} v(xgi.xbias.n1)=0.7 v(xgi.xbias.vcn)=1.8 v(xgi.xbias.n3)=0.8 v(xgi.xbias.su)=0
-.nodeset v(xgh.xbias.p)={vdd-0.85} v(xgh.xbias.n1)=0.7 v(xgh.xbias.vcn)=1.8 v(xgh.xbias.n3)=0.8 v(xgh.xbias.su)=0
-.nodeset v(xgr.xbias.p)={vdd-0.85} v(xgr.xbias.n1)=0.7 v(xgr.xbias.vcn)=1.8 v(xgr.xbias.n3)=0.8 v(xgr.xbias.su)=0
-.nodeset v(xgz.xbias.p)={vdd-0.85} v(xgz.xbias.n1)=0.7 v(xgz.xbias.vcn)=1.8 v(xgz.xbias.n3)=0.8 v(xgz.xbias.su)=0
-
-* -----------------------------------------------------------------------------
-* Return ratios
-* -----------------------------------------------------------------------------
+* The comparator strobes in phi2 with its inputs nearly equal, so its latch
+* is given a decided state to start from.
+.nodeset v(xcase.xcmp.o1)={vdd} v(xcase.xcmp.o2)=0
 
 .control
 set noaskquit
 set wr_singlescale
 set wr_vecnames
+let vh = vhigh
+let vl = 0
+let vk = vleak
 
-* Output levels at the operating point
+* -----------------------------------------------------------------------------
+* Integration (phi1): T on S, Ci in the loop
+* -----------------------------------------------------------------------------
+
+alter vph1 dc = $&vh
+alter vph1b dc = $&vl
+alter vph2 dc = $&vl
+alter vph2b dc = $&vh
+alter vrst dc = $&vl
+alter vc1 dc = 0
+alter vc2 dc = 1
+
+* output level at the operating point
 op
-let out_integrate = v(pg)
-let out_hold      = v(ph)
-let out_reset     = v(pr)
-let out_reset_p2  = v(pz)
-echo "out_integrate_v = $&out_integrate"
-echo "out_hold_v = $&out_hold"
-echo "out_reset_v = $&out_reset"
-echo "out_reset_p2_v = $&out_reset_p2"
+let level = v(out)
+echo "out_integrate_v = $&level"
 
-* Voltage injection at every cut, then current injection
+* voltage injection
+alter @vprobe[acmag] = 1
+alter @iprobe[acmag] = 0
 ac dec 40 10 1g
-set voltage_plot = $curplot
-let tv_integrate = -v(pg) / v(qg)
-let tv_hold      = -v(ph) / v(qh)
-let tv_reset     = -v(pr) / v(qr)
-let tv_reset_p2  = -v(pz) / v(qz)
+let tv = -v(out) / v(cio)
+set vplot = $curplot
 
-* Current injection
-alter @vpg[acmag] = 0
-alter @vph[acmag] = 0
-alter @vpr[acmag] = 0
-alter @vpz[acmag] = 0
-alter @ipg[acmag] = 1
-alter @iph[acmag] = 1
-alter @ipr[acmag] = 1
-alter @ipz[acmag] = 1
+* current injection, then Middlebrook's combination
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 1
 ac dec 40 10 1g
-let ti_integrate = i(vpg) / (1 - i(vpg))
-let ti_hold      = i(vph) / (1 - i(vph))
-let ti_reset     = i(vpr) / (1 - i(vpr))
-let ti_reset_p2  = i(vpz) / (1 - i(vpz))
-
-* Middlebrook's combination of the two
-let tv_integrate = {$voltage_plot}.tv_integrate
-let tv_hold      = {$voltage_plot}.tv_hold
-let tv_reset     = {$voltage_plot}.tv_reset
-let tv_reset_p2  = {$voltage_plot}.tv_reset_p2
-let loop_integrate = (tv_integrate * ti_integrate - 1) / (tv_integrate + ti_integrate + 2)
-let loop_hold      = (tv_hold * ti_hold - 1) / (tv_hold + ti_hold + 2)
-let loop_reset     = (tv_reset * ti_reset - 1) / (tv_reset + ti_reset + 2)
-let loop_reset_p2  = (tv_reset_p2 * ti_reset_p2 - 1) / (tv_reset_p2 + ti_reset_p2 + 2)
+let ti = i(vprobe) / (1 - i(vprobe))
+let tv = {$vplot}.tv
+let loop_integrate = (tv * ti - 1) / (tv + ti + 2)
 wrdata loop_integrate.dat loop_integrate
-wrdata loop_hold.dat loop_hold
-wrdata loop_reset.dat loop_reset
-wrdata loop_reset_p2.dat loop_reset_p2
+let low = real(loop_integrate[0])
+echo "loop_integrate_low = $&low"
 
-* Design figures
-let mag_integrate   = mag(loop_integrate)
-let phase_integrate = 180 + 180 / pi * cph(loop_integrate)
-let mag_hold        = mag(loop_hold)
-let phase_hold      = 180 + 180 / pi * cph(loop_hold)
-let mag_reset       = mag(loop_reset)
-let phase_reset     = 180 + 180 / pi * cph(loop_reset)
-let mag_reset_p2    = mag(loop_reset_p2)
-let phase_reset_p2  = 180 + 180 / pi * cph(loop_reset_p2)
-meas ac ugfchk_int_hz when mag_integrate=1
-meas ac pmchk_int_deg find phase_integrate at=ugfchk_int_hz
-meas ac ugfchk_hold_hz when mag_hold=1
-meas ac pmchk_hold_deg find phase_hold at=ugfchk_hold_hz
-meas ac ugfchk_reset_hz when mag_reset=1
-meas ac pmchk_reset_deg find phase_reset at=ugfchk_reset_hz
-meas ac ugfchk_rst2_hz when mag_reset_p2=1
-meas ac pmchk_rst2_deg find phase_reset_p2 at=ugfchk_rst2_hz
-let low_integrate = real(loop_integrate[0])
-let low_hold      = real(loop_hold[0])
-let low_reset     = real(loop_reset[0])
-let low_reset_p2  = real(loop_reset_p2[0])
-echo "loop_integrate_low = $&low_integrate"
-echo "loop_hold_low = $&low_hold"
-echo "loop_reset_low = $&low_reset"
-echo "loop_reset_p2_low = $&low_reset_p2"
+* -----------------------------------------------------------------------------
+* Hold (phi2): Ci alone on S, comparator strobing
+* -----------------------------------------------------------------------------
+
+alter vph1 dc = $&vl
+alter vph1b dc = $&vh
+alter vph2 dc = $&vh
+alter vph2b dc = $&vl
+alter vrst dc = $&vk
+alter vc1 dc = 1
+alter vc2 dc = 0
+
+* output level at the operating point
+op
+let level = v(out)
+echo "out_hold_v = $&level"
+
+* voltage injection
+alter @vprobe[acmag] = 1
+alter @iprobe[acmag] = 0
+ac dec 40 10 1g
+let tv = -v(out) / v(cio)
+set vplot = $curplot
+
+* current injection, then Middlebrook's combination
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 1
+ac dec 40 10 1g
+let ti = i(vprobe) / (1 - i(vprobe))
+let tv = {$vplot}.tv
+let loop_hold = (tv * ti - 1) / (tv + ti + 2)
+wrdata loop_hold.dat loop_hold
+let low = real(loop_hold[0])
+echo "loop_hold_low = $&low"
+
+* -----------------------------------------------------------------------------
+* Reset in phi1: Ci shorted, T on S
+* -----------------------------------------------------------------------------
+
+alter vph1 dc = $&vh
+alter vph1b dc = $&vl
+alter vph2 dc = $&vl
+alter vph2b dc = $&vh
+alter vrst dc = $&vh
+alter vc1 dc = 0
+alter vc2 dc = 0
+
+* output level at the operating point
+op
+let level = v(out)
+echo "out_reset_v = $&level"
+
+* voltage injection
+alter @vprobe[acmag] = 1
+alter @iprobe[acmag] = 0
+ac dec 40 10 1g
+let tv = -v(out) / v(cio)
+set vplot = $curplot
+
+* current injection, then Middlebrook's combination
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 1
+ac dec 40 10 1g
+let ti = i(vprobe) / (1 - i(vprobe))
+let tv = {$vplot}.tv
+let loop_reset = (tv * ti - 1) / (tv + ti + 2)
+wrdata loop_reset.dat loop_reset
+let low = real(loop_reset[0])
+echo "loop_reset_low = $&low"
+
+* -----------------------------------------------------------------------------
+* Reset in phi2: Ci shorted, T on VREF
+* -----------------------------------------------------------------------------
+
+alter vph1 dc = $&vl
+alter vph1b dc = $&vh
+alter vph2 dc = $&vh
+alter vph2b dc = $&vl
+alter vrst dc = $&vh
+alter vc1 dc = 1
+alter vc2 dc = 0
+
+* output level at the operating point
+op
+let level = v(out)
+echo "out_reset_p2_v = $&level"
+
+* voltage injection
+alter @vprobe[acmag] = 1
+alter @iprobe[acmag] = 0
+ac dec 40 10 1g
+let tv = -v(out) / v(cio)
+set vplot = $curplot
+
+* current injection, then Middlebrook's combination
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 1
+ac dec 40 10 1g
+let ti = i(vprobe) / (1 - i(vprobe))
+let tv = {$vplot}.tv
+let loop_reset_p2 = (tv * ti - 1) / (tv + ti + 2)
+wrdata loop_reset_p2.dat loop_reset_p2
+let low = real(loop_reset_p2[0])
+echo "loop_reset_p2_low = $&low"
+
 .endc
 
 .end

@@ -6,10 +6,10 @@
 * carry every feedback path back to their inputs (CFO and CIO). A bench joins
 * each pair directly or through its loop probe. PH1 to PH2B and RST are DC
 * levels, so the switches sit in the configuration under test.
-.subckt loop_case A1OUT A1FB A2OUT A2FB T SNS VDDA PH1 PH1B PH2 PH2B RST csense=2p
+.subckt loop_case A1OUT A1FB A2OUT A2FB T SNS EXC VDDA PH1 PH1B PH2 PH2B RST
 
 * -----------------------------------------------------------------------------
-* Own reference, so that no AC current of one case reaches another
+* Reference through its source impedance
 * -----------------------------------------------------------------------------
 
 VREFS   vref_s  0       1.0
@@ -23,18 +23,10 @@ XBIAS   VDDA    0       ibsh    ibint   ibcmp   ibgr    bias
 XRAIL   vref    rail    ibgr    VDDA    0       gaterail
 
 * -----------------------------------------------------------------------------
-* Sensor with its pads
-* -----------------------------------------------------------------------------
-
-CSNS    exc     SNS     {csense}
-CPEXC   exc     0       1p
-CPSNS   SNS     0       1p
-
-* -----------------------------------------------------------------------------
 * Charge amplifier, integrator and comparator
 * -----------------------------------------------------------------------------
 
-XSH     exc     SNS     T       A1OUT   A1FB    vref    rail    PH1     PH1B    PH2     PH2B
+XSH     EXC     SNS     T       A1OUT   A1FB    vref    rail    PH1     PH1B    PH2     PH2B
 +       ibsh    VDDA    0       sample_hold
 * trim code 40 (101000), Cr enabled, Ch off
 XINT    T       A2OUT   A2FB    vref    rail    VDDA    0       VDDA    0       0       0
