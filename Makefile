@@ -8,7 +8,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/cdc.toml
 BUILD   := build
 
-.PHONY: all logic tables layout layout-image test conv64 signoff clean
+.PHONY: all logic tables layout layout-image test conv64 crossings signoff clean
 
 all: logic
 
@@ -54,8 +54,28 @@ test: logic
 conv64: logic
 	signoff sim $(CONFIG) conv64 --corner tt
 
-signoff: logic
+signoff: logic layout
 	signoff run $(CONFIG)
+
+# -----------------------------------------------------------------------------
+# Block benches at the crossings, outside CI (make -j2 crossings)
+# -----------------------------------------------------------------------------
+
+CROSSINGS        := x_ss_cold_high x_ff_hot_low x_ss_bcs x_ff_wcs
+CROSSING_BENCHES := startup loop_sh loop_int ota_sh_ac ota_int_ac comparator_tb clockgen_tb \
+                    levelshift_tb retime_tb
+CROSSING_RUNS    := $(foreach c,$(CROSSINGS),$(foreach b,$(CROSSING_BENCHES),$(BUILD)/crossings/$(b)@$(c).log))
+
+crossings: $(CROSSING_RUNS)
+	grep -h "^[a-z_0-9]* x_\|^row\|rror" $^ > $(BUILD)/crossings/summary.txt || true
+	cat $(BUILD)/crossings/summary.txt
+
+# A failed run leaves its log and stops nothing, so that every case is recorded.
+$(BUILD)/crossings/%.log: logic layout
+	mkdir -p $(dir $@)
+	bench=$$(echo $* | cut -d@ -f1); corner=$$(echo $* | cut -d@ -f2); \
+	signoff sim bench/crossings.toml $$bench --corner $$corner --out $(BUILD)/crossings/$* > $@ 2>&1 \
+	    || echo "$$bench $$corner: run failed" >> $@
 
 clean:
 	rm -rf $(BUILD)

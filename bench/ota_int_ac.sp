@@ -3,6 +3,9 @@ A2 open-loop gain
 * ota_int_ac.sp    A2 open-loop gain, bandwidth and output range
 * =============================================================================
 
+* A2 alone, from the integrator's schematic
+.include ../circuit/ota_int.sp
+
 * -----------------------------------------------------------------------------
 * Supplies, reference and bias
 * -----------------------------------------------------------------------------
