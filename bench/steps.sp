@@ -7,10 +7,12 @@
 * Timing
 * =============================================================================
 
-* START once, sensor from x = 0.75 to 0 after 22 cycles
+* START once, sensor from x = 0.75 to 0 after 10 cycles. At x = 0.75 the
+* first decision of 0 comes about six cycles after START, and the groups at
+* x = 0 need only a few cycles.
 .param start1 = {first}
-.param xstep  = {start1 + 22}
-.param tstop  = {(start1 + 33)*tclk}
+.param xstep  = {start1 + 10}
+.param tstop  = {(start1 + 16)*tclk}
 
 VSTART  start_s 0       PWL(0 0 {(start1-0.6)*tclk} 0 {(start1-0.6)*tclk+2n} {vddd} {(start1+0.4)*tclk} {vddd} {(start1+0.4)*tclk+2n} 0)
 RSTART  start_s start   50

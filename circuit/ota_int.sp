@@ -20,16 +20,16 @@ XMPK2 vcp  vcp  VDDA VDDA sg13_hv_pmos w=0.4u  l=1u as=0.136p ad=0.136p ps=1.48u
 * Input pair
 * -----------------------------------------------------------------------------
 
-XMT   tail IB   VDDA VDDA sg13_hv_pmos w=50u  l=1u ng=5  as=11p    ad=11p    ps=62.2u  pd=62.2u   $ 10 x XMPB, 50 uA at tt
-XMI1  fl   INP  tail tail sg13_hv_pmos w=200u l=1u ng=21 as=39.43p ad=39.43p ps=217.8u pd=217.8u  $ gm/ID 15, long for the 75 dB gain at 0.75 V out
-XMI2  fr   INN  tail tail sg13_hv_pmos w=200u l=1u ng=21 as=39.43p ad=39.43p ps=217.8u pd=217.8u  $ matches XMI1
+XMT   tail IB   VDDA VDDA sg13_hv_pmos w=75u  l=1u ng=5  as=16.5p  ad=16.5p  ps=93.3u  pd=93.3u   $ 15 x XMPB, 75 uA at tt, for phi1 settling
+XMI1  fl   INP  tail tail sg13_hv_pmos w=300u l=1u ng=31 as=59.1p  ad=59.1p  ps=326.7u pd=326.7u  $ gm/ID 15 at 37.5 uA, long for the 75 dB gain at 0.75 V out
+XMI2  fr   INN  tail tail sg13_hv_pmos w=300u l=1u ng=31 as=59.1p  ad=59.1p  ps=326.7u pd=326.7u  $ matches XMI1
 
 * -----------------------------------------------------------------------------
 * Folding sinks and cascodes
 * -----------------------------------------------------------------------------
 
-XMS1  fl   vnr  VSS  VSS  sg13_hv_nmos w=42.5u l=2u ng=5 as=9.35p ad=9.35p ps=53.2u  pd=53.2u   $ 17 x XMNR, gm/ID 8.5, half the tail plus 17.5 uA
-XMS2  fr   vnr  VSS  VSS  sg13_hv_nmos w=42.5u l=2u ng=5 as=9.35p ad=9.35p ps=53.2u  pd=53.2u   $ matches XMS1
+XMS1  fl   vnr  VSS  VSS  sg13_hv_nmos w=55u   l=2u ng=5 as=12.1p ad=12.1p ps=68.9u  pd=68.9u   $ 22 x XMNR, gm/ID 8.5, half the tail plus 17.5 uA
+XMS2  fr   vnr  VSS  VSS  sg13_hv_nmos w=55u   l=2u ng=5 as=12.1p ad=12.1p ps=68.9u  pd=68.9u   $ matches XMS1
 XMNC1 x    vcn  fl   VSS  sg13_hv_nmos w=90u   l=2u ng=9 as=18.6p ad=18.6p ps=103.7u pd=103.7u  $ gm/ID 16, long for output resistance
 XMNC2 OUT  vcn  fr   VSS  sg13_hv_nmos w=90u   l=2u ng=9 as=18.6p ad=18.6p ps=103.7u pd=103.7u  $ matches XMNC1
 

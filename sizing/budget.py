@@ -40,14 +40,35 @@ CAP_SIGMA   = 0.01     # relative, times 1/sqrt(area in um2)
 CAP_TC1     = 3.6e-6   # kit cmim_core model
 CAP_TC2     = 2e-9
 
-SWITCH_W    = 2.5e-6
+SWITCH_W    = 5e-6     # T switches
 SWITCH_L    = 0.45e-6
+RESET_W     = 2.5e-6   # A1 reset switch
 
 TAU_LATCH   = 5e-9     # assumed until the comparator is drawn
 PREAMP_GAIN = 10.0     # assumed
 T_DECIDE    = 450e-9
 
 KB = 1.380649e-23
+
+# phi1 settling
+CH_HALF     = 1.2e-12
+CL_FIXED    = 3.0e-12  # A2 fixed load
+CL_WIRE     = 0.11e-12 # comparator input and wire on A2's output
+C_T_WIRE    = 0.04e-12
+C_S_WIRE    = 0.02e-12
+ZERO_RESIDUE = 12e-15  # trim leaves Cc this far below C0
+
+# Corner, P1 to P1E delay and P1E width. The two times come from
+# `signoff sim signoff/cdc.toml clockgen_tb --corner X` (p1e_on - p1_on and
+# p1e_off - p1e_on).
+CORNERS = {
+    "tt":      ("tt", 27,  3.3, "typ", 4.8e-9, 477e-9),
+    "ss_hot":  ("ss", 125, 2.7, "wcs", 9.8e-9, 455e-9),
+    "ss_cold": ("ss", -40, 2.7, "wcs", 5.6e-9, 473e-9),
+    "ff_cold": ("ff", -40, 3.6, "bcs", 2.7e-9, 486e-9),
+}
+CAP_SCALE = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}
+CIRCUITS = Path(__file__).resolve().parent.parent / "circuit"
 
 
 def sensor(x):
@@ -76,10 +97,11 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
-def header(process, temp):
+def header(process, temp, cap="typ"):
     models = PDK / "models"
     return (f".lib {models / 'cornerMOShv.lib'} mos_{process}\n"
-            f".lib {models / 'cornerCAP.lib'} cap_typ\n"
+            f".lib {models / 'cornerRES.lib'} res_{cap}\n"
+            f".lib {models / 'cornerCAP.lib'} cap_{cap}\n"
             f".temp {temp}\n"
             f".option method=gear reltol=1e-4\n")
 
@@ -143,7 +165,7 @@ def injection_deck(process, temp):
     # A1 reset switch at three sensor values
     for index, x in enumerate((0.0, 0.5, 0.75)):
         sns, out = f"sns{index}", f"out1_{index}"
-        deck += mos(f"Mr{index}", out, "p1", sns, SWITCH_W) + mos(f"Dr{index}", sns, "p1b", sns, half)
+        deck += mos(f"Mr{index}", out, "p1", sns, RESET_W) + mos(f"Dr{index}", sns, "p1b", sns, RESET_W / 2)
         deck += (f"Cf{index} {sns} {out} {CF}\nRf{index} {sns} {out} 1G\n"
                  f"Cs{index} {sns} ref {sensor(x):.4g}\nCp{index} {sns} 0 {CPAD}\n")
         deck += ota(f"a1_{index}", sns, out, A1_DB)
@@ -170,6 +192,88 @@ def noise_deck():
     deck += (".control\nset sqrnoise\nnoise v(T) Vref dec 20 1 1e9 1\nsetplot noise2\n"
              "print onoise_total\nprint onoise_total_n.xmt2.nsg13_hv_nmos_idid\n.endc\n.end\n")
     return deck
+
+
+# The design's own bias, gate rail and OTAs at one corner: A2 and A1 as
+# followers on VREF, and one T switch with 10 mV across it.
+def phi1_deck(corner):
+    process, temp, vdd, cap = CORNERS[corner][:4]
+    deck = f"phi1 settling parameters at {corner}\n" + header(process, temp, cap)
+    deck += "".join(f".include {CIRCUITS / name}.sp\n" for name in ("bias", "gaterail", "ota_int", "ota_sh"))
+    deck += (f"Vdda vdda 0 {vdd}\nVref vref 0 {VR}\n"
+             "Xbias vdda 0 ibsh ibint ibcmp ibgr bias\n"
+             "Xrail vref rail ibgr vdda 0 gaterail\n"
+             "XLc ibcmp ibcmp vdda vdda sg13_hv_pmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u\n"
+             "Xa2 vref o2 o2 ibint vdda 0 ota_int\n"
+             "Xa1 vref o1 o1 ibsh vdda 0 ota_sh\n"
+             f"Vsw dsw 0 {VR + 0.01}\n")
+    deck += mos("Msw", "dsw", "rail", "vref", SWITCH_W)
+    deck += (f".nodeset v(xbias.p)={vdd - 0.85} v(xbias.n1)=0.7 v(xbias.vcn)=1.8 v(xbias.n3)=0.8 v(xbias.su)=0\n"
+             ".control\nop\n"
+             "let gm2 = @n.xa2.xmi2.nsg13_hv_pmos[gm]\n"
+             "let cin2 = abs(@n.xa2.xmi2.nsg13_hv_pmos[cgg])\n"
+             "let isink2 = @n.xa2.xms2.nsg13_hv_nmos[ids]\n"
+             "let gm1 = @n.xa1.xmi2.nsg13_hv_pmos[gm]\n"
+             "let isink1 = @n.xa1.xms2.nsg13_hv_nmos[ids]\n"
+             "let ron = 0.01 / abs(i(vsw))\n")
+    deck += "".join(f"echo \"{name} = $&{name}\"\n" for name in ("gm2", "cin2", "isink2", "gm1", "isink1", "ron"))
+    deck += ".endc\n.end\n"
+    return deck
+
+
+# phi1 as a transient of four nodes against VREF: A1's output OUT1 in reset
+# (slew-limited follower), T (floating until P1E), S and A2's output. At P1
+# the Cc bottom plates (and Cr's with a decision) step by VR, and EXC kicks
+# OUT1 up through the sensor. Returns the output A2 holds once T opens.
+def phi1_transient(params, corner, x, decision, step=0.05e-9):
+    lag, width = CORNERS[corner][4:]
+    scale = CAP_SCALE[CORNERS[corner][3]]
+    ch, cf, ci = CF * scale, CF * scale, CI * scale
+    cc = C0 - ZERO_RESIDUE
+    cr = CR * scale
+    c_other = cc + cr + CH_HALF * scale + C_T_WIRE
+    c_t = ch + c_other
+    cs = sensor(x)
+    c1 = cs + CPAD + ch
+    slew1 = params["isink1"] / c1
+    tau1 = c1 / params["gm1"]
+    kick = VR * cs / (cs + CPAD + ch * c_other / c_t)
+
+    v1 = cs * VR / cf + kick
+    vt = (cc * VR + decision * cr * VR + ch * kick) / c_t
+    vs = vo = 0.0
+    cl = CL_FIXED * scale + CL_WIRE
+    cs_node = params["cin2"] + C_S_WIRE
+    gm, imax, ron = params["gm2"], params["isink2"], params["ron"]
+    det = (ci + cs_node) * (cl + ci) - ci * ci
+    time = 0.0
+    while time < lag + width:
+        dv1 = -math.copysign(min(abs(v1) / tau1, slew1), v1)
+        current = (vt - vs) / ron if time >= lag else 0.0
+        dvt = (ch * dv1 - current) / c_t
+        output = -imax * math.tanh(gm * vs / imax)
+        dvs = ((cl + ci) * current + ci * output) / det
+        dvo = (ci * current + (ci + cs_node) * output) / det
+        v1 += dv1 * step
+        vt += dvt * step
+        vs += dvs * step
+        vo += dvo * step
+        time += step
+    held = vo - vs - cs_node * vs / ci
+    settled = (ch * cs * VR / cf - cc * VR - decision * cr * VR) / ci
+    return held, settled, ci
+
+
+def phi1_figures(params, corner):
+    figures = {}
+    for x in (0.0, 0.75):
+        for decision in (0, 1):
+            held, settled, ci = phi1_transient(params, corner, x, decision)
+            figures[x, decision] = (held, settled, ci * (settled - held))
+    span = figures[0.75, 0][0] - figures[0.0, 0][0]
+    reference = figures[0.75, 0][0] - figures[0.75, 1][0]
+    ideal = (figures[0.75, 0][1] - figures[0.0, 0][1]) / (figures[0.75, 0][1] - figures[0.75, 1][1])
+    return figures, span / reference / ideal - 1
 
 
 # -----------------------------------------------------------------------------
@@ -209,6 +313,10 @@ def main():
             for temp in (-40, 27, 125):
                 injection[process, temp] = simulate(folder, f"injection_{process}_{temp}",
                                                     injection_deck(process, temp), wanted)
+
+        settling = {corner: simulate(folder, f"phi1_{corner}", phi1_deck(corner),
+                                     ["gm2", "cin2", "isink2", "gm1", "isink1", "ron"])
+                    for corner in CORNERS}
 
         noise = simulate(folder, "noise", noise_deck(),
                          ["onoise_total", "onoise_total_n.xmt2.nsg13_hv_nmos_idid"])
@@ -299,7 +407,8 @@ def main():
     ratio_gain = (c75 * error75 - c0 * error0) / (c75 - c0)
     inl_a1 = N_LONG * (c75 - c0) ** 2 / (4 * a1 * CF) / (CR * VR)
     inl_a2 = N_LONG * CT * 0.25 / (a2 * CR * VR)
-    ratio_settle = accuracy * c75 / (c75 - c0)
+    settle = {corner: phi1_figures(settling[corner], corner) for corner in CORNERS}
+    ratio_settle = settle["tt"][1]
 
     # comparator
     v_min_long = VRAIL * math.exp(-T_DECIDE / TAU_LATCH) / PREAMP_GAIN
@@ -323,7 +432,7 @@ def main():
     table("8  Step ratio (bar 0.5 %)", ["term", "allocated %", "estimated %", "from"], [
         ("A1 gain", "0.08", fixed(ratio_gain * 100, 3), f"{A1_DB:.0f} dB"),
         ("CH/Cf and Cr mismatch", "0.05", fixed(sigma_ratio * 100, 3), "1 sigma"),
-        ("settling", "0.05", fixed(ratio_settle * 100, 3), "0.02 % at x = 0.75"),
+        ("settling", "0.05", fixed(ratio_settle * 100, 3), "phi1 transient model, tt (table 11)"),
         ("Cr value at typical", "0.05", "", "set by the drawn unit"),
     ])
 
@@ -342,6 +451,24 @@ def main():
         ("Cc and Cr temperature coefficient", "0.35", fixed(N_LONG * C0 / CR * cap_drift), "kit TC1 and TC2"),
         ("A1", "0.10", "", "transistor benches"),
     ])
+    rows = []
+    for corner, (figures, ratio_error) in settle.items():
+        params = settling[corner]
+        scale = CAP_SCALE[CORNERS[corner][3]]
+        c_t = CF * scale + C0 - ZERO_RESIDUE + (CR + CH_HALF) * scale + C_T_WIRE
+        beta = CI * scale / (CI * scale + c_t + params["cin2"])
+        load = CL_FIXED * scale + CL_WIRE + CI * scale * (1 - beta)
+        tau_a2 = load / (params["gm2"] * beta)
+        tau_t = params["ron"] * c_t
+        counts = N_SHORT * (0.9 * figures[0.75, 1][2] + 0.1 * figures[0.75, 0][2]) / (CR * scale * VR)
+        rows.append((corner, fixed(params["gm2"] * 1e6, 0), fixed(params["ron"] / 1e3),
+                     fixed(tau_a2 * 1e9, 1), fixed(tau_t * 1e9, 1), fixed((tau_a2 + tau_t) * 1e9, 1),
+                     fixed(figures[0.75, 0][2] * 1e15), fixed(figures[0.0, 0][2] * 1e15),
+                     fixed(figures[0.75, 1][2] * 1e15), fixed(ratio_error * 100, 3), fixed(counts)))
+    table("11 phi1 settling, transient model (charge not on Ci when P1E opens)",
+          ["corner", "A2 gm uS", "T Ron kohm", "A2 tau ns", "Ron CT ns", "tail tau ns",
+           "x 0.75 fC", "x 0 fC", "x 0.75 Cr fC", "ratio %", "count64"], rows)
+
     print(f"\nThe kT/C count noise of {noise_counts:.4f} counts rms (estimate from .noise) is left out of tables 7 to 10.")
 
 

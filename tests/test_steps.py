@@ -42,7 +42,7 @@ def record(x_pattern, swap=False):
     return {"time": time, "clk": clock, "out": out, "xsel": xsel, "cr_en": cr, "ch_en": ch, "d": d}
 
 
-PATTERN = [1] * 14 + [0] * 8
+PATTERN = [1] * 10 + [0] * 6
 
 
 def test_known_ratio(tmp_path):
