@@ -48,6 +48,6 @@ XMPC2 OUT  vcp  z    VDDA sg13_hv_pmos w=30u l=1u ng=3 as=7.2p ad=7.2p ps=41.44u
 
 * The 3 pF load sets the crossover when A2 holds (beta near 1), so the margin
 * does not depend on the comparator or on wiring.
-XCL   OUT  VSS  cap_cmim w=44.7u l=44.7u                                                 $ 3 pF, hold margin 70 deg at ff_cold
+XCL   OUT  VSS  cap_cmim w=44.7u l=44.7u                                                 $ 3 pF, hold margin 61 deg at ff_cold
 
 .ends ota_int

@@ -234,7 +234,10 @@ def phi1_transient(params, corner, x, decision, step=0.05e-9):
     c_other = cc + cr + CH_HALF * scale + C_T_WIRE
     c_t = ch + c_other
     cs = sensor(x)
-    c1 = cs + CPAD + ch
+
+    # T swings with OUT1 while A2 catches up, so A1 sees CH in series with the
+    # rest of T rather than CH alone
+    c1 = cs + CPAD + ch * c_other / c_t
     slew1 = params["isink1"] / c1
     tau1 = c1 / params["gm1"]
     kick = VR * cs / (cs + CPAD + ch * c_other / c_t)
