@@ -411,6 +411,11 @@ def main():
     inl_a1 = N_LONG * (c75 - c0) ** 2 / (4 * a1 * CF) / (CR * VR)
     inl_a2 = N_LONG * CT * 0.25 / (a2 * CR * VR)
     settle = {corner: phi1_figures(settling[corner], corner) for corner in CORNERS}
+
+    # at x = 0.75 nine cycles in ten carry a decision
+    settle_counts = {corner: N_SHORT * (0.9 * figures[0.75, 1][2] + 0.1 * figures[0.75, 0][2])
+                     / (CR * CAP_SCALE[CORNERS[corner][3]] * VR) for corner, (figures, _) in settle.items()}
+    worst_settle = max(settle_counts.values())
     ratio_settle = settle["tt"][1]
 
     # comparator
@@ -429,7 +434,8 @@ def main():
         ("quantization", "0.50", "0.50", "rounding by Ch"),
         ("offset charge, 9 fC a cycle", "0.25", fixed(N_SHORT * offset_tt / (CR * VR)), "injection, tt 27 C"),
         ("  A2 offset left for it", "", f"{offset_room / CT * 1e3:.2f} mV", "(9 fC - injection) / CT"),
-        ("gain", "0.20", fixed(N_SHORT * 0.9 * (ratio_gain + 3 * sigma_ratio)), "A1 gain, 3 sigma mismatch"),
+        ("gain", "0.20", fixed(N_SHORT * 0.9 * (ratio_gain + 3 * sigma_ratio) + worst_settle),
+         "A1 gain, 3 sigma mismatch, phi1 settling"),
     ])
 
     table("8  Step ratio (bar 0.5 %)", ["term", "allocated %", "estimated %", "from"], [
@@ -463,7 +469,7 @@ def main():
         load = CL_FIXED * scale + CL_WIRE + CI * scale * (1 - beta)
         tau_a2 = load / (params["gm2"] * beta)
         tau_t = params["ron"] * c_t
-        counts = N_SHORT * (0.9 * figures[0.75, 1][2] + 0.1 * figures[0.75, 0][2]) / (CR * scale * VR)
+        counts = settle_counts[corner]
         rows.append((corner, fixed(params["gm2"] * 1e6, 0), fixed(params["ron"] / 1e3),
                      fixed(tau_a2 * 1e9, 1), fixed(tau_t * 1e9, 1), fixed((tau_a2 + tau_t) * 1e9, 1),
                      fixed(figures[0.75, 0][2] * 1e15), fixed(figures[0.0, 0][2] * 1e15),
