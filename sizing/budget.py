@@ -69,6 +69,7 @@ CORNERS = {
 }
 CAP_SCALE = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}
 CIRCUITS = Path(__file__).resolve().parent.parent / "circuit"
+PHI1_FIGURES = ("gm2", "cin2", "isink2", "gm1", "isink1", "ron")
 
 
 def sensor(x):
@@ -196,9 +197,13 @@ def noise_deck():
 
 # The design's own bias, gate rail and OTAs at one corner: A2 and A1 as
 # followers on VREF, and one T switch with 10 mV across it.
-def phi1_deck(corner):
+def phi1_deck(corner, seed=None):
     process, temp, vdd, cap = CORNERS[corner][:4]
     deck = f"phi1 settling parameters at {corner}\n" + header(process, temp, cap)
+    if seed:
+        deck = deck.replace(f"mos_{process}\n", f"mos_{process}_mismatch\n")
+        deck = deck.replace(f"res_{cap}\n", f"res_{cap}_mismatch\n")
+        deck = deck.replace(".option ", f".option seed={seed} ")
     deck += "".join(f".include {CIRCUITS / name}.sp\n" for name in ("bias", "gaterail", "ota_int", "ota_sh"))
     deck += (f"Vdda vdda 0 {vdd}\nVref vref 0 {VR}\n"
              "Xbias vdda 0 ibsh ibint ibcmp ibgr bias\n"
@@ -215,8 +220,9 @@ def phi1_deck(corner):
              "let isink2 = @n.xa2.xms2.nsg13_hv_nmos[ids]\n"
              "let gm1 = @n.xa1.xmi2.nsg13_hv_pmos[gm]\n"
              "let isink1 = @n.xa1.xms2.nsg13_hv_nmos[ids]\n"
-             "let ron = 0.01 / abs(i(vsw))\n")
-    deck += "".join(f"echo \"{name} = $&{name}\"\n" for name in ("gm2", "cin2", "isink2", "gm1", "isink1", "ron"))
+             "let ron = 0.01 / abs(i(vsw))\n"
+             "let rail = v(rail)\n")
+    deck += "".join(f"echo \"{name} = $&{name}\"\n" for name in PHI1_FIGURES + ("rail",))
     deck += ".endc\n.end\n"
     return deck
 
@@ -302,9 +308,32 @@ def fixed(value, digits=2):
 # Budget
 # -----------------------------------------------------------------------------
 
+# Step-ratio error of the phi1 model over mismatch samples at tt. The
+# capacitors are left nominal, so the spread is that of the settling residue.
+def phi1_mismatch(samples):
+    rows, errors = [], []
+    with tempfile.TemporaryDirectory(prefix="budget_") as scratch:
+        folder = Path(scratch)
+        (folder / ".spiceinit").write_text(spiceinit())
+        for seed in range(1, samples + 1):
+            params = simulate(folder, f"phi1_seed{seed}", phi1_deck("tt", seed), PHI1_FIGURES + ("rail",))
+            figures, error = phi1_figures(params, "tt")
+            errors.append(error)
+            rows.append((seed, fixed(params["rail"], 3), fixed(params["ron"] / 1e3), fixed(params["gm2"] * 1e6, 0),
+                         fixed(figures[0.75, 0][2] * 1e15), fixed(error * 100, 3)))
+    table(f"12 phi1 settling over {samples} mismatch samples, tt (capacitors nominal)",
+          ["seed", "rail V", "T Ron kohm", "A2 gm uS", "x 0.75 fC", "ratio %"], rows)
+    print(f"\nRatio error range {(max(errors) - min(errors)) * 100:.3f} %.")
+
+
 def main():
     if not (PDK / "models" / "cornerMOShv.lib").is_file():
         sys.exit("budget: the IHP SG13G2 models are not under $PDK_ROOT")
+    if len(sys.argv) == 3 and sys.argv[1] == "--mismatch" and sys.argv[2].isdigit():
+        phi1_mismatch(int(sys.argv[2]))
+        return
+    if len(sys.argv) != 1:
+        sys.exit("usage: budget.py [--mismatch SAMPLES]")
 
     with tempfile.TemporaryDirectory(prefix="budget_") as scratch:
         folder = Path(scratch)
@@ -317,8 +346,7 @@ def main():
                 injection[process, temp] = simulate(folder, f"injection_{process}_{temp}",
                                                     injection_deck(process, temp), wanted)
 
-        settling = {corner: simulate(folder, f"phi1_{corner}", phi1_deck(corner),
-                                     ["gm2", "cin2", "isink2", "gm1", "isink1", "ron"])
+        settling = {corner: simulate(folder, f"phi1_{corner}", phi1_deck(corner), PHI1_FIGURES)
                     for corner in CORNERS}
 
         noise = simulate(folder, "noise", noise_deck(),

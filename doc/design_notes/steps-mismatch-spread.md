@@ -18,10 +18,12 @@ the switches run at only a few hundred millivolts of overdrive, so Ron moves
 by about 7 %. A2's input pair adds 3 % on gm. Each shifts the residue, and so
 the ratio.
 
-The budget's phi1 model was run on operating points drawn with the kit's
-mismatch models (seeds 1 to 8, tt) to separate the terms. The table below
-lists the spread of the rail, of Ron and of the ratio error that the model
-computes from them.
+The budget's phi1 model separates the terms when it runs on operating points
+drawn with the kit's mismatch models (`python3 sizing/budget.py --mismatch 8`,
+seeds 1 to 8 at tt, capacitors nominal). The first circuit's row below was
+made the same way on a copy of the netlists of commit cc1395a. The table
+lists the spread of the rail, of Ron, of A2's gm and of the ratio error that
+the model computes from them.
 
 | Circuit | Rail (V) | Ron (kohm) | A2 gm (uS) | Ratio error range |
 |---|---|---|---|---|
