@@ -49,8 +49,11 @@ The residue is measured by the phi1_residue testbench (signal path, bias,
 gate rail, clock generator and comparator, no logic, fixed enables). Every
 phi1 starts from a reset integrator, and the residue is Ci times the
 difference between the held step with a 500 ns phi1 and with a 4.5 us phi1.
-The table below lists the residue at x = 0.75 with the decision clear, and
-the step ratio of the short runs against the settled one.
+The testbench is not yet listed in signoff/cdc.toml, so it was run by plain
+ngspice behind the header that signoff writes for each corner (models,
+options, temperature, vdd and vddd), with the netlists of commit b882b2c. The
+table below lists the residue at x = 0.75 with the decision clear, and the
+step ratio of the short runs against the settled one.
 
 | Corner | Residue, first circuit (fC) | Residue, this circuit (fC) | Ratio, this circuit | Ratio settled |
 |---|---|---|---|---|
