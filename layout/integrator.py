@@ -29,12 +29,12 @@ DEVICES = {
     "XA2.XMNP":  ("n", "vcp vnr VSS VSS",        2.5,  2.0,  1, 1),
     "XA2.XMPK2": ("p", "vcp vcp VDDA VDDA",      0.4,  1.0,  1, 1),
     # ota_int input pair and tail
-    "XA2.XMT":   ("p", "tail IB VDDA VDDA",     50.0,  1.0,  5, 1),
-    "XA2.XMI1":  ("p", "fl VREF tail tail",    200.0,  1.0, 20, 4),
-    "XA2.XMI2":  ("p", "fr S tail tail",       200.0,  1.0, 20, 4),
+    "XA2.XMT":   ("p", "tail IB VDDA VDDA",     75.0,  1.0,  5, 1),
+    "XA2.XMI1":  ("p", "fl VREF tail tail",    300.0,  1.0, 20, 4),
+    "XA2.XMI2":  ("p", "fr S tail tail",       300.0,  1.0, 20, 4),
     # ota_int folding sinks, cascodes and mirror
-    "XA2.XMS1":  ("n", "fl vnr VSS VSS",        42.5,  2.0,  5, 1),
-    "XA2.XMS2":  ("n", "fr vnr VSS VSS",        42.5,  2.0,  5, 1),
+    "XA2.XMS1":  ("n", "fl vnr VSS VSS",        55.0,  2.0,  5, 1),
+    "XA2.XMS2":  ("n", "fr vnr VSS VSS",        55.0,  2.0,  5, 1),
     "XA2.XMNC1": ("n", "x vcn fl VSS",          90.0,  2.0,  9, 1),
     "XA2.XMNC2": ("n", "OUT vcn fr VSS",        90.0,  2.0,  9, 1),
     "XA2.XMP1":  ("p", "y x VDDA VDDA",         30.0,  1.0,  3, 1),
@@ -42,10 +42,10 @@ DEVICES = {
     "XA2.XMPC1": ("p", "x vcp y VDDA",          30.0,  1.0,  3, 1),
     "XA2.XMPC2": ("p", "OUT vcp z VDDA",        30.0,  1.0,  3, 1),
     # T switches, dummies and reset
-    "XMTV":      ("n", "T GTV VREF VSS",         2.5,  0.45, 1, 1),
-    "XMTVD":     ("n", "T GTVB T VSS",           1.25, 0.45, 1, 1),
-    "XMTS":      ("n", "T GTS S VSS",            2.5,  0.45, 1, 1),
-    "XMTSD":     ("n", "S GTSB S VSS",           1.25, 0.45, 1, 1),
+    "XMTV":      ("n", "T GTV VREF VSS",         5.0,  0.45, 1, 1),
+    "XMTVD":     ("n", "T GTVB T VSS",           2.5,  0.45, 1, 1),
+    "XMTS":      ("n", "T GTS S VSS",            5.0,  0.45, 1, 1),
+    "XMTSD":     ("n", "S GTSB S VSS",           2.5,  0.45, 1, 1),
     "XMRST":     ("n", "S RST CIO VSS",          2.0,  0.45, 1, 1),
     # bottom-plate switches
     "XMCR":      ("n", "CCB P1 VREF VSS",        4.0,  0.45, 1, 1),
