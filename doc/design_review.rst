@@ -176,3 +176,106 @@ simulated.
        accepted.
      - In cdc_ctrl now; the logic bench with START held and MODE64 changed
        is *later*.
+
+1.3  Review of the first circuit and of the revised plan
+========================================================
+
+The landed first circuit was read and run at the typical corner and at held
+cases, and the revised plan (drawn core as one cell, CI budget) was read once
+more against the specification. The F cases come from the circuit, the RR
+cases from the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - F1
+     - At x = 0 A2's output jumps +50 and -90 mV at every phi1 start and
+       recovers with a 90 ns time constant. The charge left on T at the end
+       of phi1 (14 fC at x = 0.75) is a gain error: step ratio 0.8946, count64
+       1.62 at ss_hot.
+     - high
+     - A2's tail raised from 50 to 75 uA with the pair at 300 um, and the T
+       switches widened to 5 um with 2.5 um dummies, which takes the tail on T
+       from 72 to 42 ns. The budget's phi1 model follows the slew of A1 and
+       the two time constants on T, and lies within a factor of 2 of the
+       phi1_residue testbench.
+     - steps (nominal and 20 samples), conv64 at every corner, phi1_residue
+       testbench and tests/test_budget_phi1.py.
+   * - F2
+     - The 20 step-ratio samples spread by 0.3 % each way, three times the
+       capacitor term.
+     - medium
+     - The spread came from the phi1 residue through the gate rail's replica
+       and A2's pair, not from the capacitors. Cutting the residue brought
+       the sigma to 0.034 %, so no size changed for it.
+     - steps over 20 samples; ``sizing/budget.py --mismatch``.
+   * - F3
+     - The whole-circuit transient stops with a timestep too small at
+       ff_cold, in over range and on a slow supply ramp.
+     - high
+     - The stops are failed Newton attempts on the PSP103 devices, which have
+       no voltage limiting under OSDI and are retried from the runaway
+       iterate. The converter benches keep ngspice's trtol of 1 under XSPICE
+       and a 5 ns maximum step, which carried every case that stopped before.
+     - conv64 at every corner and at 2 MHz, overrange at tt and by
+       ``make overrange`` at every corner.
+   * - F4
+     - A conversion costs 11 to 13 core-minutes, and CI about 500.
+     - high
+     - Unmet. Output cells that load nothing inside the IP were dropped, and
+       each bench runs only its own conversions, but a conversion still costs
+       about five times the budget. Larger truncation tolerances stop on F3.
+     - .ci/run prints its core-minutes; the CI budget stands open in
+       ``signoff/pending``.
+   * - F5
+     - loop_int and loop_sh rebuilt the capacitor arrays and took the
+       comparator as 50 fF.
+     - medium
+     - Both benches load the amplifiers with the blocks themselves (one
+       signal-path case held in each phase) and break A1 at CFO and A2 at CIO.
+       loop_int reaches A2 only through the integrator cell.
+     - loop_sh and loop_int at every corner, rows pm_sh, pm_int and
+       pm_int_drawn.
+   * - F6
+     - The README's first command ran six conversions before a newcomer saw
+       one count.
+     - low
+     - ``make conversion`` runs one 64-cycle conversion at tt and prints its
+       count and error.
+     - README command on a fresh clone.
+   * - RR-1
+     - The first CI budget does not close with agree at three positions and
+       the stretch row.
+     - high
+     - Budget written as runs times cost with agree at x = 0.75 only and a
+       short steps preamble. The cost of a conversion (F4) still exceeds it.
+     - .ci/run's printed core-minutes.
+   * - RR-2
+     - LVS refuses a schematic that holds ideal elements, so the drawn
+       integrator could never match while integrator.sp and ota_int.sp held
+       their estimated loads.
+     - medium
+     - The loads left both files. ota_int_ac puts its own at the pins.
+     - lvs of signoff/integrator.toml.
+   * - RR-3
+     - A planted fault in a drawn block's netlist never reaches the
+       extraction.
+     - medium
+     - The circuit fault is in ota_sh, which stays schematic (folding
+       cascodes three times too long), and is caught by pm_sh. The layout
+       fault removes a via in layout/integrator.py and is caught by LVS.
+     - faults check of both configurations.
+   * - RR-4
+     - In kind analog a row fails while its bench holds a listed cell with no
+       layout.
+     - medium
+     - signoff/integrator.toml lists the integrator alone with integrator.sp
+       and ota_int.sp as its schematic. loop_int includes bias, gaterail,
+       comparator, sample_hold and ota_sh itself.
+     - pm_int_drawn in signoff/integrator.toml.
