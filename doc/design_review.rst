@@ -203,8 +203,9 @@ cases from the plan.
      - A2's tail raised from 50 to 75 uA with the pair at 300 um, and the T
        switches widened to 5 um with 2.5 um dummies, which takes the tail on T
        from 72 to 42 ns. The budget's phi1 model follows the slew of A1 and
-       the two time constants on T, and lies within a factor of 2 of the
-       phi1_residue testbench.
+       the two time constants on T. Against the phi1_residue testbench it
+       lies within a factor of 2 at tt, ss_hot and ss_cold, and reads 3.1
+       times high at ff_cold, where both are below 0.2 fC.
      - steps (nominal and 20 samples), conv64 at every corner, phi1_residue
        testbench and tests/test_budget_phi1.py.
    * - F2
