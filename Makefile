@@ -8,7 +8,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/cdc.toml
 BUILD   := build
 
-.PHONY: all logic tables test conv64 signoff clean
+.PHONY: all logic tables test conversion conv64 overrange signoff clean
 
 all: logic
 
@@ -36,8 +36,18 @@ tables:
 test: logic
 	$(PYTHON) -m pytest -q tests
 
+# one 64-cycle conversion at x = 0.5, typical corner
+conversion: logic
+	signoff sim $(CONFIG) conversion --corner tt
+
 conv64: logic
 	signoff sim $(CONFIG) conv64 --corner tt
+
+CORNERS := tt ss_hot ss_cold ff_cold
+
+# over range and the conversion after it, every corner in turn
+overrange: logic
+	for corner in $(CORNERS); do signoff sim $(CONFIG) overrange --corner $$corner || exit 1; done
 
 signoff: logic
 	signoff run $(CONFIG)

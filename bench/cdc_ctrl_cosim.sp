@@ -39,29 +39,21 @@ Alogic [clk_d rst_n_d start_d mode64_d dec_d]
 * Digital to analog
 * -----------------------------------------------------------------------------
 
+* COUNT, DONE and OVR leave the IP for the host and load nothing inside it,
+* so the bridge drives those pins directly and only the three controls of the
+* analog core pass through output cells. This keeps 48 idle transistors out
+* of every converter bench.
 Aout_bridge
 + [count9_d count8_d count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d
 + done_d ovr_d int_rst_d cr_en_d ch_en_d]
-+ [count9_a count8_a count7_a count6_a count5_a count4_a count3_a count2_a count1_a count0_a
-+ done_a ovr_a int_rst_a cr_en_a ch_en_a] cosim_out
++ [COUNT9 COUNT8 COUNT7 COUNT6 COUNT5 COUNT4 COUNT3 COUNT2 COUNT1 COUNT0
++ DONE OVR int_rst_a cr_en_a ch_en_a] cosim_out
 .model cosim_out dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=100p t_fall=100p)
 
 * -----------------------------------------------------------------------------
 * Output cells
 * -----------------------------------------------------------------------------
 
-Xout_count9  COUNT9  count9_a  VDDD VSS sg13g2_buf_1
-Xout_count8  COUNT8  count8_a  VDDD VSS sg13g2_buf_1
-Xout_count7  COUNT7  count7_a  VDDD VSS sg13g2_buf_1
-Xout_count6  COUNT6  count6_a  VDDD VSS sg13g2_buf_1
-Xout_count5  COUNT5  count5_a  VDDD VSS sg13g2_buf_1
-Xout_count4  COUNT4  count4_a  VDDD VSS sg13g2_buf_1
-Xout_count3  COUNT3  count3_a  VDDD VSS sg13g2_buf_1
-Xout_count2  COUNT2  count2_a  VDDD VSS sg13g2_buf_1
-Xout_count1  COUNT1  count1_a  VDDD VSS sg13g2_buf_1
-Xout_count0  COUNT0  count0_a  VDDD VSS sg13g2_buf_1
-Xout_done    DONE    done_a    VDDD VSS sg13g2_buf_1
-Xout_ovr     OVR     ovr_a     VDDD VSS sg13g2_buf_1
 Xout_int_rst INT_RST int_rst_a VDDD VSS sg13g2_buf_1
 Xout_cr_en   CR_EN   cr_en_a   VDDD VSS sg13g2_buf_1
 Xout_ch_en   CH_EN   ch_en_a   VDDD VSS sg13g2_buf_1

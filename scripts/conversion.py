@@ -10,6 +10,7 @@ import numpy as np
 from wavedata import DataError, column, crossings, logged_values, main_guard, read_table, run_folder, sample, say
 
 BITS = 10
+CYCLES = 64
 
 
 def results(table, logic_high):
@@ -39,14 +40,20 @@ def main():
     expected = logged_values(folder / "run.log", "expected")
     found = results(read_table(folder / "conv.dat"), logic_high)
     for index, wanted in enumerate(expected, 1):
+        # An expected value above the cycle count marks an over-range
+        # conversion, which is judged by its count and OVR alone.
+        in_range = wanted <= CYCLES
         if index > len(found):
             say(f"count_{index}", None)
-            say("error_counts", None)
+            say(f"ovr_{index}", None)
+            if in_range:
+                say("error_counts", None)
             continue
         count, over = found[index - 1]
         say(f"count_{index}", count)
         say(f"ovr_{index}", over)
-        say("error_counts", abs(count - wanted))
+        if in_range:
+            say("error_counts", abs(count - wanted))
     if len(found) > len(expected):
         raise DataError(f"{len(found)} conversions ended, but only {len(expected)} were expected")
 

@@ -48,13 +48,18 @@ def test_over_range_flag(tmp_path):
     assert [over for _, over in conversion.results(table, HIGH)] == [0, 1, 1]
 
 
-def run(tmp_path, monkeypatch, capsys, counts, expected):
-    write_table(tmp_path / "conv.dat", record(counts))
+def figures(tmp_path, monkeypatch, capsys, counts, expected, overs=None):
+    write_table(tmp_path / "conv.dat", record(counts, overs))
     (tmp_path / "run.log").write_text("".join(f"expected_{n} = {value}\n" for n, value in enumerate(expected, 1)))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDDD", str(HIGH))
     conversion.main()
-    return [float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines() if line.startswith("error_counts")]
+    return [line.split(" = ") for line in capsys.readouterr().out.splitlines()]
+
+
+def run(tmp_path, monkeypatch, capsys, counts, expected):
+    lines = figures(tmp_path, monkeypatch, capsys, counts, expected)
+    return [float(value) for name, value in lines if name == "error_counts"]
 
 
 def test_errors_each_conversion(tmp_path, monkeypatch, capsys):
@@ -68,6 +73,19 @@ def test_error_is_absolute_both_ways(tmp_path, monkeypatch, capsys):
 def test_unfinished_conversion_gives_no_value(tmp_path, monkeypatch, capsys):
     errors = run(tmp_path, monkeypatch, capsys, [0, 20], [0.27, 19.47, 57.87])
     assert errors[:2] == pytest.approx([0.27, 0.53]) and np.isnan(errors[2])
+
+
+def test_over_range_has_count_and_flag_but_no_error(tmp_path, monkeypatch, capsys):
+    lines = dict(figures(tmp_path, monkeypatch, capsys, [64, 19], [109.3, 19.47], overs=[1, 0]))
+    assert float(lines["count_1"]) == 64 and float(lines["ovr_1"]) == 1
+    assert float(lines["count_2"]) == 19
+    assert float(lines["error_counts"]) == pytest.approx(0.47)
+
+
+def test_only_in_range_conversions_give_errors(tmp_path, monkeypatch, capsys):
+    assert run(tmp_path, monkeypatch, capsys, [19, 64], [19.47, 109.3]) == pytest.approx([0.47])
+    capsys.readouterr()
+    assert run(tmp_path, monkeypatch, capsys, [64, 20], [64.0, 19.47]) == pytest.approx([0.0, 0.53])
 
 
 def test_missing_and_garbled_input_fail(tmp_path, monkeypatch):

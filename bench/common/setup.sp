@@ -8,6 +8,7 @@
 * sensor C(x) = C0 (1 - alpha x) / (1 - x)
 .param c0     = 2p
 .param alpha  = 0.64
+.func  csense(x) {c0*(1 - alpha*x)/(1 - x)}
 .param cs1    = {c0}
 .param cs2    = {c0*(1-alpha*0.5)/(1-0.5)}
 .param cs3    = {c0*(1-alpha*0.75)/(1-0.75)}

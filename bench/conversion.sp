@@ -1,0 +1,44 @@
+* conversion: one 64-cycle conversion at x = xpos with the control logic
+
+.include common/setup.sp
+.include common/converter.sp
+
+* =============================================================================
+* Timing
+* =============================================================================
+
+.param xpos   = 0.5
+.param start1 = {first}
+.param tstop  = {(start1 + 66)*tclk}
+
+VSTART  start_s 0       PWL(0 0 {(start1-0.6)*tclk} 0 {(start1-0.6)*tclk+2n} {vddd} {(start1+0.4)*tclk} {vddd} {(start1+0.4)*tclk+2n} 0)
+RSTART  start_s start   50
+
+* =============================================================================
+* Sensor with pads
+* =============================================================================
+
+CSNS    exc     sns     {csense(xpos)}
+CPEXC   exc     0       1p
+CPSNS   sns     0       1p
+
+* =============================================================================
+* Analysis and figures
+* =============================================================================
+
+.tran 5n {tstop} 0 5n uic
+.save v(done) v(ovr) v(count0) v(count1) v(count2) v(count3) v(count4)
++     v(count5) v(count6) v(count7) v(count8) v(count9)
+
+.meas tran trim_code  param='code'
+.meas tran expected_1 param='64*(csense(xpos) - ccomp)/cref'
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata conv.dat v(done) v(ovr) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8) v(count9)
+rusage time tranpoints traniter > cost.txt
+.endc
+
+.end

@@ -1,0 +1,73 @@
+# Top level: timestep too small after a failed Newton step
+
+## Failure
+
+The whole-converter transient stopped with "Timestep too small" at ff_cold in
+the middle of a conversion, at the end of the over-range conversion at tt
+(trouble reported at node xdut.xint.xcrs.nr), and on a 100 us supply ramp
+near VDDA = 1.77 V. With the truncation tolerance raised to ngspice's default
+(`set xtrtol=7`) the stops came every few microseconds, at every corner, with
+either matrix solver and with a maximum step of 2, 5 or 20 ns.
+
+## Cause
+
+A stop of this kind is one failed Newton attempt that ngspice cannot recover
+from. The following was measured on short windows of the converter benches
+that stop within 20 s of CPU.
+
+| Observation | How it was seen |
+|---|---|
+| After the stop, 1591 of 1616 MOS terminal voltages read NaN | `show n : vgs vds vsb ids` after the failed `run` |
+| The first NaN comes from PSP103's own arithmetic, a logarithm of a negative argument | `log` of the C library wrapped in the run, first negative argument trapped under gdb |
+| At that point the Newton iterate holds thousands of volts on a few nodes, while the last accepted point is normal | the iterate read from ngspice's solution vector at the trap, mapped to node names |
+| Raising itl4 changes nothing | ngspice applies at least 100 iterations to every attempt |
+
+The nodes that ran away differed from stop to stop. At tt during reset they
+were the comparator preamplifier and latch (OA, OB, TAIL, O1) as the latch
+decided 20 ns after CLK fell. On the ff_cold supply ramp they were the
+CH_EN and CR_EN level shifters, their retiming latches and the Ch select gate.
+Other stops came at the clock generator's B2 inverter and at the bias
+start-up. Every one followed a step of 0.04 to 1 ns taken across the onset of
+a fast regenerative or high-gain transition, where the step chosen by the
+truncation error on the smooth part before it was too long.
+
+Two properties of ngspice with OSDI models turn such an attempt into a stop.
+PSP103 contains no `$limit`, so nothing bounds the Newton update, and an
+attempt that does not converge can run away within its 100 iterations. After
+a failed attempt ngspice cuts the step by eight and tries again, but OSDI
+devices are evaluated at the previous iterate (CKTrhsOld) and have no
+predictor from the last accepted state, so the retry starts from the
+runaway iterate. Once that holds a NaN every retry fails, whatever the step,
+until the step falls below its minimum. Built-in SPICE models recover from
+the same attempt because they limit their junction and gate voltages and
+predict from their stored state.
+
+How often an attempt fails depends steeply on the step at the onset of the
+edges, that is on the truncation tolerance.
+
+| Setting (tt unless noted, same windows) | Result |
+|---|---|
+| xtrtol=7, Sparse, tmax 20 ns | stops at 0.55 to 0.66 us |
+| xtrtol=7, KLU, tmax 20 ns | stops at 0.55 us |
+| xtrtol=7, Sparse or KLU, tmax 5 ns | stops at 3.0 us (over range), 4.0 us (KLU) |
+| xtrtol=7, Sparse, tmax 2 ns | stops at 11.0 us |
+| xtrtol=7, Sparse, tmax 5 ns, ff_cold at 2 MHz | stops at 0.76 us |
+| xtrtol=3, Sparse, tmax 5 ns, tt over range and ff_cold at 2 MHz | stops at 7.0 us and 0.53 us |
+| trtol 1 (XSPICE's default), tmax 5 ns, tt over range and ff_cold at 2 MHz | runs to the end of the window |
+
+A larger series resistance in the kit's cap_cmim, a second solver, a larger
+pivot threshold, an ideal supply or an asymmetric comparator only moved the
+stop. No block is at fault on its own: the comparator, the level shifters and
+the clock generator switch as designed, and their edges are what a step has
+to cross.
+
+## Fix
+
+The converter benches keep the truncation tolerance that ngspice applies
+with XSPICE devices (trtol 1), because every larger value stopped within a
+few microseconds, and the time step is held to at most 5 ns so that it cannot
+grow across a quiet half cycle into the next clock edge. RESULTS.
+
+The stops cannot be removed from the benches alone. The remedies lie in the
+simulator: a Newton limiter or a predictor for OSDI devices, or a restart of
+a failed attempt from the last accepted solution.
