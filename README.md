@@ -94,14 +94,20 @@ The IP has the following ports. Digital pins are at VDDD levels.
 
 ## 4  Getting started
 
-On a fresh machine the two commands below install what the project uses and
-then run a 64-cycle conversion at the typical corner, which prints each count
-and its error, and the tests of the measurement scripts.
+On a fresh machine the first command below installs what the project uses
+and runs one 64-cycle conversion at x = 0.5 at the typical corner, which
+prints its count and its error against 64 dC/Cr. The second runs the tests of
+the measurement scripts.
 
 ```
-bash .ci/setup && make conv64
+bash .ci/setup && make conversion
 bash .ci/setup && make test
 ```
+
+The conversion takes 13 to 16 minutes of one core (section 5). `make conv64`
+runs the three conversions of the count64 rows at tt, at 1 and at 2 MHz, and
+`make overrange` runs the over-range bench at each of the four corners in
+turn.
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog, Python 3 with
 numpy and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off
@@ -111,13 +117,45 @@ Rows not met yet are listed with their reasons in `signoff/pending`.
 
 ## 5  Simulation time
 
-One 64-cycle conversion at tt takes about 13 minutes of one core. The conv64
-bench runs three conversions (217 us of simulated time) and took about 39
-minutes of CPU in the clean-clone CI run of commit 416e7f4, read from the
-process table near its end. The cost is set by the clock edges: each one
-starts a cascade of digital transitions that takes about 300 time points, and
-the d_cosim instance makes ngspice tighten its truncation tolerance for the
-whole circuit (`doc/design_notes/top-simulation-time.md`). CI runs conv64 at
-four corners at 1 and 2 MHz, the 20 steps samples and the supply bench in
-parallel, and that run took 3745 s of wall time on 8 cores, against an aim of
-30 minutes.
+Every converter bench simulates the whole converter with the control logic
+in d_cosim, from a 1 us supply ramp and a reset of at least 5 us, and only
+the cycles its figure needs. The table below gives the cost of each bench at
+tt, read from the `cost.txt` that each bench writes (`rusage`) and, for the
+over-range bench, from the process table. The benches were those of commit
+799e53d, run with `signoff sim signoff/cdc.toml BENCH --corner tt` (conv64 at
+1 MHz only).
+
+| Bench | Conversions | Simulated | Time points | CPU |
+|---|---|---|---|---|
+| conversion (`make conversion`) | 1 at x = 0.5 | 74 us | 87,211 | 982 s |
+| overrange | 2, x = 0.85 then 0.5 | 142 us | 121,543 accepted | about 1,560 s |
+| conv64 | 3, x = 0, 0.5, 0.75 | 210 us | 245,203 | 2,428 s |
+| supply | 1 at x = 0.5 | 74 us | as conversion | as conversion |
+
+A conversion therefore costs 13 to 16 core-minutes at tt, against the
+3 core-minutes that the plan's budget assumes. conv64 gave the same counts as
+the first circuit (0, 19 and 57, errors 0.243, 0.435 and 0.820). Each clock
+edge sets off a cascade of transitions in the level shifter, the clock
+generator, the switch drivers and the comparator, which takes about 300 time
+points at trtol 1, and the time step is held to 5 ns between edges. ngspice's
+default truncation tolerance of 7 would cut the points at the edges by more
+than half, but with any tolerance above 1 the over-range and ff_cold windows
+stopped with a timestep too small within a few microseconds (design note
+"Top level: timestep too small after a failed Newton step"), so the benches
+keep trtol 1.
+
+The table below sets the CI that these costs imply against the budget of the
+plan's section 8.
+
+| Row or check | Runs | Conversions a run | Plan | At the measured cost |
+|---|---|---|---|---|
+| count64 and count64_tt | 4 corners | 3 | 36 | about 180 |
+| count64_2mhz | 4 corners | 3 | 36 | about 150 |
+| agree | 4 corners | 1 | 12 | about 55 |
+| supply | tt | 1 | 3 | about 14 |
+| overrange | tt | 2 | 6 | 26 |
+| steps | 20 samples | about 0.5 | 30 | about 160 |
+| the rest | | | 40 | about 40 |
+| total | | | 165 | about 630 |
+
+CI prints its core-minutes beside its wall time at the end of `bash .ci/run`.

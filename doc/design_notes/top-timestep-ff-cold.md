@@ -5,20 +5,19 @@
 In the clean-clone CI run of commit 416e7f4, conv64 at ff_cold stopped at
 173.5 us with "Timestep too small ... trouble with node vdda", and the 2 MHz
 run at ff_cold stopped at 18.25 us with the cause unrecorded. Both were in
-the middle of a conversion, long after the supply ramp. An earlier run of
-the tt conversion bench with trapezoidal integration also stopped this way
-at 27 us, which is why gear integration is used.
+the middle of a conversion, long after the supply ramp.
 
 ## Cause
 
-Not found yet. Both runs are at ff_cold, where the edges of the clock
-generator and the level shifters are fastest, and VDDA carries the summed
-edge currents of every block through the bench's 0.5 ohm source and 1 nF of
-board decoupling.
+A Newton attempt that ran away across the onset of a fast edge, from which
+ngspice cannot recover with OSDI devices. The design note "Top level:
+timestep too small after a failed Newton step" gives the evidence. ff_cold
+has the fastest edges and the shortest regeneration times, so the same step
+is more often too long there.
 
 ## Fix
 
-Not made yet. count64 stays on the pending list, which covers the failed
-ff_cold run, and the 2 MHz row is a stretch row that gates nothing. The next
-steps are to find the device that limits the step (ngspice's step debug on
-the saved deck) and to give VDDA a more realistic package network.
+The converter benches hold the time step to 5 ns and keep trtol 1. The
+one-conversion bench at ff_cold and 2 MHz then ran to its end (count 20
+against 21.77 expected, `signoff sim signoff/cdc.toml conversion --corner
+ff_cold --at fclk=2e6`). FFRESULT

@@ -43,17 +43,21 @@ the same attempt because they limit their junction and gate voltages and
 predict from their stored state.
 
 How often an attempt fails depends steeply on the step at the onset of the
-edges, that is on the truncation tolerance.
+edges, that is on the truncation tolerance. The table below lists the runs of
+the same windows (tt unless noted, Sparse unless noted).
 
-| Setting (tt unless noted, same windows) | Result |
-|---|---|
-| xtrtol=7, Sparse, tmax 20 ns | stops at 0.55 to 0.66 us |
-| xtrtol=7, KLU, tmax 20 ns | stops at 0.55 us |
-| xtrtol=7, Sparse or KLU, tmax 5 ns | stops at 3.0 us (over range), 4.0 us (KLU) |
-| xtrtol=7, Sparse, tmax 2 ns | stops at 11.0 us |
-| xtrtol=7, Sparse, tmax 5 ns, ff_cold at 2 MHz | stops at 0.76 us |
-| xtrtol=3, Sparse, tmax 5 ns, tt over range and ff_cold at 2 MHz | stops at 7.0 us and 0.53 us |
-| trtol 1 (XSPICE's default), tmax 5 ns, tt over range and ff_cold at 2 MHz | runs to the end of the window |
+| Truncation tolerance and options | Window | Result |
+|---|---|---|
+| xtrtol=7, tmax 20 ns | x = 0.5, 12 us | stops at 0.66 us |
+| xtrtol=7, KLU, tmax 20 ns | x = 0.5, 12 us | runs with the COUNT output cells, stops at 0.55 us without them |
+| xtrtol=7, Sparse or KLU, tmax 5 ns | x = 0.5, 12 us | runs |
+| xtrtol=7, tmax 5 ns | x = 0.85, 8 us | stops at 3.0 us, with KLU at 4.0 us |
+| xtrtol=7, KLU, tmax 2 ns | x = 0.5, 12 us | stops at 11.0 us |
+| xtrtol=7, tmax 5 ns | ff_cold, 2 MHz, 6 us | stops at 0.76 us, with KLU at 0.55 us |
+| xtrtol=3, tmax 5 ns | x = 0.85, 8 us; ff_cold, 2 MHz, 6 us | stops at 7.0 us and 0.53 us |
+| xtrtol=7, reltol=1e-4, tmax 5 ns | x = 0.85, 8 us | runs, at 10.5 s of CPU a microsecond |
+| xtrtol=7, chgtol=1e-16, tmax 5 ns | ff_cold, 2 MHz, 6 us | runs, as slowly as trtol 1 |
+| trtol 1, tmax 5 ns | x = 0.85, 4 us; ff_cold, 2 MHz, 6 us | runs |
 
 A larger series resistance in the kit's cap_cmim, a second solver, a larger
 pivot threshold, an ideal supply or an asymmetric comparator only moved the
