@@ -39,8 +39,8 @@ CPSNS   sns     0       1p
 .save v(done) v(ovr) v(count0) v(count1) v(count2) v(count3) v(count4)
 +     v(count5) v(count6) v(count7) v(count8) v(count9)
 
-* The first expected value lies above 64, which marks that conversion as over
-* range: it is judged by its count and OVR, not by an error.
+* The first expected value lies above 64, so that conversion is judged against
+* full scale, by its count and by OVR.
 .meas tran trim_code  param='code'
 .meas tran expected_1 param='64*(csense(0.85) - ccomp)/cref'
 .meas tran expected_2 param='64*(csense(0.5) - ccomp)/cref'

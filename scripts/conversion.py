@@ -40,20 +40,19 @@ def main():
     expected = logged_values(folder / "run.log", "expected")
     found = results(read_table(folder / "conv.dat"), logic_high)
     for index, wanted in enumerate(expected, 1):
-        # An expected value above the cycle count marks an over-range
-        # conversion, which is judged by its count and OVR alone.
-        in_range = wanted <= CYCLES
         if index > len(found):
             say(f"count_{index}", None)
             say(f"ovr_{index}", None)
-            if in_range:
-                say("error_counts", None)
+            say(f"error_{index}", None)
+            say("error_counts", None)
             continue
         count, over = found[index - 1]
         say(f"count_{index}", count)
         say(f"ovr_{index}", over)
-        if in_range:
-            say("error_counts", abs(count - wanted))
+        # Above full scale the count must read the cycle count, with OVR set.
+        error = abs(count - min(wanted, CYCLES))
+        say(f"error_{index}", error)
+        say("error_counts", error)
     if len(found) > len(expected):
         raise DataError(f"{len(found)} conversions ended, but only {len(expected)} were expected")
 

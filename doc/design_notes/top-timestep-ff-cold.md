@@ -17,7 +17,8 @@ is more often too long there.
 
 ## Fix
 
-The converter benches hold the time step to 5 ns and keep trtol 1. The
-one-conversion bench at ff_cold and 2 MHz then ran to its end (count 20
-against 21.77 expected, `signoff sim signoff/cdc.toml conversion --corner
-ff_cold --at fclk=2e6`). FFRESULT
+The converter benches hold the time step to 5 ns and keep trtol 1. conv64 at
+ff_cold then ran to its end (counts 0, 22 and 64 with OVR, the last against
+64.39 expected), and so did one conversion at ff_cold and 2 MHz (count 20
+against 21.77 expected, an error of 1.77 counts on the stretch row
+count64_2mhz).

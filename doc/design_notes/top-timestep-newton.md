@@ -68,10 +68,24 @@ to cross.
 ## Fix
 
 The converter benches keep the truncation tolerance that ngspice applies
-with XSPICE devices (trtol 1), because every larger value stopped within a
-few microseconds, and the time step is held to at most 5 ns so that it cannot
-grow across a quiet half cycle into the next clock edge. RESULTS.
+with XSPICE devices (trtol 1), because every larger tolerance stopped in one
+of the windows above, and hold the time step to at most 5 ns. With these
+settings the runs below went to their ends, including the three where the
+first circuit had stopped.
 
-The stops cannot be removed from the benches alone. The remedies lie in the
-simulator: a Newton limiter or a predictor for OSDI devices, or a restart of
-a failed attempt from the last accepted solution.
+| Run (`signoff sim signoff/cdc.toml ...`) | Result |
+|---|---|
+| `conv64 --corner tt`, 1 MHz | 210 us, counts 0, 19, 57 |
+| `conv64 --corner ff_cold`, 1 MHz | 210 us, counts 0, 22, 64 with OVR (expected 64.39) |
+| `conversion --corner ff_cold --at fclk=2e6` | 40 us, count 20 (expected 21.77) |
+| `overrange --corner tt` | 142 us, count 64 with OVR, then 19 (expected 19.44) |
+| `conversion --corner tt` | 74 us, count 19 |
+| `supply --corner tt` | SUPPLY |
+| `overrange --corner ff_cold` | ORFF |
+| `overrange --corner ss_cold` | ORSS |
+
+These settings make a stop rare, not impossible. The cause lies in the
+simulator, and its remedies are a Newton limiter or a predictor for OSDI
+devices, or a restart of a failed attempt from the last accepted solution.
+Once a stop cannot poison the retry, trtol 7 would halve the cost of the
+benches (design note "Top level: simulation time").
