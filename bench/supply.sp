@@ -32,9 +32,4 @@ CPSNS   sns     0       1p
 * from the accepting edge to the end of the last counted cycle
 .meas tran idd_ua avg par('-1e6*i(vdda)') from={start1*tclk} to={(start1 + 65)*tclk}
 
-.control
-run
-rusage time tranpoints traniter > cost.txt
-.endc
-
 .end

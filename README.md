@@ -130,19 +130,20 @@ over-range bench, from the process table. The benches were those of commit
 | conversion (`make conversion`) | 1 at x = 0.5 | 74 us | 87,211 | 982 s |
 | overrange | 2, x = 0.85 then 0.5 | 142 us | 121,543 accepted | about 1,560 s |
 | conv64 | 3, x = 0, 0.5, 0.75 | 210 us | 245,203 | 2,428 s |
-| supply | 1 at x = 0.5 | 74 us | as conversion | as conversion |
+| supply | 1 at x = 0.5 | 74 us | 87,211 | 787 s |
 
-A conversion therefore costs 13 to 16 core-minutes at tt, against the
-3 core-minutes that the plan's budget assumes. conv64 gave the same counts as
-the first circuit (0, 19 and 57, errors 0.243, 0.435 and 0.820). Each clock
-edge sets off a cascade of transitions in the level shifter, the clock
-generator, the switch drivers and the comparator, which takes about 300 time
-points at trtol 1, and the time step is held to 5 ns between edges. ngspice's
-default truncation tolerance of 7 would cut the points at the edges by more
-than half, but with any tolerance above 1 the over-range and ff_cold windows
-stopped with a timestep too small within a few microseconds (design note
-"Top level: timestep too small after a failed Newton step"), so the benches
-keep trtol 1.
+The conversion and supply benches took the same time points, and 982 s and
+787 s of CPU on a machine shared with other runs, so a conversion costs 13 to
+16 core-minutes at tt against the 3 core-minutes that the plan's budget
+assumes. conv64 gave the same counts as the first circuit (0, 19 and 57,
+errors 0.243, 0.435 and 0.820). Each clock edge sets off a cascade of
+transitions in the level shifter, the clock generator, the switch drivers and
+the comparator, which takes about 300 time points at trtol 1, and the time
+step is held to 5 ns between edges. ngspice's default truncation tolerance of
+7 would cut the points at the edges by more than half, but with any tolerance
+above 1 the over-range and ff_cold windows stopped with a timestep too small
+within a few microseconds (design note "Top level: timestep too small after a
+failed Newton step"), so the benches keep trtol 1.
 
 The table below sets the CI that these costs imply against the budget of the
 plan's section 8.

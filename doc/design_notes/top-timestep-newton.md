@@ -80,7 +80,7 @@ first circuit had stopped.
 | `conversion --corner ff_cold --at fclk=2e6` | 40 us, count 20 (expected 21.77) |
 | `overrange --corner tt` | 142 us, count 64 with OVR, then 19 (expected 19.44) |
 | `conversion --corner tt` | 74 us, count 19 |
-| `supply --corner tt` | SUPPLY |
+| `supply --corner tt` | 74 us (87,211 time points) |
 | `overrange --corner ff_cold` | ORFF |
 | `overrange --corner ss_cold` | ORSS |
 
