@@ -46,7 +46,9 @@ CDDD    vddd    0       1n
 VREF    vref_s  0       PWL(0 0 {tramp} 1.0)
 RREF    vref_s  vref    100
 
-VCLK    clk_s   0       PULSE(0 {vddd} {tclk/2} 2n 2n {tclk/2-2n} {tclk})
+* The clock starts once the supplies are up, on the same phase as before. Its
+* edges during the ramp stopped the 2 MHz runs with a timestep too small.
+VCLK    clk_s   0       PULSE(0 {vddd} {tclk/2 + ceil(tramp/tclk)*tclk} 2n 2n {tclk/2-2n} {tclk})
 RCLK    clk_s   clk     50
 
 VRST    rst_s   0       PWL(0 0 {trst} 0 {trst+2n} {vddd})

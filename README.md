@@ -118,8 +118,8 @@ Rows not met yet are listed with their reasons in `signoff/pending`.
 ## 5  Simulation time
 
 Every converter bench simulates the whole converter with the control logic
-in d_cosim, from a 1 us supply ramp and a reset of at least 5 us, and only
-the cycles its figure needs. The table below gives the cost of each bench at
+in d_cosim, from a 1 us supply ramp, after which the clock starts, and a
+reset of at least 5 us, and only the cycles its figure needs. The table below gives the cost of each bench at
 tt, read from the `cost.txt` that each bench writes (`rusage`) and, for the
 over-range bench, from the process table. The benches were those of commit
 799e53d, run with `signoff sim signoff/cdc.toml BENCH --corner tt` (conv64 at

@@ -70,8 +70,10 @@ to cross.
 The converter benches keep the truncation tolerance that ngspice applies
 with XSPICE devices (trtol 1), because every larger tolerance stopped in one
 of the windows above, and hold the time step to at most 5 ns. With these
-settings the runs below went to their ends, including the three where the
-first circuit had stopped.
+settings the runs below, with the benches of commit 799e53d, went to their
+ends, including the three where the first circuit had stopped. The conv64
+decks are those that `signoff sim signoff/cdc.toml conv64` writes, run at
+1 MHz only. The 100 us supply ramp was not run again.
 
 | Run (`signoff sim signoff/cdc.toml ...`) | Result |
 |---|---|
@@ -81,8 +83,14 @@ first circuit had stopped.
 | `overrange --corner tt` | 142 us, count 64 with OVR, then 19 (expected 19.44) |
 | `conversion --corner tt` | 74 us, count 19 |
 | `supply --corner tt` | 74 us (87,211 time points) |
-| `overrange --corner ff_cold` | ORFF |
-| `overrange --corner ss_cold` | ORSS |
+| `overrange --corner ff_cold` | 142 us, count 64 with OVR, then 22 (expected 21.77) |
+| `overrange --corner ss_cold` | 142 us, count 64 with OVR, then 17 (expected 17.70) |
+
+One conversion at tt and 2 MHz still stopped at 0.62 us, on a clock edge
+during the supply ramp. The bench clock therefore starts once the supplies
+are up (at 1.5 us at 1 MHz and 1.25 us at 2 MHz, on the same phase as
+before), which carried the first 3 us of that run. The runs in the
+table above were made with the clock running from the start of the ramp.
 
 These settings make a stop rare, not impossible. The cause lies in the
 simulator, and its remedies are a Newton limiter or a predictor for OSDI
