@@ -8,7 +8,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/cdc.toml
 BUILD   := build
 
-.PHONY: all logic tables layout layout-image test conv64 crossings signoff clean
+.PHONY: all logic tables layout layout-image test conversion conv64 overrange crossings signoff clean
 
 all: logic
 
@@ -51,8 +51,18 @@ layout-image: layout
 test: logic
 	$(PYTHON) -m pytest -q tests
 
-conv64: logic
+# one 64-cycle conversion at x = 0.5, typical corner
+conversion: logic layout
+	signoff sim $(CONFIG) conversion --corner tt
+
+conv64: logic layout
 	signoff sim $(CONFIG) conv64 --corner tt
+
+CORNERS := tt ss_hot ss_cold ff_cold
+
+# over range and the conversion after it, every corner in turn
+overrange: logic layout
+	for corner in $(CORNERS); do signoff sim $(CONFIG) overrange --corner $$corner || exit 1; done
 
 signoff: logic layout
 	signoff run $(CONFIG)

@@ -10,6 +10,7 @@ import numpy as np
 from wavedata import DataError, column, crossings, logged_values, main_guard, read_table, run_folder, sample, say
 
 BITS = 10
+CYCLES = 64
 
 
 def results(table, logic_high):
@@ -41,12 +42,17 @@ def main():
     for index, wanted in enumerate(expected, 1):
         if index > len(found):
             say(f"count_{index}", None)
+            say(f"ovr_{index}", None)
+            say(f"error_{index}", None)
             say("error_counts", None)
             continue
         count, over = found[index - 1]
         say(f"count_{index}", count)
         say(f"ovr_{index}", over)
-        say("error_counts", abs(count - wanted))
+        # Above full scale the count must read the cycle count, with OVR set.
+        error = abs(count - min(wanted, CYCLES))
+        say(f"error_{index}", error)
+        say("error_counts", error)
     if len(found) > len(expected):
         raise DataError(f"{len(found)} conversions ended, but only {len(expected)} were expected")
 
