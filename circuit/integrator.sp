@@ -14,30 +14,30 @@ XA2     VREF  S     OUT   IB    VDDA  VSS   ota_int
 * Ci, 24 units of 400 fF, so that one Cr step is 0.25 V. Its bottom plates
 * and the reset switch sit on CIO, joined to OUT one level up, so that a loop
 * bench can break every feedback path of A2 at that junction.
-XCI1    S     CIO   cap_cmim w=16.28u l=16.28u
-XCI2    S     CIO   cap_cmim w=16.28u l=16.28u
-XCI3    S     CIO   cap_cmim w=16.28u l=16.28u
-XCI4    S     CIO   cap_cmim w=16.28u l=16.28u
-XCI5    S     CIO   cap_cmim w=16.28u l=16.28u
-XCI6    S     CIO   cap_cmim w=16.28u l=16.28u
-XCI7    S     CIO   cap_cmim w=16.28u l=16.28u
-XCI8    S     CIO   cap_cmim w=16.28u l=16.28u
-XCI9    S     CIO   cap_cmim w=16.28u l=16.28u
-XCI10   S     CIO   cap_cmim w=16.28u l=16.28u
-XCI11   S     CIO   cap_cmim w=16.28u l=16.28u
-XCI12   S     CIO   cap_cmim w=16.28u l=16.28u
-XCI13   S     CIO   cap_cmim w=16.28u l=16.28u
-XCI14   S     CIO   cap_cmim w=16.28u l=16.28u
-XCI15   S     CIO   cap_cmim w=16.28u l=16.28u
-XCI16   S     CIO   cap_cmim w=16.28u l=16.28u
-XCI17   S     CIO   cap_cmim w=16.28u l=16.28u
-XCI18   S     CIO   cap_cmim w=16.28u l=16.28u
-XCI19   S     CIO   cap_cmim w=16.28u l=16.28u
-XCI20   S     CIO   cap_cmim w=16.28u l=16.28u
-XCI21   S     CIO   cap_cmim w=16.28u l=16.28u
-XCI22   S     CIO   cap_cmim w=16.28u l=16.28u
-XCI23   S     CIO   cap_cmim w=16.28u l=16.28u
-XCI24   S     CIO   cap_cmim w=16.28u l=16.28u
+XCI1    S     CIO   cap_cmim w=16.24u l=16.24u
+XCI2    S     CIO   cap_cmim w=16.24u l=16.24u
+XCI3    S     CIO   cap_cmim w=16.24u l=16.24u
+XCI4    S     CIO   cap_cmim w=16.24u l=16.24u
+XCI5    S     CIO   cap_cmim w=16.24u l=16.24u
+XCI6    S     CIO   cap_cmim w=16.24u l=16.24u
+XCI7    S     CIO   cap_cmim w=16.24u l=16.24u
+XCI8    S     CIO   cap_cmim w=16.24u l=16.24u
+XCI9    S     CIO   cap_cmim w=16.24u l=16.24u
+XCI10   S     CIO   cap_cmim w=16.24u l=16.24u
+XCI11   S     CIO   cap_cmim w=16.24u l=16.24u
+XCI12   S     CIO   cap_cmim w=16.24u l=16.24u
+XCI13   S     CIO   cap_cmim w=16.24u l=16.24u
+XCI14   S     CIO   cap_cmim w=16.24u l=16.24u
+XCI15   S     CIO   cap_cmim w=16.24u l=16.24u
+XCI16   S     CIO   cap_cmim w=16.24u l=16.24u
+XCI17   S     CIO   cap_cmim w=16.24u l=16.24u
+XCI18   S     CIO   cap_cmim w=16.24u l=16.24u
+XCI19   S     CIO   cap_cmim w=16.24u l=16.24u
+XCI20   S     CIO   cap_cmim w=16.24u l=16.24u
+XCI21   S     CIO   cap_cmim w=16.24u l=16.24u
+XCI22   S     CIO   cap_cmim w=16.24u l=16.24u
+XCI23   S     CIO   cap_cmim w=16.24u l=16.24u
+XCI24   S     CIO   cap_cmim w=16.24u l=16.24u
 
 XMRST   S     RST   CIO   VSS   sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ clears Ci in tens of ns, leakage at 125 C far below a count
 
@@ -60,10 +60,10 @@ XDTSD   P1E   GTSB  RAIL  VSS   integrator_railinv
 * Offset capacitor Cc, 4 units and the 6-bit trim
 * -----------------------------------------------------------------------------
 
-XCC1    T     CCB   cap_cmim w=16.28u l=16.28u
-XCC2    T     CCB   cap_cmim w=16.28u l=16.28u
-XCC3    T     CCB   cap_cmim w=16.28u l=16.28u
-XCC4    T     CCB   cap_cmim w=16.28u l=16.28u
+XCC1    T     CCB   cap_cmim w=16.24u l=16.24u
+XCC2    T     CCB   cap_cmim w=16.24u l=16.24u
+XCC3    T     CCB   cap_cmim w=16.24u l=16.24u
+XCC4    T     CCB   cap_cmim w=16.24u l=16.24u
 
 XMCR    CCB   P1    VREF  VSS   sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ Cc and the set trim bits, up to 2.2 pF, settle in a few ns
 XMCG    CCB   P2    VSS   VSS   sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ full drive to ground
@@ -173,12 +173,12 @@ XTI5    TR5   TN5   VDDA  VSS   integrator_inv
 * Reference capacitor Cr, switched by the held decision
 * -----------------------------------------------------------------------------
 
-XCR1    T     CRB   cap_cmim w=16.28u l=16.28u
-XCR2    T     CRB   cap_cmim w=16.28u l=16.28u
-XCR3    T     CRB   cap_cmim w=16.28u l=16.28u
-XCR4    T     CRB   cap_cmim w=16.28u l=16.28u
-XCR5    T     CRB   cap_cmim w=16.28u l=16.28u
-XCR6    T     CRB   cap_cmim w=16.28u l=16.28u
+XCR1    T     CRB   cap_cmim w=16.24u l=16.24u
+XCR2    T     CRB   cap_cmim w=16.24u l=16.24u
+XCR3    T     CRB   cap_cmim w=16.24u l=16.24u
+XCR4    T     CRB   cap_cmim w=16.24u l=16.24u
+XCR5    T     CRB   cap_cmim w=16.24u l=16.24u
+XCR6    T     CRB   cap_cmim w=16.24u l=16.24u
 
 XCRG    D     CR_EN CRSEL VDDA  VSS   integrator_and
 XCRS    CRSEL GRR   GGR   P1    P2B   VDDA  VSS   integrator_select
@@ -189,9 +189,9 @@ XMRG    CRB   GGR   VSS   VSS   sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p
 * Half-step capacitor Ch, first cycle only
 * -----------------------------------------------------------------------------
 
-XCH1    T     CHB   cap_cmim w=16.28u l=16.28u
-XCH2    T     CHB   cap_cmim w=16.28u l=16.28u
-XCH3    T     CHB   cap_cmim w=16.28u l=16.28u
+XCH1    T     CHB   cap_cmim w=16.24u l=16.24u
+XCH2    T     CHB   cap_cmim w=16.24u l=16.24u
+XCH3    T     CHB   cap_cmim w=16.24u l=16.24u
 
 XCHS    CH_EN GRH   GGH   P1    P2B   VDDA  VSS   integrator_select
 XMHR    CHB   GRH   VREF  VSS   sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 1.2 pF to VREF

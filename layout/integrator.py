@@ -67,7 +67,7 @@ RAILINV = (0.5, 1.0)
 GATE_LN, GATE_LP = 0.45, 0.4
 
 # capacitors: side of the 400 fF unit, of the 10 fF trim unit and of the load
-CAP_UNIT = 16.28
+CAP_UNIT = 16.24
 CAP_TRIM = 2.53
 CAP_LOAD = 44.7
 
