@@ -64,7 +64,11 @@ step ratio of the short runs against the settled one.
 
 The residue at ss_cold and ss_hot is worth 0.15 to 0.18 counts in a 64-cycle
 conversion at x = 0.75. The steps bench at tt without mismatch now gives
-0.89927.
+0.89927, and its 20 mismatch samples 0.89876 to 0.89991. The conversion bench
+at ss_hot (`signoff sim signoff/cdc.toml conv64 --corner ss_hot`, device
+sizes of commit b882b2c) counts 0, 18 and 52 against 0.24, 17.70 and 52.62, so the
+largest error fell from 1.62 to 0.62 counts. The other corners of conv64 were
+not rerun.
 
 A2's least phase margin (`signoff sim signoff/cdc.toml loop_int --corner X`)
 is 66.1 deg at tt, 70.2 deg at ss_hot, 66.5 deg at ss_cold and 60.9 deg at
