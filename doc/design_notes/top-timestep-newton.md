@@ -89,7 +89,8 @@ decks are those that `signoff sim signoff/cdc.toml conv64` writes, run at
 One conversion at tt and 2 MHz still stopped at 0.62 us, on a clock edge
 during the supply ramp. The bench clock therefore starts once the supplies
 are up (at 1.5 us at 1 MHz and 1.25 us at 2 MHz, on the same phase as
-before), which carried the first 3 us of that run. The runs in the
+before), which carried that run to its end (count 16 against 19.44 expected, a
+miss of 3.4 counts at 2 MHz that this note does not explain). The runs in the
 table above were made with the clock running from the start of the ramp.
 
 These settings make a stop rare, not impossible. The cause lies in the
