@@ -10,7 +10,6 @@ import numpy as np
 from wavedata import DataError, column, crossings, logged_values, main_guard, read_table, run_folder, sample, say
 
 BITS = 10
-CYCLES = 64
 
 
 def results(table, logic_high):
@@ -49,8 +48,7 @@ def main():
         count, over = found[index - 1]
         say(f"count_{index}", count)
         say(f"ovr_{index}", over)
-        # Above full scale the count must read the cycle count, with OVR set.
-        error = abs(count - min(wanted, CYCLES))
+        error = abs(count - wanted)
         say(f"error_{index}", error)
         say("error_counts", error)
     if len(found) > len(expected):

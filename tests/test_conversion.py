@@ -75,20 +75,20 @@ def test_unfinished_conversion_gives_no_value(tmp_path, monkeypatch, capsys):
     assert errors[:2] == pytest.approx([0.27, 0.53]) and np.isnan(errors[2])
 
 
-def test_over_range_is_judged_against_full_scale(tmp_path, monkeypatch, capsys):
+def test_over_range_reads_full_scale_with_its_flag(tmp_path, monkeypatch, capsys):
     lines = figures(tmp_path, monkeypatch, capsys, [64, 19], [109.3, 19.47], overs=[1, 0])
     named = dict(lines)
     assert float(named["count_1"]) == 64 and float(named["ovr_1"]) == 1
     assert float(named["count_2"]) == 19
     errors = [float(value) for name, value in lines if name == "error_counts"]
-    assert errors == pytest.approx([0.0, 0.47])
-    assert float(named["error_1"]) == 0 and float(named["error_2"]) == pytest.approx(0.47)
+    assert errors == pytest.approx([45.3, 0.47])
+    assert float(named["error_1"]) == pytest.approx(45.3) and float(named["error_2"]) == pytest.approx(0.47)
 
 
 def test_full_scale_error_both_ways(tmp_path, monkeypatch, capsys):
-    assert run(tmp_path, monkeypatch, capsys, [62, 64], [64.39, 66.0]) == pytest.approx([2.0, 0.0])
+    assert run(tmp_path, monkeypatch, capsys, [62, 64], [64.39, 66.0]) == pytest.approx([2.39, 2.0])
     capsys.readouterr()
-    assert run(tmp_path, monkeypatch, capsys, [64, 62], [66.0, 64.39]) == pytest.approx([0.0, 2.0])
+    assert run(tmp_path, monkeypatch, capsys, [64, 62], [66.0, 64.39]) == pytest.approx([2.0, 2.39])
 
 
 def test_missing_and_garbled_input_fail(tmp_path, monkeypatch):
