@@ -33,3 +33,14 @@ x = 0.75 by about 0.36, and 12 fF more on Cc shifts the zero by about 0.3 of
 a count unless the trim code is taken from the extracted Cc. A bench that
 computes its expected count and trim code from the kit's nominal values will
 see both as errors once the core is simulated extracted.
+
+## 4 Fix
+
+Every array unit is drawn at 16.24 um in place of 16.28 um. Re-extracted,
+the plate-to-plate capacitance is 1.98 fF a Cr unit, 2.47 fF a Cc unit,
+1.90 fF a Ci unit and 0.58 to 0.60 fF a trim unit (`signoff extract
+signoff/integrator.toml`, commit da9d987), so a unit with its drawn plate
+capacitance is 400.2 fF, as the 16.28 um unit was on the schematic. The
+converter benches add 2.0 fF to each Cr unit, 2.5 fF to each Cc unit and
+0.6 fF to each trim unit when they compute the expected count and the trim
+code. The extracted steps ratio at tt moved from 0.89349 to 0.89906.
