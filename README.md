@@ -34,6 +34,20 @@ in `circuit/`, and the control logic is `logic/cdc_ctrl.sv`.
                                  INT_RST, CR_EN, CH_EN
 ```
 
+The integrator is drawn as one leaf cell by `layout/integrator.py` (`make
+layout` writes `build/gds/integrator.gds`). It holds A2 with an
+interdigitated input pair, the T, reset and bottom-plate switches with their
+gate drivers, and an 8 by 8 array of 400 fF units in which Cr, Cc and Ci
+share one centroid inside a ring of dummy units, with Ch and the 63 trim
+units beside it. A2's output (OUT) and the Ci bottom plates with the reset
+switch (CIO) are separate pins, joined in cdc_top, and the sample/hold cell
+likewise brings out A1's output and its feedback plates (CFO), so that the
+loop benches can break each amplifier's loop. `signoff/integrator.toml`
+checks the cell by DRC, LVS and extraction and holds A2's phase margin on
+the extracted cell. The figure below shows the layout.
+
+![Integrator layout](doc/integrator_layout.png)
+
 ## 2  Results
 
 The table below is signoff's specification table from `bash .ci/run` (which
