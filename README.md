@@ -50,22 +50,30 @@ the extracted cell. The figure below shows the layout.
 
 ## 2  Results
 
-The table below is signoff's specification table from `bash .ci/run` (which
-runs `signoff run signoff/cdc.toml`) in a fresh clone of commit 416e7f4. Every
-transistor figure comes from the schematic netlists, because no block is
-drawn yet. The verdict of that run was SIGNOFF OPEN, and every row that is
-not met stands in `signoff/pending` with its reason.
+The table below is signoff's specification table from `bash .ci/run` in a
+fresh clone of commit a0515c8, beside a copy of shared/ with an empty HOME
+(CI wall time 5942 s, 566 core-minutes). In that configuration the
+integrator is the drawn cell, extracted by signoff, and every other block is
+its schematic netlist, so count64, count64_tt, count64_2mhz, steps, pm_int,
+supply and the over-range rows are figures of the extracted core, and pm_sh
+and startup are schematic figures (signoff's status column says "on the
+schematic" for every row of a configuration of kind models). That run ended
+in SIGNOFF FAIL for signoff/cdc.toml, because sample 4 of the steps row
+stopped with a timestep too small at 15.5 us and gave no value. The other 19
+samples lay from 0.89839 to 0.89969. The row has since been added to
+`signoff/pending` with that reason, which changes the verdict to SIGNOFF OPEN
+and no figure. Every other row that is not met stands there too.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 64-cycle count against 64 dC/Cr at x = 0, 0.5, 0.75, typical | at most 1 | 0.8195 | counts | tt | 0.24285 | 0.8195 | met on the schematic |
-| 64-cycle count against 64 dC/Cr at x = 0, 0.5, 0.75, core extracted | at most 1 |  | counts |  |  |  | not measured |
-| 64-cycle count with a 2 MHz clock | at most 1 |  | counts |  |  |  | not measured (stretch) |
-| charge-amplifier OTA phase margin, real load | at least 55 | 73.888 | deg | ff_cold | 73.888 | 96.266 | met on the schematic |
-| integrator OTA phase margin, real load | at least 55 | 69.513 | deg | ff_cold | 69.513 | 115.71 | met on the schematic |
+| 64-cycle count against 64 dC/Cr at x = 0, 0.5, 0.75, typical | at most 1 | 0.5995 | counts | tt | 0.0201 | 0.5995 | met on the schematic |
+| 64-cycle count against 64 dC/Cr at x = 0, 0.5, 0.75, core extracted | at most 1 | 0.6485 | counts | ss_hot | 0.0201 | 0.6485 | met on the schematic |
+| 64-cycle count with a 2 MHz clock | at most 1 | 52.576 | counts | ss_cold fclk=2000000.0 | 0.18465 | 52.576 | missed on the schematic (stretch) |
+| charge-amplifier OTA phase margin, real load | at least 55 | 74.446 | deg | ff_cold | 74.446 | 95.245 | met on the schematic |
+| integrator OTA phase margin, real load | at least 55 | 62.051 | deg | ff_cold | 62.051 | 113.73 | met on the schematic |
 | bias start-up after a supply ramp | at most 20 | 0 | us | tt | 0 | 0 | met on the schematic |
-| integrator step difference x = 0.75 to 0 over the Cr step, 20 mismatch samples | at least 0.8955, at most 0.9045 | 0.89161 |  | tt sample 15 | 0.89161 | 0.89699 | missed on the schematic |
-| VDDA supply current during conversion, 3.3 V, 27 C | at most 350 | 290.8 | uA | tt | 290.8 | 290.8 | met on the schematic |
+| integrator step difference x = 0.75 to 0 over the Cr step, 20 mismatch samples | at least 0.8955, at most 0.9045 |  |  |  |  |  | not measured |
+| VDDA supply current during conversion, 3.3 V, 27 C | at most 350 | 316.87 | uA | tt | 316.87 | 316.87 | met on the schematic |
 | count INL of 1024, each corner's parameters | at most 2 |  | counts |  |  |  | not measured |
 | linearized pressure error over x = 0 to 0.75, with quantization | at most 1.5 |  | %FS |  |  |  | not measured |
 | zero-pressure count drift of 1024 over 2.7 to 3.6 V and -40 to 125 C | at most 2 |  | counts |  |  |  | not measured |
@@ -75,16 +83,31 @@ not met stands in `signoff/pending` with its reason.
 | routing and DRC violations of the logic | at most 0 |  |  |  |  |  | not measured |
 | worst setup slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| OVR after a 64-cycle conversion at x = 0.85 | at least 1 | 1 | bit | tt | 1 | 1 | met on the schematic |
+| COUNT after a 64-cycle conversion at x = 0.85 | at least 64, at most 64 | 64 | counts | tt | 64 | 64 | met on the schematic |
+| count against 64 dC/Cr at x = 0.5 right after the over-range conversion | at most 1 | 0.5995 | counts | tt | 0.5995 | 0.5995 | met on the schematic |
 
-At the other corners conv64 gave the following errors (counts at x = 0, 0.5
-and 0.75). The ff_cold run stopped at 173.5 us with a timestep too small.
+The drawn integrator's own configuration, signoff/integrator.toml, ended in
+SIGNOFF PASS (DRC, LVS, extraction, the planted layout fault and the row
+below) in the same run.
 
-| Corner | Errors | Counts |
-|---|---|---|
-| tt | 0.24, 0.44, 0.82 | 0, 19, 57 |
-| ss_hot | 0.24, 0.70, 1.62 | 0, 17, 51 |
-| ss_cold | 0.24, 0.70, 0.62 | 0, 17, 52 |
-| ff_cold | no value | run stopped |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| integrator OTA phase margin, drawn core extracted as its load | at least 55 | 62.051 | deg | ff_cold | 62.051 | 113.73 | met |
+
+conv64 gave the following errors and counts at x = 0, 0.5 and 0.75 in that
+run. The 2 MHz row is a stretch row and gates nothing.
+
+| Corner | Clock | Errors (counts) | Counts |
+|---|---|---|---|
+| tt | 1 MHz | 0.41, 0.60, 0.02 | 0, 19, 58 |
+| tt | 2 MHz | 0.41, 1.60, 8.98 | 0, 18, 49 |
+| ss_hot | 1 MHz | 0.18, 0.65, 0.58 | 0, 17, 52 |
+| ss_hot | 2 MHz | 0.18, 3.65, 13.58 | 0, 14, 39 |
+| ss_cold | 1 MHz | 0.18, 0.35, 0.58 | 0, 18, 52 |
+| ss_cold | 2 MHz | 0.18, 4.65, 52.58 | 0, 13, 0 |
+| ff_cold | 1 MHz | 0.45, 0.25, 0.34 | 0, 22, 64 |
+| ff_cold | 2 MHz | 0.45, 0.75, 5.34 | 0, 21, 59 |
 
 ## 3  Ports
 

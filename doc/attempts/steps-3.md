@@ -29,3 +29,11 @@ core now sits within 0.0002 of it. The 20 mismatch samples are judged in CI.
 ## Best figure
 
 0.89906 without mismatch on the extracted core, against 0.8955 to 0.9045.
+
+## CI run
+
+In the clean-clone CI run of commit a0515c8, 19 of the 20 samples lay from
+0.89839 to 0.89969 on the extracted core. Sample 4 stopped with "Timestep too
+small" at 15.5 us (the failed Newton attempt of the design note "Top level:
+timestep too small after a failed Newton step") and gave no value, so the row
+is pending on that run and not on its figure.
