@@ -8,7 +8,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/cdc.toml
 BUILD   := build
 
-.PHONY: all logic tables layout layout-image test conversion conv64 overrange crossings signoff clean
+.PHONY: all logic tables layout layout-image extract test conversion conv64 overrange crossings signoff clean
 
 all: logic
 
@@ -44,6 +44,12 @@ layout:
 layout-image: layout
 	klayout -zz -r layout/picture.py -rd gds=$(BUILD)/gds/integrator.gds -rd png=doc/integrator_layout.png
 
+# Magic writes every finger as its own device. The merged netlist is the one
+# that the converter benches simulate, through the cell's extracted key.
+extract: layout
+	signoff extract signoff/integrator.toml integrator
+	$(PYTHON) scripts/merge_fingers.py $(BUILD)/extracted/integrator.spice $(BUILD)/extracted/integrator_merged.spice
+
 # -----------------------------------------------------------------------------
 # Tests and runs
 # -----------------------------------------------------------------------------
@@ -52,19 +58,19 @@ test: logic
 	$(PYTHON) -m pytest -q tests
 
 # one 64-cycle conversion at x = 0.5, typical corner
-conversion: logic layout
+conversion: logic extract
 	signoff sim $(CONFIG) conversion --corner tt
 
-conv64: logic layout
+conv64: logic extract
 	signoff sim $(CONFIG) conv64 --corner tt
 
 CORNERS := tt ss_hot ss_cold ff_cold
 
 # over range and the conversion after it, every corner in turn
-overrange: logic layout
+overrange: logic extract
 	for corner in $(CORNERS); do signoff sim $(CONFIG) overrange --corner $$corner || exit 1; done
 
-signoff: logic layout
+signoff: logic extract
 	signoff run $(CONFIG)
 
 # -----------------------------------------------------------------------------
