@@ -31,15 +31,18 @@ def results(table, logic_high):
     return found
 
 
-def main():
-    folder = run_folder()
-    logic_high = float(os.environ.get("SIGNOFF_VDDD", "nan"))
-    if not np.isfinite(logic_high) or logic_high <= 0:
-        raise DataError("SIGNOFF_VDDD is not set")
-    expected = logged_values(folder / "run.log", "expected")
-    found = results(read_table(folder / "conv.dat"), logic_high)
+def level(name):
+    """A supply level from signoff's environment, such as SIGNOFF_VDDD."""
+    high = float(os.environ.get(name, "nan"))
+    if not np.isfinite(high) or high <= 0:
+        raise DataError(f"{name} is not set")
+    return high
+
+
+def report(found, expected):
+    """Print count, OVR and error of every conversion against its expected 64 dC/Cr (None: no result)."""
     for index, wanted in enumerate(expected, 1):
-        if index > len(found):
+        if index > len(found) or found[index - 1] is None:
             say(f"count_{index}", None)
             say(f"ovr_{index}", None)
             say(f"error_{index}", None)
@@ -53,6 +56,13 @@ def main():
         say("error_counts", error)
     if len(found) > len(expected):
         raise DataError(f"{len(found)} conversions ended, but only {len(expected)} were expected")
+
+
+def main():
+    folder = run_folder()
+    logic_high = level("SIGNOFF_VDDD")
+    expected = logged_values(folder / "run.log", "expected")
+    report(results(read_table(folder / "conv.dat"), logic_high), expected)
 
 
 if __name__ == "__main__":

@@ -92,6 +92,24 @@ def logged_values(path, prefix):
     return [found[key] for key in sorted(found)]
 
 
+def logged_value(path, name):
+    """The value of the line 'NAME = number' in a log."""
+    path = Path(path)
+    if not path.is_file():
+        raise DataError(f"{path} is missing")
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.replace("=", " = ").split()
+        if len(words) >= 3 and words[1] == "=" and words[0].lower() == name.lower():
+            try:
+                value = float(words[2])
+            except ValueError:
+                raise DataError(f"{path}: '{line.strip()}' has no number") from None
+            if not math.isfinite(value):
+                raise DataError(f"{path}: '{line.strip()}' is not finite")
+            return value
+    raise DataError(f"{path} has no line {name} = number")
+
+
 def say(name, value):
     text = "nan" if value is None or not math.isfinite(value) else f"{value:.6g}"
     print(f"{name} = {text}")

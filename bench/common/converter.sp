@@ -5,7 +5,4 @@
 .include ../cdc_ctrl_cosim.sp
 .include ../../circuit/sample_hold.sp
 .include ../../circuit/cdc_top.sp
-
-XDUT    vdda vddd 0 vref exc sns clk trim5 trim4 trim3 trim2 trim1 trim0 int_rst cr_en ch_en dec cdc_top
-XLOGIC  clk rst_n start mode64 dec count9 count8 count7 count6 count5 count4 count3 count2 count1 count0
-+       done ovr int_rst cr_en ch_en vddd 0 cdc_logic
+.include dut.sp

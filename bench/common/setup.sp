@@ -15,12 +15,15 @@
 
 * array units from the kit's area and perimeter terms at this corner, plus
 * the capacitance that the drawn array adds between the plates of each unit
-* (extracted integrator: 2.0 fF a Cr unit, 2.5 fF a Cc unit, 0.6 fF a trim unit)
+* (extracted integrator: 2.0 fF a Cr unit, 2.5 fF a Cc unit, 1.9 fF a Ci unit,
+* 0.6 fF a trim unit)
 .param ckit   = {cap_carea*16.24*16.24 + 40e-18*4*16.24}
 .param cunit  = {ckit + 2.0f}
 .param ccunit = {ckit + 2.5f}
+.param ciunit = {ckit + 1.9f}
 .param ctrim  = {cap_carea*2.53*2.53 + 40e-18*4*2.53 + 0.6f}
 .param cref   = {6*cunit}
+.param cint   = {24*ciunit}
 
 * trim code that leaves 12 fF of zero residue
 .param code   = {max(0, min(63, floor((c0 - 12f - 4*ccunit)/ctrim + 0.5)))}

@@ -1,0 +1,195 @@
+# =============================================================================
+# conv64.py    Three 64-cycle conversions side by side
+# =============================================================================
+
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from conversion import level, report, results
+from residue import fractional_count, last_strobes
+from wavedata import DataError, column, logged_value, logged_values, main_guard, read_table, run_folder, say
+
+ROOT = Path(__file__).resolve().parents[1]
+POSITIONS = (0, 0.5, 0.75)
+STOPPED = re.compile(r"timestep too small|simulation\(s\) aborted|^\s*error\b", re.IGNORECASE | re.MULTILINE)
+
+
+@dataclass
+class Outcome:
+    count: int
+    over: int
+    expected: float
+    fraction: float
+
+
+def environment_file(name):
+    value = os.environ.get(name)
+    if not value:
+        raise DataError(f"{name} is not set")
+    if not Path(value).is_file():
+        raise DataError(f"{name} names {value}, which is missing")
+    return Path(value)
+
+
+def clock_frequency():
+    """The clock that the row asks for with at = {fclk = ...}, else 1 MHz."""
+    text = os.environ.get("SIGNOFF_FCLK", "").strip()
+    if not text:
+        return 1e6
+    try:
+        fclk = float(text)
+    except ValueError:
+        raise DataError(f"SIGNOFF_FCLK = {text} is not a number") from None
+    if not fclk > 0:
+        raise DataError(f"SIGNOFF_FCLK = {text} is not a frequency")
+    return fclk
+
+
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+
+def write_logic(folder):
+    """The logic's d_cosim wrapper, with the compiled logic beside it in the run's folder.
+
+    ngspice neither expands $ROOT nor keeps the case of a path inside a model
+    string, so each run reads its own copy of the vvp by a relative name.
+    """
+    compiled = ROOT / "build" / "logic" / "cdc_ctrl.vvp"
+    if not compiled.is_file():
+        raise DataError(f"{compiled} is missing (make logic)")
+    (folder / "cdc_ctrl.vvp").write_bytes(compiled.read_bytes())
+    wrapper = (ROOT / "bench" / "cdc_ctrl_cosim.sp").read_text()
+    if "$ROOT/build/logic/cdc_ctrl.vvp" not in wrapper:
+        raise DataError("bench/cdc_ctrl_cosim.sp no longer names $ROOT/build/logic/cdc_ctrl.vvp")
+    (folder / "cdc_ctrl_cosim.sp").write_text(wrapper.replace("$ROOT/build/logic/cdc_ctrl.vvp", "./cdc_ctrl.vvp"))
+
+
+def deck(index, position, header, netlist, fclk):
+    # signoff's header sets fclk before the bench's own default in setup.sp,
+    # so the clock is set again after the body, where the last value holds.
+    return "\n".join([
+        f"* conv64: conversion {index} of {len(POSITIONS)}, 64 cycles at x = {position}",
+        f".include {header}",
+        f".include {netlist}",
+        ".include cdc_ctrl_cosim.sp",
+        f".include {ROOT / 'circuit' / 'sample_hold.sp'}",
+        f".include {ROOT / 'circuit' / 'cdc_top.sp'}",
+        f".param xpos = {position}",
+        f".include {ROOT / 'bench' / 'common' / 'conv64.sp'}",
+        f".param fclk = {fclk:.12g}",
+        ".end",
+        "",
+    ])
+
+
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+
+def check_run(folder, returncode):
+    """Raise DataError unless the run in folder ended normally and reached its stop time."""
+    log = folder / "run.log"
+    if returncode != 0:
+        raise DataError(f"ngspice exited with {returncode}; see {log}")
+    if not log.is_file():
+        raise DataError(f"{log} is missing")
+    text = log.read_text(errors="replace")
+    stop = STOPPED.search(text)
+    if stop:
+        line = text[text.rfind("\n", 0, stop.start()) + 1:text.find("\n", stop.end())].strip()
+        raise DataError(f"ngspice said '{line}'; see {log}")
+    stop_time = logged_value(log, "stop_time")
+    reached = column(read_table(folder / "conv.dat"), "time")[-1]
+    if reached < stop_time * (1 - 1e-6):
+        raise DataError(f"the run stopped at {reached * 1e6:.4g} us of {stop_time * 1e6:.4g} us; see {log}")
+
+
+def outcome(folder, logic_high, analog_high):
+    """Count, over range, expected count and fractional count of the one conversion in folder."""
+    log = folder / "run.log"
+    table = read_table(folder / "conv.dat")
+    found = results(table, logic_high)
+    if len(found) != 1:
+        raise DataError(f"{len(found)} conversions ended in {folder / 'conv.dat'}, and one was expected")
+    count, over = found[0]
+    expected = logged_values(log, "expected")[0]
+    state = last_strobes(table, logic_high, analog_high)[0]
+    fraction = fractional_count(count, state.decision, state.residue,
+                                logged_value(log, "ci_farad"), logged_value(log, "cr_farad"), state.reference)
+    return Outcome(count, over, expected, fraction)
+
+
+class Conversion:
+    """One conversion deck, run as its own ngspice process in its own folder."""
+
+    def __init__(self, folder, index, position):
+        self.folder = folder / f"conversion_{index}"
+        self.index = index
+        self.position = position
+        self.process = None
+
+    def start(self, header, netlist, fclk):
+        self.folder.mkdir(parents=True, exist_ok=True)
+        write_logic(self.folder)
+        (self.folder / "conv.sp").write_text(deck(self.index, self.position, header, netlist, fclk))
+        with open(self.folder / "run.log", "wb") as log:
+            self.process = subprocess.Popen(["ngspice", "-b", "conv.sp"], cwd=self.folder, stdin=subprocess.DEVNULL,
+                                            stdout=log, stderr=subprocess.STDOUT)
+
+    def wait(self):
+        return self.process.wait()
+
+    def stop(self):
+        if self.process and self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+
+    def finish(self, logic_high, analog_high):
+        check_run(self.folder, self.process.returncode)
+        return outcome(self.folder, logic_high, analog_high)
+
+
+# -----------------------------------------------------------------------------
+# Figures
+# -----------------------------------------------------------------------------
+
+def main():
+    folder = run_folder()
+    logic_high, analog_high = level("SIGNOFF_VDDD"), level("SIGNOFF_VDD")
+    header, netlist = environment_file("SIGNOFF_HEADER"), environment_file("SIGNOFF_NETLIST")
+    fclk = clock_frequency()
+
+    runs = [Conversion(folder, index, position) for index, position in enumerate(POSITIONS, 1)]
+    try:
+        for run in runs:
+            run.start(header, netlist, fclk)
+        for run in runs:
+            run.wait()
+    finally:
+        for run in runs:
+            run.stop()
+
+    outcomes, faults = [], []
+    for run in runs:
+        try:
+            outcomes.append(run.finish(logic_high, analog_high))
+        except DataError as error:
+            outcomes.append(None)
+            faults.append(f"conversion {run.index} at x = {run.position}: {error}")
+
+    report([(one.count, one.over) if one else None for one in outcomes],
+           [one.expected if one else float("nan") for one in outcomes])
+    for index, one in enumerate(outcomes, 1):
+        say(f"frac_{index}", one.fraction if one else None)
+    if faults:
+        raise DataError("; ".join(faults))
+
+
+if __name__ == "__main__":
+    main_guard(main)
+    sys.exit(0)

@@ -1,0 +1,87 @@
+# =============================================================================
+# test_conv64.py    Decks, run checks and figures of the conv64 command
+# =============================================================================
+
+import numpy as np
+import pytest
+
+import conv64
+from helpers import ANALOG, LAST, LOGIC, TIME, residue_record, write_table
+from wavedata import DataError
+
+LOG = "expected_1 = 1.29e+01\nci_farad = 9.6e-12\ncr_farad = 2.4e-12\nstop_time = 2.39e-05\n"
+
+
+def conversion_folder(tmp_path, count=13, log=LOG, end=None):
+    """A run folder with one conversion that ends with the given count."""
+    columns = residue_record()
+    done = columns["v(done)"] > LOGIC / 2
+    for bit in range(10):
+        columns[f"v(count{bit})"] = np.where(done, LOGIC * ((count >> bit) & 1), 0.0)
+    columns["v(ovr)"] = np.zeros_like(TIME)
+    if end is not None:
+        columns = {name: values[TIME <= end] for name, values in columns.items()}
+    write_table(tmp_path / "conv.dat", columns)
+    (tmp_path / "run.log").write_text(log)
+    return tmp_path
+
+
+def test_outcome_known_answer(tmp_path):
+    found = conv64.outcome(conversion_folder(tmp_path), LOGIC, ANALOG)
+    assert (found.count, found.over) == (13, 0)
+    assert found.expected == pytest.approx(12.9)
+    assert found.fraction == pytest.approx(12.9)
+
+
+def test_fraction_follows_count(tmp_path):
+    assert conv64.outcome(conversion_folder(tmp_path, count=20), LOGIC, ANALOG).fraction == pytest.approx(19.9)
+
+
+def test_finished_run_passes(tmp_path):
+    conv64.check_run(conversion_folder(tmp_path), 0)
+
+
+def test_failed_or_short_run_fails(tmp_path):
+    folder = conversion_folder(tmp_path)
+    with pytest.raises(DataError):
+        conv64.check_run(folder, 1)
+    (folder / "run.log").write_text(LOG + "doAnalyses: TRAN:  Timestep too small; time = 1.55e-05\n")
+    with pytest.raises(DataError):
+        conv64.check_run(folder, 0)
+    (folder / "run.log").write_text(LOG + "Error: measure  expected_1 failed!\n")
+    with pytest.raises(DataError):
+        conv64.check_run(folder, 0)
+    folder = conversion_folder(tmp_path, end=(LAST - 2) * 1e-6)
+    with pytest.raises(DataError):
+        conv64.check_run(folder, 0)
+    with pytest.raises(DataError):
+        conv64.outcome(folder, LOGIC, ANALOG)
+    (folder / "run.log").unlink()
+    with pytest.raises(DataError):
+        conv64.check_run(folder, 0)
+
+
+def test_missing_capacitance_fails(tmp_path):
+    with pytest.raises(DataError):
+        conv64.outcome(conversion_folder(tmp_path, log="expected_1 = 12.9\ncr_farad = 2.4e-12\n"), LOGIC, ANALOG)
+    with pytest.raises(DataError):
+        conv64.outcome(conversion_folder(tmp_path, log=LOG.replace("9.6e-12", "garbled")), LOGIC, ANALOG)
+
+
+def test_clock_from_row(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_FCLK", raising=False)
+    assert conv64.clock_frequency() == 1e6
+    monkeypatch.setenv("SIGNOFF_FCLK", "2000000.0")
+    assert conv64.clock_frequency() == 2e6
+    monkeypatch.setenv("SIGNOFF_FCLK", "fast")
+    with pytest.raises(DataError):
+        conv64.clock_frequency()
+
+
+def test_deck_sets_clock_after_body():
+    text = conv64.deck(2, 0.5, "/run/header.spice", "/run/cells.spice", 2e6)
+    lines = text.splitlines()
+    assert lines[0].startswith("* conv64")
+    assert lines[1] == ".include /run/header.spice" and lines[2] == ".include /run/cells.spice"
+    body = next(n for n, line in enumerate(lines) if line.endswith("bench/common/conv64.sp"))
+    assert lines.index(".param xpos = 0.5") < body < lines.index(".param fclk = 2000000")
