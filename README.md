@@ -141,10 +141,13 @@ bash .ci/setup && make conversion
 bash .ci/setup && make test
 ```
 
-The conversion takes 13 to 16 minutes of one core (section 5). `make conv64`
-runs the three conversions of the count64 rows at tt, at 1 and at 2 MHz, and
-`make overrange` runs the over-range bench at each of the four corners in
-turn.
+The conversion takes 10 to 11 minutes of one core (section 5). `make conv64`
+runs the conv64 command at tt, which runs its three conversions side by side
+at 1 MHz and another three at 2 MHz, six ngspice processes in all, and `make
+overrange` runs the over-range bench at each of the four corners in turn.
+`make extract` writes Magic's extraction of the integrator and the netlist
+with each device's parallel fingers merged into one instance, which the
+converter benches simulate.
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog, Python 3 with
 numpy and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off
@@ -156,44 +159,40 @@ Rows not met yet are listed with their reasons in `signoff/pending`.
 
 Every converter bench simulates the whole converter with the control logic
 in d_cosim, from a 1 us supply ramp, after which the clock starts, and a
-reset of at least 5 us, and only the cycles its figure needs. The table below gives the cost of each bench at
-tt, read from the `cost.txt` that each bench writes (`rusage`) and, for the
-over-range bench, from the process table. The benches were those of commit
-799e53d, run with `signoff sim signoff/cdc.toml BENCH --corner tt` (conv64 at
-1 MHz only).
+reset of at least 5 us, and only the cycles its figure needs. The integrator
+is simulated from `build/extracted/integrator_merged.spice`, Magic's
+extraction with each device's parallel fingers merged into one instance (88
+MOS instances in place of 165, with every capacitor kept), which signoff
+accepts through the cell's `extracted` key after matching it to the
+schematic. The table below gives the cost of the benches at tt with that
+netlist, read from each run's `cost.txt` (`rusage`).
 
-| Bench | Conversions | Simulated | Time points | CPU |
+| Bench | Run | Simulated | CPU | Wall |
 |---|---|---|---|---|
-| conversion (`make conversion`) | 1 at x = 0.5 | 74 us | 87,211 | 982 s |
-| overrange | 2, x = 0.85 then 0.5 | 142 us | 121,543 accepted | about 1,560 s |
-| conv64 | 3, x = 0, 0.5, 0.75 | 210 us | 245,203 | 2,428 s |
-| supply | 1 at x = 0.5 | 74 us | 87,211 | 787 s |
+| conv64 at 1 MHz | 3 conversions side by side (x = 0, 0.5, 0.75) | 74 us each | 629, 665 and 665 s | 11.2 min |
+| conv64 at 2 MHz | 3 conversions side by side | 39.5 us each | 606, 616 and 623 s | 10.5 min |
+| supply | 10 cycles of a conversion at x = 0.5 | 21 us | 184 s | 3.1 min |
 
-The conversion and supply benches took the same time points, and 982 s and
-787 s of CPU on a machine shared with other runs, so a conversion costs 13 to
-16 core-minutes at tt against the 3 core-minutes that the plan's budget
-assumes. conv64 gave the same counts as the first circuit (0, 19 and 57,
-errors 0.243, 0.435 and 0.820). Each clock edge sets off a cascade of
-transitions in the level shifter, the clock generator, the switch drivers and
-the comparator, which takes about 300 time points at trtol 1, and the time
-step is held to 5 ns between edges. ngspice's default truncation tolerance of
-7 would cut the points at the edges by more than half, but with any tolerance
-above 1 the over-range and ff_cold windows stopped with a timestep too small
-within a few microseconds (design note "Top level: timestep too small after a
-failed Newton step"), so the benches keep trtol 1.
+The runs were `signoff sim signoff/cdc.toml conv64 --corner tt` (and with
+`--at fclk=2e6`) and `signoff sim signoff/cdc.toml supply --corner tt`. Each
+clock edge sets off a cascade of transitions in the level shifter, the clock
+generator, the switch drivers and the comparator, which takes about 300 time
+points at trtol 1, and the time step is held to 5 ns between edges. ngspice's
+default truncation tolerance of 7 would cut the points at the edges by more
+than half, but with any tolerance above 1 the over-range and ff_cold windows
+stopped with a timestep too small within a few microseconds (design note
+"Top level: timestep too small after a failed Newton step"), so the benches
+keep trtol 1.
 
-The table below sets the CI that these costs imply against the budget of the
-plan's section 8.
+The supply bench averages the VDDA current over ten whole cycles from the
+end of cycle 3 and stops there. It read 316.86 uA, against 316.87 uA over a
+whole conversion in the CI run of commit a0515c8. conv64 also prints the
+fractional count of each conversion from the residue on the integrator after
+the last counted strobe (frac_1 to frac_3), which read 0.309, 19.499 and
+57.857 at 1 MHz against 64 dC/Cr of 0.409, 19.600 and 57.980.
 
-| Row or check | Runs | Conversions a run | Plan | At the measured cost |
-|---|---|---|---|---|
-| count64 and count64_tt | 4 corners | 3 | 36 | about 180 |
-| count64_2mhz | 4 corners | 3 | 36 | about 150 |
-| agree | 4 corners | 1 | 12 | about 55 |
-| supply | tt | 1 | 3 | about 14 |
-| overrange | tt | 2 | 6 | 26 |
-| steps | 20 samples | about 0.5 | 30 | about 160 |
-| the rest | | | 40 | about 40 |
-| total | | | 165 | about 630 |
+CI runs the two configurations side by side and is planned at about 370
+core-minutes, 46 minutes on eight busy cores. The design note "CI schedule"
+gives the plan and how signoff orders the runs.
 
 CI prints its core-minutes beside its wall time at the end of `bash .ci/run`.

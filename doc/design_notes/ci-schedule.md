@@ -1,0 +1,88 @@
+# CI schedule
+
+## 1 How signoff runs a configuration
+
+`signoff run` hands out cores from one pool of places, set by `-j` and by
+default the number of CPUs that the process may use (eight here). Every bench
+run takes one place while it lasts, a deck and a command alike, however many
+processes the command starts. The runs are queued in the order of the rows,
+the locked rows of cdc.limits.toml first and the configuration's own rows
+after them, so the over-range bench comes last. Within a row the runs go
+corner by corner and then through the row's `at` values, and a run that two
+rows need (conv64 at one corner for count64 and agree) is made once. The
+checks other than goals and faults run at the same time and share the pool.
+The faults check runs after them and reruns each fault's row at every corner
+in a copy of the project, with the places divided among the faults. A run
+that outlasts its bench's `minutes` (30 by default) is killed with its
+process group and fails.
+
+A command bench receives a row's `at` values twice, as an environment
+variable (SIGNOFF_FCLK = 2000000.0) and as a `.param fclk` line in
+$SIGNOFF_HEADER. With no `at` value neither is set, so conv64 takes 1 MHz by
+default and sets the clock after the bench body, where the last `.param`
+holds. `signoff sim signoff/cdc.toml conv64 --corner tt` runs the point of
+every row at tt, that is the 1 MHz and the 2 MHz runs at once (six ngspice
+processes), and `--at fclk=2e6` runs only the second.
+
+These facts come from `signoff help spec`, from `signoff sim` runs of a
+short probe command and of conv64 watched in the process table, and from the
+`-j` option and the run queue in signoff's installed source, which was read
+and not changed.
+
+## 2 Consequence for CI
+
+With the default pool the first eight places of cdc.toml go to the eight
+conv64 runs (four corners at 1 and 2 MHz), which keep 24 ngspice processes
+busy on eight cores. Every other run waits until one of them ends, after
+about three conversions' worth of CPU (3c, with c the CPU of one conversion),
+and the over-range bench, whose two conversions run in series, then adds
+another 2c. With c = 10.5 core-minutes that is about 53 minutes before the
+faults check, which leaves no margin under 60.
+
+`.ci/run` therefore runs cdc.toml with `-j 64`, so that every run starts at
+once, and conv64's command runs at nice 10. The single-process benches then
+take the cores first, the over-range bench among them, and the 24
+conversions fill the rest, so the wall time approaches the CPU time divided
+by eight. integrator.toml runs beside it in the background with the default
+pool, and each configuration keeps its own exit status.
+
+## 3 Expected plan
+
+The plan below takes the measured costs of section 4 where there are any.
+The other corners of conv64, the over-range bench with the merged netlist,
+steps on the signal path and the model were not run here, so their costs are
+estimates.
+
+| Row or check | Runs | Cost a run | Core-minutes |
+|---|---|---|---|
+| conv64 at 1 MHz (count64_tt, count64, agree) | 4 | 3 conversions side by side, 10.5 to 11.1 core-minutes each at tt | about 130 |
+| conv64 at 2 MHz (count64_2mhz) | 4 | 3 conversions side by side, 10.1 to 10.4 core-minutes each at tt | about 125 |
+| overrange | 1 | 2 conversions in series, estimated from c | about 22 |
+| steps on the signal path, 20 samples | 20 | under 2 (plan) | about 30 |
+| supply over ten cycles | 1 | 3.1 core-minutes at tt | 3 |
+| model (block benches and 1024-cycle records) | 4 | plan | about 20 |
+| loops, start-up, logic bench, flow, DRC, LVS, extraction, faults, build and tests | | plan | about 40 |
+| total | | | about 370, 46 minutes at 8 busy cores |
+
+The agree row adds the model's block benches at 1 MHz as a fourth process
+beside the three conversions, and its cost is inside the model's share
+above. The over-range bench is the longest single process at about 22
+minutes, and starts at the beginning of the run. Note that the CPU time of
+a conversion grows when all eight cores are busy (the earlier landing run
+took about 1,500 s a conversion against 982 s on a quiet machine), so the
+plan keeps about ten minutes of margin for that.
+
+## 4 Measured
+
+The runs below used the finger-merged extraction of the integrator
+(`make extract`) at tt, on the machine shared with other work.
+
+| Run | Figures | CPU | Wall |
+|---|---|---|---|
+| `signoff sim signoff/cdc.toml conv64 --corner tt`, 1 MHz | counts 0, 19, 58; errors 0.409, 0.600, 0.020; frac 0.309, 19.499, 57.857 | 629, 665 and 665 s | 11.2 min |
+| `signoff sim signoff/cdc.toml conv64 --corner tt --at fclk=2e6` | counts 0, 18, 49; errors 0.409, 1.600, 8.980; frac -0.314, 18.027, 49.107 | 606, 616 and 623 s | 10.5 min |
+| `signoff sim signoff/cdc.toml supply --corner tt` | idd_ua 316.86 | 184 s | 3.1 min |
+
+The 1 MHz wall time includes the first minute of the 2 MHz run, which
+started beside it and was stopped. CI with this schedule has not been run
+whole.
