@@ -1,0 +1,186 @@
+# =============================================================================
+# model_bench.py    Model figures of the converter at one corner
+# =============================================================================
+
+import os
+import sys
+
+import numpy as np
+
+import linearize
+import model
+from wavedata import DataError, main_guard, run_folder, say
+
+CYCLES = 1024
+ZERO_TARGET = 5
+REFERENCE = (3.3, 27.0)
+EXTREMES = [(2.7, -40.0), (2.7, 125.0), (3.6, -40.0), (3.6, 125.0)]
+TOP = 0.75
+OVR_SEARCH = 0.85
+
+LINE = np.linspace(0, TOP, 65)
+BEND = np.arange(0.6, TOP + 1e-9, 0.0025)
+BEYOND = np.arange(TOP + 0.005, OVR_SEARCH + 1e-9, 0.005)
+FINE_STEPS = 50
+
+
+# =============================================================================
+# Trim code
+# =============================================================================
+
+def trim_code(blocks):
+    """(code, predicted unclamped zero count) nearest ZERO_TARGET at 27 C and 3.3 V, nominal device."""
+    values = model.check_blocks(blocks)
+    q_inj, _ = model.zero_charge(blocks, *REFERENCE)
+    x, gain_error, residue = model.a1_tables(blocks)
+    q_a1 = model.C0 * values["vref"] * (1 - np.interp(0, x, gain_error)) + np.interp(0, x, residue)
+    codes = np.arange(model.TRIM_CODES)
+    charge = q_a1 - (values["cc"] + codes * values["ctrim"]) * values["vref"] + q_inj
+    predicted = CYCLES * charge / values["q_cr"]
+    best = int(np.argmin(np.abs(predicted - ZERO_TARGET)))
+    return best, float(predicted[best])
+
+
+# =============================================================================
+# Supply and temperature points
+# =============================================================================
+
+def drift_points(blocks):
+    """Every (vdd, temp) of the zero charges, which must hold the four extremes and 27 C at 3.3 V."""
+    entries = blocks.get("zero")
+    if not isinstance(entries, list) or not entries:
+        raise DataError("block figures have no zero charges over supply and temperature")
+    points = []
+    for entry in entries:
+        point = (model.number(entry, "vdd"), model.number(entry, "temp"))
+        if not any(np.allclose(point, known) for known in points):
+            points.append(point)
+    for wanted in EXTREMES + [REFERENCE]:
+        if not any(np.allclose(point, wanted) for point in points):
+            raise DataError(f"no zero charge at {wanted[0]} V and {wanted[1]} C")
+    return points
+
+
+def seeds(blocks):
+    entries = blocks.get("offsets")
+    if not isinstance(entries, list) or not entries:
+        raise DataError("block figures have no A2 offsets of mismatch seeds")
+    found = sorted({entry.get("seed") for entry in entries if isinstance(entry.get("seed"), int)})
+    if 0 not in found or len(found) < 2:
+        raise DataError("A2 offsets need seed 0 (nominal) and mismatch seeds")
+    return found
+
+
+# =============================================================================
+# Figures
+# =============================================================================
+
+def best_line_deviation(delta, counts):
+    """Largest abs deviation of counts from their least-squares line against delta."""
+    delta, counts = np.asarray(delta, dtype=float), np.asarray(counts, dtype=float)
+    if len(delta) < 3 or len(delta) != len(counts):
+        raise DataError("too few codes below over range for a straight line")
+    slope, offset = np.polyfit(delta, counts, 1)
+    return float(np.max(np.abs(counts - (offset + slope * delta))))
+
+
+def first_over(x, results):
+    """Index of the first conversion with OVR set, or None."""
+    for index, result in enumerate(results):
+        if result.ovr:
+            return index
+    return None
+
+
+def figures(blocks, folder):
+    """(figures, failures) of the model at the corner of the block figures."""
+    values = model.check_blocks(blocks)
+    code, predicted = trim_code(blocks)
+    points = drift_points(blocks)
+    seed_list = seeds(blocks)
+    own = model.zero_charge(blocks)
+
+    # signal sweep at the corner's own supply and temperature
+    sweep = np.unique(np.concatenate([LINE, BEND, BEYOND]).round(6))
+    jobs = [model.Job(float(x), CYCLES, code, *own) for x in sweep]
+
+    # zero count and its drift, nominal device and every seed
+    zero_index = len(jobs)
+    jobs.append(model.Job(0.0, CYCLES, code, *model.zero_charge(blocks, *REFERENCE)))
+    drift_jobs = {}
+    for seed in seed_list:
+        for point in points:
+            drift_jobs[seed, point] = len(jobs)
+            jobs.append(model.Job(0.0, CYCLES, code, *model.zero_charge(blocks, *point, seed=seed)))
+
+    results = model.simulate(blocks, jobs, folder)
+    swept = results[:len(sweep)]
+
+    # onset of over range, refined between the last clear and the first set point
+    first = first_over(sweep, swept)
+    if first is None:
+        ovr_x = 1.0
+    elif first == 0:
+        ovr_x = 0.0
+    else:
+        fine = np.linspace(sweep[first - 1], sweep[first], FINE_STEPS + 1)[1:]
+        refined = model.simulate(blocks, [model.Job(float(x), CYCLES, code, *own) for x in fine], folder / "ovr")
+        ovr_x = float(fine[first_over(fine, refined)])
+
+    # INL over the specified range, codes below over range only
+    clear = [index for index, x in enumerate(sweep) if x <= TOP and x < ovr_x and not swept[index].ovr]
+    delta = model.sensor(sweep[clear]) - values["cc"] - code * values["ctrim"]
+    inl = best_line_deviation(delta, [swept[index].count for index in clear])
+
+    # zero count and drift
+    zero_count = results[zero_index].count
+    spreads, least = [], None
+    for seed in seed_list:
+        chosen = [results[drift_jobs[seed, point]] for point in points]
+        fractions = [result.fraction for result in chosen]
+        spreads.append(max(fractions) - min(fractions))
+        counts = [result.count for result in chosen]
+        least = min(counts) if least is None else min(least, *counts)
+
+    # linearized pressure error with the stored zero count
+    span = sweep <= TOP
+    counts = [result.count for result, keep in zip(swept, span) if keep]
+    pressure = linearize.pressure_error(sweep[span], counts, zero_count, bits=10)
+
+    found = {
+        "trim_code": code,
+        "zero_predicted": predicted,
+        "inl_counts": inl,
+        "ovr_x": ovr_x,
+        "zero_count": zero_count,
+        "zero_least_count": least,
+        "zero_drift_counts": max(spreads),
+        "pressure_error_pct": pressure,
+    }
+    failures = []
+    if least == 0:
+        failures.append("a zero count of 0 in the supply and temperature range")
+    return found, failures
+
+
+def main():
+    try:
+        import blocks as block_benches
+    except ImportError as error:
+        raise DataError(f"the block benches cannot be loaded: {error}") from None
+
+    folder = run_folder()
+    corner = os.environ.get("SIGNOFF_CORNER")
+    measured = block_benches.measure(folder, os.environ, drift=True)
+    if corner and measured.get("corner") != corner:
+        raise DataError(f"block figures are of corner {measured.get('corner')}, not {corner}")
+    found, failures = figures(measured, folder / "model")
+    for name, value in found.items():
+        say(name, value)
+    if failures:
+        raise DataError("; ".join(failures))
+
+
+if __name__ == "__main__":
+    main_guard(main)
+    sys.exit(0)
