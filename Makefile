@@ -8,7 +8,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/cdc.toml
 BUILD   := build
 
-.PHONY: all logic tables layout layout-image test conversion conv64 overrange crossings signoff clean
+.PHONY: all logic tables layout layout-image test conversion conv64 overrange model crossings signoff clean
 
 all: logic
 
@@ -63,6 +63,10 @@ CORNERS := tt ss_hot ss_cold ff_cold
 # over range and the conversion after it, every corner in turn
 overrange: logic layout
 	for corner in $(CORNERS); do signoff sim $(CONFIG) overrange --corner $$corner || exit 1; done
+
+# block benches and the real-number model, every corner in turn
+model: logic layout
+	for corner in $(CORNERS); do signoff sim $(CONFIG) model --corner $$corner || exit 1; done
 
 signoff: logic layout
 	signoff run $(CONFIG)
