@@ -55,9 +55,8 @@ def check_blocks(blocks):
     for key in POSITIVE:
         if values[key] <= 0:
             raise DataError(f"block figure {key} = {values[key]} is not positive")
-    for key in ("leak",):
-        if not 0 <= values[key] < 0.1:
-            raise DataError(f"block figure {key} = {values[key]} is outside 0 to 0.1")
+    if not 0 <= values["leak"] < 0.1:
+        raise DataError(f"block figure leak = {values['leak']} is outside 0 to 0.1")
 
     # A charge against its capacitor catches a figure in the wrong unit.
     for charge, capacitor in (("q_cr", "cr"), ("q_ch", "ch")):

@@ -84,7 +84,7 @@ def best_line_deviation(delta, counts):
     return float(np.max(np.abs(counts - (offset + slope * delta))))
 
 
-def first_over(x, results):
+def first_over(results):
     """Index of the first conversion with OVR set, or None."""
     for index, result in enumerate(results):
         if result.ovr:
@@ -117,7 +117,7 @@ def figures(blocks, folder):
     swept = results[:len(sweep)]
 
     # onset of over range, refined between the last clear and the first set point
-    first = first_over(sweep, swept)
+    first = first_over(swept)
     if first is None:
         ovr_x = 1.0
     elif first == 0:
@@ -125,7 +125,7 @@ def figures(blocks, folder):
     else:
         fine = np.linspace(sweep[first - 1], sweep[first], FINE_STEPS + 1)[1:]
         refined = model.simulate(blocks, [model.Job(float(x), CYCLES, code, *own) for x in fine], folder / "ovr")
-        ovr_x = float(fine[first_over(fine, refined)])
+        ovr_x = float(fine[first_over(refined)])
 
     # INL over the specified range, codes below over range only
     clear = [index for index, x in enumerate(sweep) if x <= TOP and x < ovr_x and not swept[index].ovr]
