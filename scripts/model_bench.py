@@ -28,14 +28,14 @@ FINE_STEPS = 50
 # Trim code
 # =============================================================================
 
-def trim_code(blocks):
-    """(code, predicted unclamped zero count) nearest ZERO_TARGET at 27 C and 3.3 V, nominal device."""
+def trim_code(blocks, seed=0):
+    """(code, predicted unclamped zero count) nearest ZERO_TARGET at 27 C and 3.3 V for a device."""
     values = model.check_blocks(blocks)
-    q_inj, _ = model.zero_charge(blocks, *REFERENCE)
+    q_inj, vos2 = model.zero_charge(blocks, *REFERENCE, seed=seed)
     x, gain_error, residue = model.a1_tables(blocks)
     q_a1 = model.C0 * values["vref"] * (1 - np.interp(0, x, gain_error)) + np.interp(0, x, residue)
     codes = np.arange(model.TRIM_CODES)
-    charge = q_a1 - (values["cc"] + codes * values["ctrim"]) * values["vref"] + q_inj
+    charge = q_a1 - (values["cc"] + codes * values["ctrim"]) * values["vref"] + q_inj + values["ct"] * vos2
     predicted = CYCLES * charge / values["q_cr"]
     best = int(np.argmin(np.abs(predicted - ZERO_TARGET)))
     return best, float(predicted[best])
@@ -107,11 +107,19 @@ def figures(blocks, folder):
     # zero count and its drift, nominal device and every seed
     zero_index = len(jobs)
     jobs.append(model.Job(0.0, CYCLES, code, *model.zero_charge(blocks, *REFERENCE)))
-    drift_jobs = {}
+
+    # Each part is trimmed from its own pins, so a seed gets the code of its
+    # own zero charge. The nominal code is run on every seed as well, to show
+    # what a part would read without its own trim.
+    drift_jobs, plain_jobs = {}, {}
     for seed in seed_list:
+        own_code = trim_code(blocks, seed)[0]
         for point in points:
+            charge = model.zero_charge(blocks, *point, seed=seed)
             drift_jobs[seed, point] = len(jobs)
-            jobs.append(model.Job(0.0, CYCLES, code, *model.zero_charge(blocks, *point, seed=seed)))
+            jobs.append(model.Job(0.0, CYCLES, own_code, *charge))
+            plain_jobs[seed, point] = len(jobs)
+            jobs.append(model.Job(0.0, CYCLES, code, *charge))
 
     results = model.simulate(blocks, jobs, folder)
     swept = results[:len(sweep)]
@@ -134,13 +142,12 @@ def figures(blocks, folder):
 
     # zero count and drift
     zero_count = results[zero_index].count
-    spreads, least = [], None
+    spreads = []
     for seed in seed_list:
-        chosen = [results[drift_jobs[seed, point]] for point in points]
-        fractions = [result.fraction for result in chosen]
+        fractions = [results[drift_jobs[seed, point]].fraction for point in points]
         spreads.append(max(fractions) - min(fractions))
-        counts = [result.count for result in chosen]
-        least = min(counts) if least is None else min(least, *counts)
+    least = min(results[index].count for index in drift_jobs.values())
+    least_plain = min(results[index].count for index in plain_jobs.values())
 
     # linearized pressure error with the stored zero count
     span = sweep <= TOP
@@ -154,6 +161,7 @@ def figures(blocks, folder):
         "ovr_x": ovr_x,
         "zero_count": zero_count,
         "zero_least_count": least,
+        "zero_least_count_nominal_code": least_plain,
         "zero_drift_counts": max(spreads),
         "pressure_error_pct": pressure,
     }

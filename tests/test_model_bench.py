@@ -73,9 +73,20 @@ def test_over_range_inside_the_span(tmp_path):
     assert found["inl_counts"] < 2
 
 
+def test_each_seed_trimmed_from_its_own_zero(tmp_path):
+    # seed 2 at 27 C is 2.54 mV below nominal, 26.9 fC on 10.6 pF, 2.69 trim units
+    blocks = with_offset(made_up(), 2, -2e-3)
+    assert model_bench.trim_code(blocks, seed=2) == (36, pytest.approx(4.17, abs=0.01))
+    found, failures = model_bench.figures(blocks, tmp_path)
+    assert found["zero_least_count_nominal_code"] == 0
+    assert found["zero_least_count"] >= 3
+    assert failures == []
+
+
 def test_zero_count_of_zero_fails(tmp_path):
-    found, failures = model_bench.figures(with_offset(made_up(), 2, -2e-3), tmp_path)
+    found, failures = model_bench.figures(with_offset(made_up(), 2, -1.5e-3, temp=125), tmp_path)
     assert found["zero_least_count"] == 0
+    assert found["zero_drift_counts"] > 6
     assert failures
 
 
@@ -151,7 +162,7 @@ def test_command_prints_figures(tmp_path, monkeypatch, capsys):
 
 
 def test_command_fails_on_a_zero_count_of_zero(tmp_path, monkeypatch, capsys):
-    code, lines = run_main(tmp_path, monkeypatch, capsys, with_offset(made_up(), 2, -2e-3))
+    code, lines = run_main(tmp_path, monkeypatch, capsys, with_offset(made_up(), 2, -1.5e-3, temp=125))
     assert code == 1
     assert lines["zero_least_count"] == "0"
 
