@@ -1,41 +1,44 @@
-* steps: integrator steps at x = 0.75 and x = 0 over the Cr step
+* steps: integrator steps at x = 0.75 and x = 0 over the Cr step, signal path
 
-.include common/setup.sp
-.include common/converter.sp
+.param tclk   = 1u
+.param first  = 2
+.param tstop  = {(first + 3.6)*tclk}
 
-* =============================================================================
-* Timing
-* =============================================================================
-
-* START once, sensor from x = 0.75 to 0 after 10 cycles. At x = 0.75 the
-* first decision of 0 comes about six cycles after START, and the groups at
-* x = 0 need only a few cycles.
-.param start1 = {first}
-.param xstep  = {start1 + 10}
-.param tstop  = {(start1 + 16)*tclk}
-
-VSTART  start_s 0       PWL(0 0 {(start1-0.6)*tclk} 0 {(start1-0.6)*tclk+2n} {vddd} {(start1+0.4)*tclk} {vddd} {(start1+0.4)*tclk+2n} 0)
-RSTART  start_s start   50
+.include common/signal_path.sp
 
 * =============================================================================
-* Sensor with pads, stepped in phi1
+* Reset, then three integrations
 * =============================================================================
 
+* Integrations in the phi1 of cycles first to first + 2: x = 0.75 with Cr
+* off, x = 0.75 with Cr on (the comparator decides 1 on the state left by the
+* first) and x = 0 with Cr off. The reset opens early in phi2, so that A2 has
+* settled from the reset switch's charge when the output is read in the
+* middle of that phi2. CR_EN moves in the middle of phi2, where no gate
+* follows it.
+VRST    rst_s   0       PWL(0 {vdd} {(first+0.1)*tclk} {vdd} {(first+0.1)*tclk+2n} 0)
+VCREN   cren_s  0       PWL(0 0 {(first+1.25)*tclk} 0 {(first+1.25)*tclk+2n} {vdd}
++                           {(first+2.25)*tclk} {vdd} {(first+2.25)*tclk+2n} 0)
+VCHEN   chen_s  0       0
+
+* =============================================================================
+* Sensor, stepped from x = 0.75 to 0 in phi1
+* =============================================================================
+
+* Sampling x = 0.75 disturbs VREF and A2's output until late in phi2, so the
+* sensor changes only where both reads around a step see the same x.
 CSNS    exc     sns     {cs1}
 CX3     x3      sns     {cs3-cs1}
 SX3     exc     x3      xsel    0       sensor_switch
-VSEL    xsel    0       PWL(0 {vdd} {(xstep-0.25)*tclk} {vdd} {(xstep-0.25)*tclk+1n} 0)
+VSEL    xsel    0       PWL(0 {vdd} {(first+1.75)*tclk} {vdd} {(first+1.75)*tclk+1n} 0)
 .model sensor_switch sw vt=1.0 vh=0.1 ron=1 roff=1e13
-
-CPEXC   exc     0       1p
-CPSNS   sns     0       1p
 
 * =============================================================================
 * Analysis and figures
 * =============================================================================
 
-.tran 5n {tstop} 0 20n uic
-.save v(clk) v(xsel) v(xdut.aout) v(xdut.d) v(xdut.crr) v(xdut.chr)
+.tran 5n {tstop} 0 5n
+.save v(clk) v(xsel) v(aout) v(d) v(cr_en) v(ch_en) v(int_rst)
 
 .control
 run
@@ -43,11 +46,12 @@ set wr_singlescale
 set wr_vecnames
 let clk   = v(clk)
 let xsel  = v(xsel)
-let out   = v(xdut.aout)
-let d     = v(xdut.d)
-let cr_en = v(xdut.crr)
-let ch_en = v(xdut.chr)
-wrdata steps.dat clk out xsel cr_en ch_en d
+let out   = v(aout)
+let d     = v(d)
+let cr_en = v(cr_en)
+let ch_en = v(ch_en)
+let rst   = v(int_rst)
+wrdata steps.dat clk out xsel cr_en ch_en d rst
 .endc
 
 .end

@@ -1,0 +1,82 @@
+* =============================================================================
+* signal_path.sp    Signal path without logic or level shifters
+* =============================================================================
+
+.include values.sp
+.include ../../circuit/sample_hold.sp
+
+* Each bench sets tclk, drives rst_s, cren_s and chen_s at VDDA levels and
+* puts its sensor between exc and sns. Cycle k is phi2 from k tclk and phi1
+* from (k + 0.5) tclk.
+
+* Every run with ngspice's default truncation tolerance stopped with a
+* timestep too small at the clock generator's SLOW2 to B2 edge (tt, ss_cold,
+* ff_cold), so the tolerance stays at the converter benches' value.
+.options trtol=1
+
+* =============================================================================
+* Supplies, reference and clock
+* =============================================================================
+
+* The run starts from an operating point in phi1 with the supplies up. From a
+* supply ramp the gate rail takes about 5 us to charge its 4 pF, and every
+* clock cycle until then costs as much as a measured one.
+VDDA    vdda_s  0       {vdd}
+RDDA    vdda_s  vdda    0.5
+CDDA    vdda    0       1n
+VREF    vref_s  0       1.0
+RREF    vref_s  vref    100
+
+* on-chip VREF decoupling, 10 units of 400 fF
+XCDR1   vref    0       cap_cmim w=16.28u l=16.28u
+XCDR2   vref    0       cap_cmim w=16.28u l=16.28u
+XCDR3   vref    0       cap_cmim w=16.28u l=16.28u
+XCDR4   vref    0       cap_cmim w=16.28u l=16.28u
+XCDR5   vref    0       cap_cmim w=16.28u l=16.28u
+XCDR6   vref    0       cap_cmim w=16.28u l=16.28u
+XCDR7   vref    0       cap_cmim w=16.28u l=16.28u
+XCDR8   vref    0       cap_cmim w=16.28u l=16.28u
+XCDR9   vref    0       cap_cmim w=16.28u l=16.28u
+XCDR10  vref    0       cap_cmim w=16.28u l=16.28u
+
+* CLK at VDDA level, high at the operating point and falling at time zero
+VCLK    clk_s   0       PULSE({vdd} 0 0 2n 2n {tclk/2-2n} {tclk})
+RCLK    clk_s   clk     50
+
+* =============================================================================
+* Enables and trim bits at VDDA level
+* =============================================================================
+
+RRST    rst_s   int_rst 50
+RCREN   cren_s  cr_en   50
+RCHEN   chen_s  ch_en   50
+
+VT0     t0_s    0       {vdd*bit0}
+RT0     t0_s    tr0     50
+VT1     t1_s    0       {vdd*bit1}
+RT1     t1_s    tr1     50
+VT2     t2_s    0       {vdd*bit2}
+RT2     t2_s    tr2     50
+VT3     t3_s    0       {vdd*bit3}
+RT3     t3_s    tr3     50
+VT4     t4_s    0       {vdd*bit4}
+RT4     t4_s    tr4     50
+VT5     t5_s    0       {vdd*bit5}
+RT5     t5_s    tr5     50
+
+* =============================================================================
+* Blocks, joined as in cdc_top
+* =============================================================================
+
+XBIAS   vdda  0     ibsh  ibint ibcmp ibgr  bias
+XRAIL   vref  rail  ibgr  vdda  0     gaterail
+XCLK    clk   p1    p1b   p2    p2b   p1e   p1eb  p2e   p2eb  vdda  0     clockgen
+
+XSH     exc   sns   t     out1  out1  vref  rail  p1    p1b   p2    p2b   ibsh  vdda  0     sample_hold
+XINT    t     aout  aout  vref  rail  tr5   tr4   tr3   tr2   tr1   tr0   d     cr_en ch_en int_rst
++       p1    p1b   p2    p2b   p1e   p1eb  p2e   p2eb  ibint vdda  0     integrator
+XCMP    aout  vref  p2    d     ibcmp vdda  0     comparator
+
+* sensor pads
+CPEXC   exc     0       1p
+CPSNS   sns     0       1p

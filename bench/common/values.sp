@@ -1,0 +1,30 @@
+* =============================================================================
+* values.sp    Sensor values, array units and trim code at the corner
+* =============================================================================
+
+* sensor C(x) = C0 (1 - alpha x) / (1 - x)
+.param c0     = 2p
+.param alpha  = 0.64
+.func  csense(x) {c0*(1 - alpha*x)/(1 - x)}
+.param cs1    = {c0}
+.param cs2    = {c0*(1-alpha*0.5)/(1-0.5)}
+.param cs3    = {c0*(1-alpha*0.75)/(1-0.75)}
+
+* array units from the kit's area and perimeter terms at this corner, plus
+* the capacitance that the drawn array adds between the plates of each unit
+* (extracted integrator: 2.0 fF a Cr unit, 2.5 fF a Cc unit, 0.6 fF a trim unit)
+.param ckit   = {cap_carea*16.24*16.24 + 40e-18*4*16.24}
+.param cunit  = {ckit + 2.0f}
+.param ccunit = {ckit + 2.5f}
+.param ctrim  = {cap_carea*2.53*2.53 + 40e-18*4*2.53 + 0.6f}
+.param cref   = {6*cunit}
+
+* trim code that leaves 12 fF of zero residue
+.param code   = {max(0, min(63, floor((c0 - 12f - 4*ccunit)/ctrim + 0.5)))}
+.param ccomp  = {4*ccunit + code*ctrim}
+.param bit0   = {code - 2*floor(code/2)}
+.param bit1   = {floor(code/2) - 2*floor(code/4)}
+.param bit2   = {floor(code/4) - 2*floor(code/8)}
+.param bit3   = {floor(code/8) - 2*floor(code/16)}
+.param bit4   = {floor(code/16) - 2*floor(code/32)}
+.param bit5   = {floor(code/32) - 2*floor(code/64)}
