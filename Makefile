@@ -8,7 +8,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/cdc.toml
 BUILD   := build
 
-.PHONY: all logic tables layout layout-image test conversion conv64 overrange crossings signoff clean
+.PHONY: all logic tables layout layout-image test conversion conv64 overrange steps blocks crossings signoff clean
 
 all: logic
 
@@ -63,6 +63,16 @@ CORNERS := tt ss_hot ss_cold ff_cold
 # over range and the conversion after it, every corner in turn
 overrange: logic layout
 	for corner in $(CORNERS); do signoff sim $(CONFIG) overrange --corner $$corner || exit 1; done
+
+# steps row on the signal path, 20 mismatch samples at tt, three at a time
+steps: layout
+	signoff sim $(CONFIG) steps --corner tt --samples 20 -j 3
+
+# block figures of the model at one corner (make blocks CORNER=ss_cold)
+CORNER ?= tt
+
+blocks: layout
+	signoff sim $(CONFIG) blocks --corner $(CORNER)
 
 signoff: logic layout
 	signoff run $(CONFIG)
