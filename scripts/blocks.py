@@ -385,6 +385,15 @@ def charges(steps, ci, ccomp, vref):
     }
 
 
+def check_charges(found, cr, ch, vref, tolerance=0.05):
+    """Raise if a charge is far from its capacitor's, as after a missed decision or a sensor switch that did not close."""
+    wanted = [("q_cr", found["q_cr"], cr * vref), ("q_ch", found["q_ch"], ch * vref)]
+    wanted += [(f"q_a1 at x = {x:g}", charge, sensor(x) * vref) for x, charge in zip(POSITIONS, found["q_a1"])]
+    for name, charge, ideal in wanted:
+        if not abs(charge - ideal) <= tolerance * ideal:
+            raise DataError(f"{name} is {charge:.4g} C against {ideal:.4g} C from its capacitor")
+
+
 def zero_charge(step, ci, ccomp, vref):
     """Charge a cycle with no sensor, less the offset capacitor's: injection and A2's offset."""
     return ci * step + ccomp * vref
@@ -494,6 +503,7 @@ def measure(folder, environment, drift):
         "x": list(POSITIONS),
     }
     result.update(charges(steps, ci, ccomp, vrefs[0]))
+    check_charges(result, cr, ch, vrefs[0])
     result["leak"] = leak(logged_values(log, "gain")[0], ct, ci)
 
     table = read_run(work / "comparator.dat", stops["comparator"])

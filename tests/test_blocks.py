@@ -80,6 +80,17 @@ def test_charges_known_answer():
     assert net / CI == pytest.approx(-0.2290)
 
 
+def test_check_charges_catches_a_missed_decision():
+    good = {"q_cr": 2.4031e-12, "q_ch": 1.1984e-12, "q_a1": [blocks.sensor(x) * 0.9996 for x in blocks.POSITIONS]}
+    blocks.check_charges(good, 2.4012e-12, 1.2006e-12, 1.0)
+    for key, value in (("q_cr", 1e-15), ("q_ch", 2.4e-12)):
+        with pytest.raises(DataError):
+            blocks.check_charges(dict(good, **{key: value}), 2.4012e-12, 1.2006e-12, 1.0)
+    swapped = dict(good, q_a1=good["q_a1"][::-1])
+    with pytest.raises(DataError):
+        blocks.check_charges(swapped, 2.4012e-12, 1.2006e-12, 1.0)
+
+
 def test_charges_missing_point():
     with pytest.raises(DataError):
         blocks.charges({"none": [0.0], "x0": [0.001]}, CI, 2e-12, 1.0)

@@ -62,7 +62,10 @@ in SIGNOFF FAIL for signoff/cdc.toml, because sample 4 of the steps row
 stopped with a timestep too small at 15.5 us and gave no value. The other 19
 samples lay from 0.89839 to 0.89969. The row has since been added to
 `signoff/pending` with that reason, which changes the verdict to SIGNOFF OPEN
-and no figure. Every other row that is not met stands there too.
+and no figure. Every other row that is not met stands there too. The steps
+testbench has since moved to the signal path alone, where all 20 samples ran
+to their ends (0.8986 to 0.89984, doc/attempts/steps-4.md), and the row has
+left `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -144,7 +147,9 @@ bash .ci/setup && make test
 The conversion takes 13 to 16 minutes of one core (section 5). `make conv64`
 runs the three conversions of the count64 rows at tt, at 1 and at 2 MHz, and
 `make overrange` runs the over-range bench at each of the four corners in
-turn.
+turn. `make steps` runs the 20 samples of the steps row on the signal path,
+and `make blocks CORNER=tt` prints the block figures that the model takes
+(doc/blocks.md).
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog, Python 3 with
 numpy and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off

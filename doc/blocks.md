@@ -1,0 +1,146 @@
+# Block figures of the model
+
+## 1 Measurement
+
+The real-number model takes its parameters from transistor runs at the same
+corner. scripts/blocks.py makes them from the corner's header and netlist
+(the integrator extracted under sign-off) and writes blocks.json in its run
+folder. `measure(folder, environment, drift)` returns the same figures to the
+scripts that import it, and the bench `blocks` of signoff/cdc.toml (no row,
+`make blocks CORNER=tt`) prints them. The decks run side by side, at most
+three ngspice processes at a time.
+
+The charges come from the signal path of bench/common/signal_path.sp (bias,
+gate rail, clock generator, sample/hold, integrator and comparator as A2's
+load), which the steps testbench also uses. Each point is one integration
+after a reset cycle: the reset opens early in phi2, the sensor of that point
+was switched in during the reset phi1 before, and the step is A2's output
+held at 0.9 of phi2 after the integration less the same read before it, as
+scripts/steps.py reads it. A2 therefore stays within VREF ± 0.23 V. The
+charge a cycle is Ci times that step.
+
+The table below lists the figures of blocks.json, all in SI units.
+
+| Key | Figure | Source |
+|---|---|---|
+| corner, vdd, temp | corner name, VDDA, temperature | environment |
+| vref | VREF at the operating point of the follower deck | follower |
+| ci, cr, cc, ch | 24, 6, 4 and 3 array units | kit's cap_carea at the corner, rule of bench/common/values.sp |
+| ctrim | one 10 fF trim unit | as above |
+| code | trim code that the converter benches apply | as above |
+| ct | T node capacitance: CH, Cc with the trim, Cr and Ch | as above, CH from its 16.28 um units |
+| x, q_a1 | A1's delivered charge at x = 0, 0.2, 0.4, 0.6, 0.65, 0.7, 0.75 | Ci (step at x less step with no sensor), Cr and Ch off |
+| q_cr | charge that one Cr decision removes | Ci (step at x = 0.75 less the next step at x = 0.75 with the decision set) |
+| q_ch | charge that the first-cycle Ch removes | Ci (step at x = 0 less the step at x = 0 with CH_EN set) |
+| q_zero | zero-input charge a cycle (injection and A2's offset) | Ci times the step with no sensor, plus (Cc + code Ctrim) VREF |
+| leak | l_A2 in v[k] = v[k-1] (1 - l_A2) + q_net/Ci | C_T / (Ci A), A from the follower deck |
+| vos_cmp | comparator offset, A2's output against VREF | comparator deck |
+| zero | q_zero at each supply and temperature point | drift only |
+| offsets | A2's offset (OUT - VREF, A2 as a follower) for seed 0 (nominal) and seeds 1 to 5 at each point | drift only |
+
+With these figures the model reproduces the measured net charge of every
+point exactly: Ci times a step is q_a1(x) − (Cc + code Ctrim) VREF −
+d q_cr − h q_ch + q_zero.
+
+## 2 Decks
+
+The following decks are run at each corner. The four signal-path decks of the
+drift set and the five seed decks are added when drift is set.
+
+| Deck | Circuit | Content |
+|---|---|---|
+| path1 | signal path | no sensor, x = 0, 0.2 and 0.4, x = 0 with Ch, 12.6 us |
+| path2 | signal path | x = 0.6, 0.65 and 0.7, x = 0.75 then x = 0.75 with Cr, 11.6 us |
+| follower | bias, gate rail, integrator in phi2 with its reset closed, comparator input | operating point at each point, AC at 10 Hz, array values |
+| comparator | bias, gate rail, integrator as above with its VREF pin ramped, comparator | 4 MHz strobe, ramp of ±3 mV each way in 0.5 mV steps |
+| zero_V_T | signal path at VDDA V and temperature T | no sensor |
+| seedN | follower with the MOS mismatch sections and `.option seed=N` | operating point at each point |
+
+The supply and temperature points are 2.7 and 3.6 V by −40 and 125 C, 3.3 V
+at 27 C, and the corner's own point. A seed deck changes VDDA and temperature
+between operating points without a reset, so each sample keeps one draw at
+every point.
+
+A2's gain A is the ratio of its output to its summing node S at 10 Hz, with
+the loop broken by a source between OUT and CIO. It is taken with the output
+at VREF plus A2's offset, not at the ends of the 0.75 to 1.25 V swing. At the
+end of phi1, T holds C_T (v − VREF)/A, which returns to VREF in phi2, so
+l_A2 = C_T / (Ci A).
+
+The comparator offset is the mean of the inputs at which the decisions
+switch on the up and on the down ramp, each the midpoint between two strobes,
+so its resolution is 0.25 mV. A ramp that does not switch exactly once fails
+the run. A decision of 1 that the Cr step needs, or a sensor switch that does
+not close, shows as a charge more than 5 % from its capacitor's, which also
+fails the run.
+
+## 3 Results
+
+The figures below were made with `signoff sim signoff/cdc.toml blocks
+--corner C` on the extracted integrator, with drift set.
+
+| Figure | tt | ss_cold |
+|---|---|---|
+| vref | 1.00025 V | 1.00019 V |
+| ci | 9.6049 pF | 10.5544 pF |
+| cr | 2.40123 pF | 2.63859 pF |
+| cc | 1.60282 pF | 1.76106 pF |
+| ctrim | 10.606 fF | 11.566 fF |
+| ch | 1.20062 pF | 1.31930 pF |
+| ct | 10.388 pF | 11.229 pF |
+| code | 36 | 20 |
+| q_cr | 2.40310 pC | 2.64038 pC |
+| q_ch | 1.19839 pC | 1.31681 pC |
+| q_zero | −3.765 fC | −2.505 fC |
+| A (printed as a2_gain) | 19035 | 17920 |
+| leak | 5.682e−5 | 5.937e−5 |
+| vos_cmp | −0.188 mV | −0.148 mV |
+
+A1's delivered charge follows in the next table, with its difference from
+C(x) VREF.
+
+| x | q_a1 tt | less C(x) VREF | q_a1 ss_cold | less C(x) VREF |
+|---|---|---|---|---|
+| 0 | 1999.69 fC | −0.81 fC | 1999.05 fC | −1.33 fC |
+| 0.2 | 2179.77 fC | −0.78 fC | 2179.16 fC | −1.25 fC |
+| 0.4 | 2479.72 fC | −0.90 fC | 2478.86 fC | −1.61 fC |
+| 0.6 | 3080.08 fC | −0.69 fC | 3077.77 fC | −2.82 fC |
+| 0.65 | 3337.06 fC | −0.92 fC | 3334.23 fC | −3.55 fC |
+| 0.7 | 3679.93 fC | −0.99 fC | 3675.44 fC | −5.26 fC |
+| 0.75 | 4160.44 fC | −0.60 fC | 4152.00 fC | −8.79 fC |
+
+The zero-input charge at the supply and temperature points is given below.
+
+| VDDA, temperature | q_zero tt | q_zero ss_cold |
+|---|---|---|
+| 3.3 V, 27 C | −3.765 fC | −2.613 fC |
+| 2.7 V, −40 C | −3.582 fC | −2.505 fC |
+| 2.7 V, 125 C | −4.086 fC | −2.135 fC |
+| 3.6 V, −40 C | −2.532 fC | −1.575 fC |
+| 3.6 V, 125 C | −3.869 fC | −2.278 fC |
+
+A2's offset in microvolts follows for the nominal device (seed 0) and the
+five mismatch samples.
+
+| Seed | tt: 3.3 V 27 C | 2.7 V −40 C | 2.7 V 125 C | 3.6 V −40 C | 3.6 V 125 C |
+|---|---|---|---|---|---|
+| 0 | 62.6 | 39.9 | 40.9 | 99.6 | 86.8 |
+| 1 | 900.9 | 880.2 | 855.0 | 934.8 | 899.6 |
+| 2 | 490.8 | 497.2 | 437.0 | 572.5 | 488.9 |
+| 3 | −1415.0 | −1354.0 | −1482.0 | −1291.6 | −1433.3 |
+| 4 | 411.5 | 347.6 | 445.9 | 403.0 | 489.8 |
+| 5 | −878.6 | −856.6 | −886.5 | −800.9 | −840.2 |
+
+At ss_cold (ss process) the offsets lie within 14 uV of those at tt at every
+point and seed.
+
+## 4 Cost and accuracy
+
+At tt the nominal set took 70 s of wall time and 153 s of CPU, and the whole
+set with drift 90 s and 260 s. At ss_cold the whole set took 85 s and 247 s.
+The path decks dominate, at about 55 s each.
+
+The decks run at the configuration's reltol of 1e-3. Run again at 1e-4 at tt,
+the path decks took twice as long and gave the same q_zero to 1 aC and q_cr
+and q_ch within 0.06 fC, while q_a1 at x = 0.6 to 0.75 moved by 0.3 to
+0.5 fC, about 0.2 of a count of 1024.
