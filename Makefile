@@ -8,7 +8,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/cdc.toml
 BUILD   := build
 
-.PHONY: all logic tables layout layout-image extract test conversion conv64 overrange crossings signoff clean
+.PHONY: all logic tables layout layout-image extract test conversion conv64 overrange steps blocks model crossings signoff clean
 
 all: logic
 
@@ -69,6 +69,20 @@ CORNERS := tt ss_hot ss_cold ff_cold
 # over range and the conversion after it, every corner in turn
 overrange: logic extract
 	for corner in $(CORNERS); do signoff sim $(CONFIG) overrange --corner $$corner || exit 1; done
+
+# steps row on the signal path, 20 mismatch samples at tt, three at a time
+steps: extract
+	signoff sim $(CONFIG) steps --corner tt --samples 20 -j 3
+
+# block figures of the model at one corner (make blocks CORNER=ss_cold)
+CORNER ?= tt
+
+blocks: extract
+	signoff sim $(CONFIG) blocks --corner $(CORNER)
+
+# block benches and the real-number model, every corner in turn
+model: logic extract
+	for corner in $(CORNERS); do signoff sim $(CONFIG) model --corner $$corner || exit 1; done
 
 signoff: logic extract
 	signoff run $(CONFIG)
