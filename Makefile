@@ -47,7 +47,7 @@ layout-image: layout
 # Magic writes every finger as its own device. The merged netlist is the one
 # that the converter benches simulate, through the cell's extracted key.
 extract: layout
-	signoff extract signoff/integrator.toml integrator
+	signoff extract -D merged= signoff/integrator.toml integrator
 	$(PYTHON) scripts/merge_fingers.py $(BUILD)/extracted/integrator.spice $(BUILD)/extracted/integrator_merged.spice
 
 # -----------------------------------------------------------------------------

@@ -6,15 +6,20 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
+import blocks as block_benches
+import model
 from conversion import level, report, results
 from residue import fractional_count, last_strobes
 from wavedata import DataError, column, logged_value, logged_values, main_guard, read_table, run_folder, say
 
 ROOT = Path(__file__).resolve().parents[1]
 POSITIONS = (0, 0.5, 0.75)
+CYCLES = 64
+MODEL_CLOCK = 1e6
 STOPPED = re.compile(r"timestep too small|simulation\(s\) aborted|^\s*error\b", re.IGNORECASE | re.MULTILINE)
 
 
@@ -155,6 +160,44 @@ class Conversion:
 
 
 # -----------------------------------------------------------------------------
+# Model beside the transistors
+# -----------------------------------------------------------------------------
+
+class BlockBenches(threading.Thread):
+    """The model's block benches at the corner, run beside the three conversions."""
+
+    def __init__(self, folder):
+        super().__init__(daemon=True)
+        self.folder = folder
+        self.result = None
+        self.error = None
+
+    def run(self):
+        try:
+            self.result = block_benches.measure(self.folder, os.environ, drift=False)
+        except Exception as error:
+            self.error = error
+
+
+def model_outcomes(blocks, code, folder):
+    """Model results (count, OVR, fractional count) at POSITIONS with the trim code that the transistors used."""
+    if int(blocks["code"]) != int(code):
+        raise DataError(f"the block benches applied trim code {blocks['code']}, the conversions {code}")
+    charge = model.zero_charge(blocks)
+    jobs = [model.Job(float(x), CYCLES, int(code), *charge) for x in POSITIONS]
+    return model.simulate(blocks, jobs, folder)
+
+
+def agreement(transistors, models):
+    """(largest count difference, largest fractional-count difference in counts of 1024)."""
+    if len(transistors) != len(models) or not transistors:
+        raise DataError(f"{len(transistors)} conversions against {len(models)} model results")
+    counts = max(abs(model_result.count - one.count) for one, model_result in zip(transistors, models))
+    residues = max(abs(model_result.fraction - one.fraction) for one, model_result in zip(transistors, models))
+    return counts, residues * 1024 / CYCLES
+
+
+# -----------------------------------------------------------------------------
 # Figures
 # -----------------------------------------------------------------------------
 
@@ -164,12 +207,18 @@ def main():
     header, netlist = environment_file("SIGNOFF_HEADER"), environment_file("SIGNOFF_NETLIST")
     fclk = clock_frequency()
 
+    # The model is judged at 1 MHz only, so the 2 MHz runs skip its benches.
+    benches = BlockBenches(folder) if abs(fclk - MODEL_CLOCK) < 1 else None
     runs = [Conversion(folder, index, position) for index, position in enumerate(POSITIONS, 1)]
     try:
         for run in runs:
             run.start(header, netlist, fclk)
+        if benches:
+            benches.start()
         for run in runs:
             run.wait()
+        if benches:
+            benches.join()
     finally:
         for run in runs:
             run.stop()
@@ -186,6 +235,25 @@ def main():
            [one.expected if one else float("nan") for one in outcomes])
     for index, one in enumerate(outcomes, 1):
         say(f"frac_{index}", one.fraction if one else None)
+
+    if benches:
+        try:
+            if benches.error:
+                raise DataError(f"block benches: {benches.error}")
+            code = logged_value(runs[0].folder / "run.log", "trim_code")
+            models = model_outcomes(benches.result, code, folder / "model")
+            for index, result in enumerate(models, 1):
+                say(f"model_count_{index}", result.count)
+                say(f"model_frac_{index}", result.fraction)
+            if None in outcomes:
+                raise DataError("a conversion gave no result to compare")
+            counts, residues = agreement(outcomes, models)
+            say("model_diff_counts", counts)
+            say("model_residue_diff", residues)
+        except DataError as error:
+            say("model_diff_counts", None)
+            say("model_residue_diff", None)
+            faults.append(str(error))
     if faults:
         raise DataError("; ".join(faults))
 

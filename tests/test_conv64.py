@@ -85,3 +85,36 @@ def test_deck_sets_clock_after_body():
     assert lines[1] == ".include /run/header.spice" and lines[2] == ".include /run/cells.spice"
     body = next(n for n, line in enumerate(lines) if line.endswith("bench/common/conv64.sp"))
     assert lines.index(".param xpos = 0.5") < body < lines.index(".param fclk = 2000000")
+
+
+# -----------------------------------------------------------------------------
+# Model against transistors
+# -----------------------------------------------------------------------------
+
+def transistor(count, fraction):
+    return conv64.Outcome(count, 0, fraction, fraction)
+
+
+def test_agreement_known_answer():
+    transistors = [transistor(0, 0.31), transistor(19, 19.50), transistor(58, 57.86)]
+    models = [conv64.model.Result(0, 0, 0.30), conv64.model.Result(20, 0, 19.40), conv64.model.Result(58, 0, 57.90)]
+    counts, residues = conv64.agreement(transistors, models)
+    assert counts == 1
+    assert residues == pytest.approx(0.10 * 16)
+
+
+def test_agreement_takes_the_worst_in_either_order():
+    transistors = [transistor(10, 10.0), transistor(30, 30.0)]
+    near, far = conv64.model.Result(10, 0, 10.05), conv64.model.Result(32, 0, 29.8)
+    assert conv64.agreement(transistors, [near, far]) == (2, pytest.approx(0.2 * 16))
+    assert conv64.agreement(transistors[::-1], [far, near]) == (2, pytest.approx(0.2 * 16))
+
+
+def test_agreement_needs_every_result():
+    with pytest.raises(DataError):
+        conv64.agreement([transistor(1, 1.0)], [])
+
+
+def test_model_code_must_match_the_conversions():
+    with pytest.raises(DataError):
+        conv64.model_outcomes({"code": 12}, 13, "unused")
