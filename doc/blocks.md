@@ -79,50 +79,53 @@ fails the run.
 The figures below were made with `signoff sim signoff/cdc.toml blocks
 --corner C` on the extracted integrator, with drift set.
 
-| Figure | tt | ss_cold |
-|---|---|---|
-| vref | 1.00025 V | 1.00019 V |
-| ci | 9.6049 pF | 10.5544 pF |
-| cr | 2.40123 pF | 2.63859 pF |
-| cc | 1.60282 pF | 1.76106 pF |
-| ctrim | 10.606 fF | 11.566 fF |
-| ch | 1.20062 pF | 1.31930 pF |
-| ct | 10.388 pF | 11.229 pF |
-| code | 36 | 20 |
-| q_cr | 2.40310 pC | 2.64038 pC |
-| q_ch | 1.19839 pC | 1.31681 pC |
-| q_zero | −3.765 fC | −2.505 fC |
-| A (printed as a2_gain) | 19035 | 17920 |
-| leak | 5.682e−5 | 5.937e−5 |
-| vos_cmp | −0.188 mV | −0.148 mV |
-
-A1's delivered charge follows in the next table, with its difference from
-C(x) VREF.
-
-| x | q_a1 tt | less C(x) VREF | q_a1 ss_cold | less C(x) VREF |
+| Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| 0 | 1999.69 fC | −0.81 fC | 1999.05 fC | −1.33 fC |
-| 0.2 | 2179.77 fC | −0.78 fC | 2179.16 fC | −1.25 fC |
-| 0.4 | 2479.72 fC | −0.90 fC | 2478.86 fC | −1.61 fC |
-| 0.6 | 3080.08 fC | −0.69 fC | 3077.77 fC | −2.82 fC |
-| 0.65 | 3337.06 fC | −0.92 fC | 3334.23 fC | −3.55 fC |
-| 0.7 | 3679.93 fC | −0.99 fC | 3675.44 fC | −5.26 fC |
-| 0.75 | 4160.44 fC | −0.60 fC | 4152.00 fC | −8.79 fC |
+| vref | 1.00025 V | 1.00028 V | 1.00019 V | 1.00024 V |
+| ci | 9.6049 pF | 10.5544 pF | 10.5544 pF | 8.6555 pF |
+| cr | 2.40123 pF | 2.63859 pF | 2.63859 pF | 2.16386 pF |
+| cc | 1.60282 pF | 1.76106 pF | 1.76106 pF | 1.44458 pF |
+| ctrim | 10.606 fF | 11.566 fF | 11.566 fF | 9.646 fF |
+| ch | 1.20062 pF | 1.31929 pF | 1.31929 pF | 1.08193 pF |
+| ct | 10.388 pF | 11.229 pF | 11.229 pF | 9.555 pF |
+| code | 36 | 20 | 20 | 56 |
+| q_cr | 2.40310 pC | 2.63958 pC | 2.64038 pC | 2.16638 pC |
+| q_ch | 1.19839 pC | 1.31639 pC | 1.31681 pC | 1.07976 pC |
+| q_zero | −3.765 fC | −2.135 fC | −2.505 fC | −2.219 fC |
+| A (printed as a2_gain) | 19035 | 18341 | 17920 | 17036 |
+| leak | 5.682e−5 | 5.801e−5 | 5.937e−5 | 6.480e−5 |
+| vos_cmp | −0.188 mV | 0.011 mV | −0.148 mV | −0.137 mV |
+
+A1's delivered charge q_a1 in femtocoulombs follows, with its difference
+from C(x) VREF in parentheses.
+
+| x | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| 0 | 1999.69 (−0.81) | 1996.69 (−3.87) | 1999.05 (−1.33) | 2000.36 (−0.12) |
+| 0.2 | 2179.77 (−0.78) | 2176.36 (−4.25) | 2179.16 (−1.25) | 2180.43 (−0.09) |
+| 0.4 | 2479.72 (−0.90) | 2475.71 (−4.98) | 2478.86 (−1.61) | 2480.79 (+0.19) |
+| 0.6 | 3080.08 (−0.69) | 3074.36 (−6.50) | 3077.77 (−2.81) | 3081.16 (+0.42) |
+| 0.65 | 3337.06 (−0.92) | 3330.75 (−7.32) | 3334.23 (−3.54) | 3338.37 (+0.43) |
+| 0.7 | 3679.93 (−0.99) | 3672.52 (−8.51) | 3675.44 (−5.26) | 3681.33 (+0.45) |
+| 0.75 | 4160.44 (−0.60) | 4151.10 (−10.07) | 4152.00 (−8.79) | 4162.44 (+1.44) |
 
 The zero-input charge at the supply and temperature points is given below.
+The two ss corners share their process and capacitor corner, so they agree
+at every point.
 
-| VDDA, temperature | q_zero tt | q_zero ss_cold |
-|---|---|---|
-| 3.3 V, 27 C | −3.765 fC | −2.613 fC |
-| 2.7 V, −40 C | −3.582 fC | −2.505 fC |
-| 2.7 V, 125 C | −4.086 fC | −2.135 fC |
-| 3.6 V, −40 C | −2.532 fC | −1.575 fC |
-| 3.6 V, 125 C | −3.869 fC | −2.278 fC |
+| VDDA, temperature | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| 3.3 V, 27 C | −3.765 fC | −2.613 fC | −2.613 fC | −3.498 fC |
+| 2.7 V, −40 C | −3.582 fC | −2.506 fC | −2.505 fC | −3.281 fC |
+| 2.7 V, 125 C | −4.086 fC | −2.135 fC | −2.135 fC | −3.968 fC |
+| 3.6 V, −40 C | −2.532 fC | −1.575 fC | −1.575 fC | −2.219 fC |
+| 3.6 V, 125 C | −3.869 fC | −2.278 fC | −2.278 fC | −3.717 fC |
 
-A2's offset in microvolts follows for the nominal device (seed 0) and the
-five mismatch samples.
+A2's offset at tt in microvolts follows for the nominal device (seed 0) and
+the five mismatch samples. At the other corners each sample lies within
+16 uV of these.
 
-| Seed | tt: 3.3 V 27 C | 2.7 V −40 C | 2.7 V 125 C | 3.6 V −40 C | 3.6 V 125 C |
+| Seed | 3.3 V 27 C | 2.7 V −40 C | 2.7 V 125 C | 3.6 V −40 C | 3.6 V 125 C |
 |---|---|---|---|---|---|
 | 0 | 62.6 | 39.9 | 40.9 | 99.6 | 86.8 |
 | 1 | 900.9 | 880.2 | 855.0 | 934.8 | 899.6 |
@@ -131,16 +134,15 @@ five mismatch samples.
 | 4 | 411.5 | 347.6 | 445.9 | 403.0 | 489.8 |
 | 5 | −878.6 | −856.6 | −886.5 | −800.9 | −840.2 |
 
-At ss_cold (ss process) the offsets lie within 14 uV of those at tt at every
-point and seed.
-
 ## 4 Cost and accuracy
 
-At tt the nominal set took 70 s of wall time and 153 s of CPU, and the whole
-set with drift 90 s and 260 s. At ss_cold the whole set took 85 s and 247 s.
-The path decks dominate, at about 55 s each.
+At tt the nominal set (`python3 scripts/blocks.py --nominal`) took 70 s of
+wall time and 153 s of CPU. The whole set with drift took 94 to 103 s of
+wall time and 263 to 298 s of CPU at each of the four corners (signoff's
+run included). The two path decks dominate, at about 55 s each at tt.
 
 The decks run at the configuration's reltol of 1e-3. Run again at 1e-4 at tt,
 the path decks took twice as long and gave the same q_zero to 1 aC and q_cr
 and q_ch within 0.06 fC, while q_a1 at x = 0.6 to 0.75 moved by 0.3 to
-0.5 fC, about 0.2 of a count of 1024.
+0.5 fC, about 0.2 of a count of 1024. The follower decks run at reltol 1e-6
+and vntol 1e-8, at no cost that matters.
