@@ -11,8 +11,9 @@
 
 * Every run with ngspice's default truncation tolerance stopped with a
 * timestep too small at the clock generator's SLOW2 to B2 edge (tt, ss_cold,
-* ff_cold), so the tolerance stays at the converter benches' value.
-.options trtol=1
+* ff_cold), so the tolerance stays at the converter benches' value. KLU, not
+* Sparse, because Sparse spent five times longer factoring at ss_cold.
+.options trtol=1 klu
 
 * =============================================================================
 * Supplies, reference and clock
