@@ -13,9 +13,8 @@
 * Integrations in the phi1 of cycles first to first + 2: x = 0.75 with Cr
 * off, x = 0.75 with Cr on (the comparator decides 1 on the state left by the
 * first) and x = 0 with Cr off. The reset opens early in phi2, so that A2 has
-* settled from the reset switch's charge when the output is read in the
-* middle of that phi2. CR_EN moves in the middle of phi2, where no gate
-* follows it.
+* settled from the reset switch's charge well before the output is read late
+* in that phi2. CR_EN moves in the middle of phi2, where no gate follows it.
 VRST    rst_s   0       PWL(0 {vdd} {(first+0.1)*tclk} {vdd} {(first+0.1)*tclk+2n} 0)
 VCREN   cren_s  0       PWL(0 0 {(first+1.25)*tclk} 0 {(first+1.25)*tclk+2n} {vdd}
 +                           {(first+2.25)*tclk} {vdd} {(first+2.25)*tclk+2n} 0)
