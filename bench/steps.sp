@@ -24,8 +24,8 @@ VCHEN   chen_s  0       0
 * Sensor, stepped from x = 0.75 to 0 in phi1
 * =============================================================================
 
-* Sampling x = 0.75 disturbs VREF and A2's output until late in phi2, so the
-* sensor changes only where both reads around a step see the same x.
+* Sampling x = 0.75 moves VREF and A2's output until about 0.7 of phi2. The
+* reads come later, so the sensor can change in the phi1 of the Cr step.
 CSNS    exc     sns     {cs1}
 CX3     x3      sns     {cs3-cs1}
 SX3     exc     x3      xsel    0       sensor_switch
