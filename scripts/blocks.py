@@ -391,13 +391,25 @@ def charges(steps, ci, ccomp, vref):
     }
 
 
-def check_charges(found, cr, ch, vref, tolerance=0.05):
-    """Raise if a charge is far from its capacitor's, as after a missed decision or a sensor switch that did not close."""
+def check_charges(found, cr, ch, vref, tolerance=0.05, gain_range=0.25):
+    """Raise if a charge is far from its capacitor's, as after a missed decision or a sensor switch that did not close.
+
+    A1's charges are held to one common gain, so that a real gain error of
+    the sample/hold (CH against Cf) is measured and passed to the model,
+    while a point taken at the wrong sensor setting still stands out.
+    """
     wanted = [("q_cr", found["q_cr"], cr * vref), ("q_ch", found["q_ch"], ch * vref)]
-    wanted += [(f"q_a1 at x = {x:g}", charge, sensor(x) * vref) for x, charge in zip(POSITIONS, found["q_a1"])]
     for name, charge, ideal in wanted:
         if not abs(charge - ideal) <= tolerance * ideal:
             raise DataError(f"{name} is {charge:.4g} C against {ideal:.4g} C from its capacitor")
+
+    gains = [charge / (sensor(x) * vref) for x, charge in zip(POSITIONS, found["q_a1"])]
+    common = float(np.median(gains))
+    if not abs(common - 1) <= gain_range:
+        raise DataError(f"A1 delivers {common:.4g} of its sensor charge")
+    for x, gain in zip(POSITIONS, gains):
+        if not abs(gain - common) <= tolerance / 2 * common:
+            raise DataError(f"q_a1 at x = {x:g} is {gain:.4g} of its sensor charge, the other points {common:.4g}")
 
 
 def zero_charge(step, ci, ccomp, vref):

@@ -207,3 +207,19 @@ def test_read_run_must_reach_the_stop(tmp_path):
 def test_measure_needs_the_corner(tmp_path):
     with pytest.raises(DataError):
         blocks.measure(tmp_path, {"SIGNOFF_CORNER": "tt"}, drift=False)
+
+
+def test_check_charges_passes_a_gain_slip():
+    # CH drawn with 11 units of 12 scales every point by 11/12
+    slipped = {"q_cr": 2.4031e-12, "q_ch": 1.1984e-12,
+               "q_a1": [blocks.sensor(x) * 11 / 12 for x in blocks.POSITIONS]}
+    blocks.check_charges(slipped, 2.4012e-12, 1.2006e-12, 1.0)
+
+
+def test_check_charges_catches_a_point_at_the_wrong_sensor_setting():
+    charges = [blocks.sensor(x) * 0.9996 for x in blocks.POSITIONS]
+    for index in range(1, len(charges)):
+        moved = list(charges)
+        moved[index] = charges[index - 1]
+        with pytest.raises(DataError):
+            blocks.check_charges({"q_cr": 2.4031e-12, "q_ch": 1.1984e-12, "q_a1": moved}, 2.4012e-12, 1.2006e-12, 1.0)
