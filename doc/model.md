@@ -99,8 +99,23 @@ which sets the 3.3 %FS there.
 | ovr_x | 0.7686 | 0.7852 | 0.7853 |
 | pressure_error_pct | 0.278 | 3.255 | 3.255 |
 
-At ff_cold the block benches stopped before any figure, because the seed 5
-follower's operating point fell back to a transient operating point.
+At ff_cold, after the follower decks were made to start A2's loop at VREF
+(design note on the follower's operating point), the same command printed
+trim_code 56, zero_count 6, zero_least_count 3, zero_drift_counts 1.425,
+inl_counts 0.609 and ovr_x 0.7492, the onset of over range that the cap bcs
+corner sets.
+
+A2's leak is taken from its gain with the output near VREF. At the hot
+crossings the gain falls to 70 dB with the output at 0.75 V (the crossings
+record), about six times the leak. The ss_cold block figures above were run
+through the model with the leak raised six and twelve times, from a Python
+session on the same blocks.json: inl_counts went from 0.809 to 1.130 and
+1.067, and zero_drift_counts from 0.863 to 0.864 and 0.868, so the rows keep
+their margin at that gain.
+
+With the planted CH slip (11 units) applied to a copy, the model command at
+tt printed pressure_error_pct 2.985, inl_counts 0.573 and zero_drift_counts
+1.243, so only the pressure row moves.
 
 Each run took about 6 to 10 minutes of CPU time, almost all of it in the
 block benches' ngspice runs (tt 363 s, ss_hot 395 s, ss_cold 612 s on a
