@@ -280,3 +280,129 @@ cases from the plan.
        and ota_int.sp as its schematic. loop_int includes bias, gaterail,
        comparator, sample_hold and ota_sh itself.
      - pm_int_drawn in signoff/integrator.toml.
+
+1.4  Review of the corners and the drawn core
+=============================================
+
+The corners and the drawn integrator were run again, with conversion
+windows on the schematic, extracted and finger-merged integrators, the
+waveforms of a conversion at x = 0.75 at tt and ss_hot, one steps sample and
+held cases, and the revised plan was read once more. The G cases come from
+those runs, the RR cases from the plan. The table also closes the cases of
+the second review that waited for the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - G1
+     - CI took 5,263 s of its 7,200 on 8 cores before the model, agree, the
+       flow and two faults existed. One steps sample on the whole circuit
+       cost 7.8 core-minutes, supply ran a whole conversion, and the
+       extraction held 165 MOS against 49 in the schematic.
+     - high
+     - steps runs on the signal path alone (about 35 s of CPU a sample at
+       tt), supply averages ten cycles (184 s), the converter benches
+       simulate a netlist with each device's fingers merged (88 MOS,
+       ``scripts/merge_fingers.py``), conv64 runs its three conversions and
+       the model's block benches side by side, and CI starts every run of
+       signoff/cdc.toml at once with conv64 at nice 10.
+     - .ci/run's printed wall time and core-minutes (README section 5).
+   * - G2
+     - Sample 4 of the steps row stopped with a timestep too small, so the
+       row had no value.
+     - high
+     - steps starts from an operating point on the signal path and runs
+       three integrations. With ngspice's default truncation tolerance the
+       deck stopped at tt, ss_cold and ff_cold on the edge of clockgen's B2
+       inverter, the known Newton runaway, so it keeps trtol 1 and the 5 ns
+       step bound. Every one of the 20 samples runs to its end.
+     - steps over 20 samples (row steps); design notes on the signal path's
+       timestep and the held read.
+   * - G3
+     - At the start of phi1 EXC, A1's reset and T move together, and A1
+       slews at about half its tail. The residue bends the transfer near
+       full scale, and at 2 MHz the count reads 0 for 52 at ss_cold.
+     - medium (stretch), high for the model
+     - The model takes A1's delivered charge at seven values of x at each
+       corner from the signal path itself, so the residue is carried per
+       corner and x. The 2 MHz reading is not diagnosed yet.
+     - model rows inl and pressure, agree and agree_residue; count64_2mhz
+       printed as a stretch row.
+   * - G4
+     - signoff's table says "on the schematic" for every row of a
+       kind-models configuration, although the converter decks simulate the
+       extracted integrator.
+     - low
+     - The README's results table names the source of each figure
+       (extracted integrator, schematic or model).
+     - README section 2.
+   * - RR-5
+     - The plan's text let a decision latched by the logic drive Cr, a
+       second-order loop that fails count64 at ss, and the model summed
+       decisions 2 to N + 1.
+     - high
+     - The circuit drives Cr from the comparator's held output, and the
+       model follows it: logic/cdc_ctrl.sv itself drives the real-number
+       model, which applies d[k] in integration k + 1 and counts d[1] to
+       d[N].
+     - tests/test_model.py (53 counts at dC/Cr = 0.8216 and 58 at 0.899 in
+       64 cycles); agree at every corner.
+   * - RR-6
+     - The 64-cycle count resolves the model only to 37.5 fC a cycle, so a
+       model that leaves out 20 fC of injection still agrees.
+     - high
+     - conv64 and the model each give a fractional count from the residue
+       after the last strobe, and conv64 prints their difference in counts
+       of 1024, held at 2 by the project's row agree_residue.
+     - agree_residue at every corner; tests/test_residue.py and
+       tests/test_conv64.py.
+   * - RR-7
+     - Nine runs of 25 minutes or more cannot share eight cores inside an
+       hour, and each conv64 run exceeded signoff's 30-minute limit.
+     - medium
+     - conv64 runs its conversions as three ngspice processes side by side,
+       sets 90 minutes, and runs the block benches only at 1 MHz.
+     - .ci/run's wall time; doc/design_notes/ci-schedule.md.
+   * - RR-8
+     - A1's residue grows about exponentially with C(x), so a model
+       interpolated from five points overstates the bow near full scale.
+     - medium
+     - The block benches take A1's charge at x = 0, 0.2, 0.4, 0.6, 0.65, 0.7
+       and 0.75, and the model interpolates the small relative error
+       between them.
+     - model row inl at every corner.
+   * - RR-9
+     - An injection or gate-rail slip only moves the zero, which the trim
+       and the stored zero count absorb, so such a fault is never caught.
+     - low to medium
+     - The planted model fault is a gain slip, CH drawn with 11 units. The
+       block benches hold A1's points to one common gain, so the slip is
+       measured and not refused. In a copy the model read 2.985 %FS at tt.
+     - faults check, fault sample_hold_ch_11_units on the pressure row.
+   * - SR-1
+     - A2's offset drift is invisible to nominal block benches.
+     - high
+     - A2's offset is taken from five fixed-seed mismatch samples at every
+       supply and temperature point and added to the zero charge.
+     - model row zero_drift at every corner.
+   * - SR-3
+     - One point of A1's gain cannot show its curvature.
+     - medium
+     - Seven points, as in RR-8.
+     - model row inl at every corner.
+   * - SR-5
+     - A trim code from capacitor values alone can leave a zero count of 0.
+     - medium
+     - The code is chosen from the total zero charge at 27 C and 3.3 V for
+       a zero count near 5. Each mismatch sample gets the code of its own
+       zero charge, since a code chosen for the nominal device leaves some
+       samples at 0 (printed as zero_least_count_nominal_code). Drift is
+       taken from the unclamped fractional count, and a zero count of 0
+       anywhere fails the model command.
+     - model rows zero_drift; design note on the trim of each part.
