@@ -51,66 +51,83 @@ the extracted cell. The figure below shows the layout.
 ## 2  Results
 
 The table below is signoff's specification table from `bash .ci/run` in a
-fresh clone of commit a0515c8, beside a copy of shared/ with an empty HOME
-(CI wall time 5942 s, 566 core-minutes). In that configuration the
-integrator is the drawn cell, extracted by signoff, and every other block is
-its schematic netlist, so count64, count64_tt, count64_2mhz, steps, pm_int,
-supply and the over-range rows are figures of the extracted core, and pm_sh
-and startup are schematic figures (signoff's status column says "on the
-schematic" for every row of a configuration of kind models). That run ended
-in SIGNOFF FAIL for signoff/cdc.toml, because sample 4 of the steps row
-stopped with a timestep too small at 15.5 us and gave no value. The other 19
-samples lay from 0.89839 to 0.89969. The row has since been added to
-`signoff/pending` with that reason, which changes the verdict to SIGNOFF OPEN
-and no figure. Every other row that is not met stands there too. The steps
-testbench has since moved to the signal path alone, where all 20 samples ran
-to their ends (0.8986 to 0.89984, doc/attempts/steps-4.md), and the row has
-left `signoff/pending`.
+fresh clone of commit 0d0a33b, beside a read-only copy of shared/, with an
+empty HOME and CI=true (CI wall time 2844 s on 8 cores, 369 core-minutes).
+signoff/cdc.toml ended in SIGNOFF OPEN, with only the logic bench, the flow,
+the logic fault and the datasheet open in `signoff/pending`, and
+signoff/integrator.toml ended in SIGNOFF PASS. Both planted faults of
+signoff/cdc.toml (A1's long cascodes on pm_sh, CH with 11 units on pressure)
+were caught, and so was the missing via of signoff/integrator.toml.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+signoff's status column says "on the schematic" for every row of a
+configuration of kind models. The Source column below says what each figure
+really comes from. Extracted means that the deck simulated the drawn
+integrator, extracted by Magic with each device's fingers merged, with every
+other block as its schematic netlist. Model means the real-number model,
+whose parameters came from block benches on that same extracted integrator
+at the same corner.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Source |
 |---|---|---|---|---|---|---|---|
-| 64-cycle count against 64 dC/Cr at x = 0, 0.5, 0.75, typical | at most 1 | 0.5995 | counts | tt | 0.0201 | 0.5995 | met on the schematic |
-| 64-cycle count against 64 dC/Cr at x = 0, 0.5, 0.75, core extracted | at most 1 | 0.6485 | counts | ss_hot | 0.0201 | 0.6485 | met on the schematic |
-| 64-cycle count with a 2 MHz clock | at most 1 | 52.576 | counts | ss_cold fclk=2000000.0 | 0.18465 | 52.576 | missed on the schematic (stretch) |
-| charge-amplifier OTA phase margin, real load | at least 55 | 74.446 | deg | ff_cold | 74.446 | 95.245 | met on the schematic |
-| integrator OTA phase margin, real load | at least 55 | 62.051 | deg | ff_cold | 62.051 | 113.73 | met on the schematic |
-| bias start-up after a supply ramp | at most 20 | 0 | us | tt | 0 | 0 | met on the schematic |
-| integrator step difference x = 0.75 to 0 over the Cr step, 20 mismatch samples | at least 0.8955, at most 0.9045 |  |  |  |  |  | not measured |
-| VDDA supply current during conversion, 3.3 V, 27 C | at most 350 | 316.87 | uA | tt | 316.87 | 316.87 | met on the schematic |
-| count INL of 1024, each corner's parameters | at most 2 |  | counts |  |  |  | not measured |
-| linearized pressure error over x = 0 to 0.75, with quantization | at most 1.5 |  | %FS |  |  |  | not measured |
-| zero-pressure count drift of 1024 over 2.7 to 3.6 V and -40 to 125 C | at most 2 |  | counts |  |  |  | not measured |
-| model against transistors, 64-cycle count | at most 1 |  | counts |  |  |  | not measured |
-| self-checking bench of the control logic | at most 0 |  |  |  |  |  | not measured |
-| outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| routing and DRC violations of the logic | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| OVR after a 64-cycle conversion at x = 0.85 | at least 1 | 1 | bit | tt | 1 | 1 | met on the schematic |
-| COUNT after a 64-cycle conversion at x = 0.85 | at least 64, at most 64 | 64 | counts | tt | 64 | 64 | met on the schematic |
-| count against 64 dC/Cr at x = 0.5 right after the over-range conversion | at most 1 | 0.5995 | counts | tt | 0.5995 | 0.5995 | met on the schematic |
+| count64_tt, 64-cycle count against 64 dC/Cr at x = 0, 0.5, 0.75, typical | at most 1 | 0.5995 | counts | tt | 0.0201 | 0.5995 | extracted |
+| count64, the same at every corner | at most 1 | 0.6485 | counts | ss_hot | 0.0201 | 0.6485 | extracted |
+| count64_2mhz, the same with a 2 MHz clock (stretch) | at most 1 | 52.576 | counts | ss_cold | 0.18465 | 52.576 | extracted, missed |
+| pm_sh, charge-amplifier OTA phase margin, real load | at least 55 | 74.446 | deg | ff_cold | 74.446 | 95.245 | schematic |
+| pm_int, integrator OTA phase margin, real load | at least 55 | 62.152 | deg | ff_cold | 62.152 | 113.76 | extracted |
+| startup, bias start-up after a supply ramp | at most 20 | 0 | us | tt | 0 | 0 | schematic |
+| steps, step difference over the Cr step, 20 mismatch samples | 0.8955 to 0.9045 | 0.8985 | | tt sample 4 | 0.8985 | 0.89944 | extracted, signal path |
+| idd, VDDA current during conversion, 3.3 V, 27 C | at most 350 | 316.86 | uA | tt | 316.86 | 316.86 | extracted |
+| inl, count INL of 1024 | at most 2 | 0.8011 | counts | ss_cold | 0.56393 | 0.8011 | model |
+| pressure, linearized pressure error with quantization | at most 1.5 | 0.27843 | %FS | tt | 0.27843 | 0.27843 | model |
+| zero_drift, zero count drift of 1024, 2.7 to 3.6 V, -40 to 125 C | at most 2 | 1.425 | counts | ff_cold | 0.82889 | 1.425 | model |
+| agree, model against transistors, 64-cycle count | at most 1 | 0 | counts | every corner | 0 | 0 | model and extracted |
+| agree_residue, the same on the fractional count (project row) | at most 2 | 0.54377 | counts of 1024 | ff_cold | 0.39238 | 0.54377 | model and extracted |
+| logic_failures, logic_unknown | at most 0 | | | | | | not built |
+| flow_violations, flow_setup, flow_hold | 0, at least 0 ns | | | | | | not built |
+| overrange_flag, OVR after a conversion at x = 0.85 | at least 1 | 1 | bit | tt | 1 | 1 | extracted |
+| overrange_count, COUNT after a conversion at x = 0.85 | 64 | 64 | counts | tt | 64 | 64 | extracted |
+| overrange_after, count at x = 0.5 after over range | at most 1 | 0.5995 | counts | tt | 0.5995 | 0.5995 | extracted |
 
-The drawn integrator's own configuration, signoff/integrator.toml, ended in
-SIGNOFF PASS (DRC, LVS, extraction, the planted layout fault and the row
-below) in the same run.
+The drawn integrator's own configuration held the row below on the extracted
+cell in the same run, with zero DRC errors and an LVS match.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| integrator OTA phase margin, drawn core extracted as its load | at least 55 | 62.051 | deg | ff_cold | 62.051 | 113.73 | met |
+| Row | Limit | Worst | Unit | Where | Source |
+|---|---|---|---|---|---|
+| pm_int_drawn, integrator OTA phase margin, drawn core extracted | at least 55 | 62.152 | deg | ff_cold | extracted |
 
-conv64 gave the following errors and counts at x = 0, 0.5 and 0.75 in that
-run. The 2 MHz row is a stretch row and gates nothing.
+conv64 gave the counts and fractional counts below in that run, with the
+model's own beside them at 1 MHz. The fractional count is
+m − d[N] + 0.5 + v[N] Ci/(Cr Vr), from the residue on the integrator after
+the last counted strobe. The 2 MHz row is a stretch row and gates nothing,
+and the model is not run at 2 MHz.
 
-| Corner | Clock | Errors (counts) | Counts |
-|---|---|---|---|
-| tt | 1 MHz | 0.41, 0.60, 0.02 | 0, 19, 58 |
-| tt | 2 MHz | 0.41, 1.60, 8.98 | 0, 18, 49 |
-| ss_hot | 1 MHz | 0.18, 0.65, 0.58 | 0, 17, 52 |
-| ss_hot | 2 MHz | 0.18, 3.65, 13.58 | 0, 14, 39 |
-| ss_cold | 1 MHz | 0.18, 0.35, 0.58 | 0, 18, 52 |
-| ss_cold | 2 MHz | 0.18, 4.65, 52.58 | 0, 13, 0 |
-| ff_cold | 1 MHz | 0.45, 0.25, 0.34 | 0, 22, 64 |
-| ff_cold | 2 MHz | 0.45, 0.75, 5.34 | 0, 21, 59 |
+| Corner | Clock | Counts | Errors (counts) | Fractional counts | Model counts | Model fractional counts |
+|---|---|---|---|---|---|---|
+| tt | 1 MHz | 0, 19, 58 | 0.41, 0.60, 0.02 | 0.309, 19.499, 57.857 | 0, 19, 58 | 0.290, 19.470, 57.833 |
+| ss_hot | 1 MHz | 0, 17, 52 | 0.18, 0.65, 0.58 | 0.055, 17.488, 52.291 | 0, 17, 52 | 0.042, 17.463, 52.277 |
+| ss_cold | 1 MHz | 0, 18, 52 | 0.18, 0.35, 0.58 | 0.109, 17.561, 52.293 | 0, 18, 52 | 0.095, 17.531, 52.279 |
+| ff_cold | 1 MHz | 0, 22, 64 | 0.45, 0.25, 0.34 | 0.389, 21.695, 64.290 | 0, 22, 64 | 0.384, 21.674, 64.256 |
+| tt | 2 MHz | 0, 18, 49 | 0.41, 1.60, 8.98 | −0.314, 18.027, 49.107 | | |
+| ss_hot | 2 MHz | 0, 14, 39 | 0.18, 3.65, 13.58 | −1.348, 14.218, 38.941 | | |
+| ss_cold | 2 MHz | 0, 13, 0 | 0.18, 4.65, 52.58 | −1.318, 12.649, −2.815 | | |
+| ff_cold | 2 MHz | 0, 21, 59 | 0.45, 0.75, 5.34 | 0.184, 21.145, 59.040 | | |
+
+The model command printed the figures below in the same run. The trim code
+is chosen from the total zero charge at 27 C and 3.3 V, and each mismatch
+sample of A2's offset is trimmed from its own zero charge (doc/model.md).
+The pressure row is judged at tt only. At ss and ff the linearization's
+fixed 1.2 meets a Cr of 1.1 and 0.9 times its typical value, which sets the
+figures there.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| trim_code | 36 | 19 | 19 | 56 |
+| zero_count (m0) | 5 | 5 | 6 | 6 |
+| least zero count over supply, temperature and samples | 4 | 5 | 3 | 3 |
+| zero_drift_counts | 1.221 | 0.829 | 0.829 | 1.425 |
+| inl_counts | 0.564 | 0.574 | 0.801 | 0.609 |
+| ovr_x | 0.7686 | 0.7852 | 0.7853 | 0.7492 |
+| pressure_error_pct | 0.278 | 3.255 | 3.255 | 3.487 |
 
 ## 3  Ports
 
@@ -152,7 +169,8 @@ overrange` runs the over-range bench at each of the four corners in turn.
 with each device's parallel fingers merged into one instance, which the
 converter benches simulate. `make steps` runs the 20 samples of the steps row on the
 signal path, and `make blocks CORNER=tt` prints the block figures that the
-model takes (doc/blocks.md).
+model takes (doc/blocks.md). `make model` runs the model command at each of
+the four corners in turn (doc/model.md).
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog, Python 3 with
 numpy and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off
@@ -169,35 +187,40 @@ is simulated from `build/extracted/integrator_merged.spice`, Magic's
 extraction with each device's parallel fingers merged into one instance (88
 MOS instances in place of 165, with every capacitor kept), which signoff
 accepts through the cell's `extracted` key after matching it to the
-schematic. The table below gives the cost of the benches at tt with that
-netlist, read from each run's `cost.txt` (`rusage`).
+schematic. The steps row and the model's block benches run on the signal
+path alone (bias, gate rail, clock generator, sample/hold, integrator and
+comparator, with no logic), which costs about 35 s of CPU for the three
+integrations of a steps sample.
 
-| Bench | Run | Simulated | CPU | Wall |
-|---|---|---|---|---|
-| conv64 at 1 MHz | 3 conversions side by side (x = 0, 0.5, 0.75) | 74 us each | 629, 665 and 665 s | 11.2 min |
-| conv64 at 2 MHz | 3 conversions side by side | 39.5 us each | 606, 616 and 623 s | 10.5 min |
-| supply | 10 cycles of a conversion at x = 0.5 | 21 us | 184 s | 3.1 min |
+Each clock edge of a converter bench sets off a cascade of transitions in
+the level shifter, the clock generator, the switch drivers and the
+comparator, which takes about 300 time points at trtol 1, and the time step
+is held to 5 ns between edges. Any larger truncation tolerance stopped with
+a timestep too small (design note "Top level: timestep too small after a
+failed Newton step"), on the signal path too, so every bench keeps trtol 1.
 
-The runs were `signoff sim signoff/cdc.toml conv64 --corner tt` (and with
-`--at fclk=2e6`) and `signoff sim signoff/cdc.toml supply --corner tt`. Each
-clock edge sets off a cascade of transitions in the level shifter, the clock
-generator, the switch drivers and the comparator, which takes about 300 time
-points at trtol 1, and the time step is held to 5 ns between edges. ngspice's
-default truncation tolerance of 7 would cut the points at the edges by more
-than half, but with any tolerance above 1 the over-range and ff_cold windows
-stopped with a timestep too small within a few microseconds (design note
-"Top level: timestep too small after a failed Newton step"), so the benches
-keep trtol 1.
+The table below gives the plan for the runs of signoff/cdc.toml, with the
+cost of each run taken from single runs at tt (design note "CI schedule" and
+the steps and model notes). The clean-clone CI run of commit 0d0a33b
+measured only the total, in which every run of the configuration started at
+once (`-j 64`) and conv64 ran at nice 10.
 
-The supply bench averages the VDDA current over ten whole cycles from the
-end of cycle 3 and stops there. It read 316.86 uA, against 316.87 uA over a
-whole conversion in the CI run of commit a0515c8. conv64 also prints the
-fractional count of each conversion from the residue on the integrator after
-the last counted strobe (frac_1 to frac_3), which read 0.309, 19.499 and
-57.857 at 1 MHz against 64 dC/Cr of 0.409, 19.600 and 57.980.
+| Row or check | Runs | Cost a run | Planned core-minutes |
+|---|---|---|---|
+| conv64 at 1 MHz (count64_tt, count64, agree, agree_residue) | 4 | 3 conversions side by side and the block benches (about 2.5 core-minutes) | about 140 |
+| conv64 at 2 MHz (count64_2mhz) | 4 | 3 conversions side by side | about 125 |
+| overrange | 1 | 2 conversions in series | about 22 |
+| steps on the signal path | 20 samples | about 35 s | about 12 |
+| supply over ten cycles | 1 | 184 s | 3 |
+| model (block benches with drift and 1024-cycle records) | 4 | 6 to 10 core-minutes | about 30 |
+| loops, start-up, build, tests, faults and signoff/integrator.toml | | | about 40 |
+| total | | | about 370 planned, 369 measured by .ci/run in 2844 s |
 
-CI runs the two configurations side by side and is planned at about 370
-core-minutes, 46 minutes on eight busy cores. The design note "CI schedule"
-gives the plan and how signoff orders the runs.
+A 64-cycle conversion took 629 to 665 s of CPU at tt on a lightly loaded
+machine. In the CI run the conversions of conv64 had used about 12.5
+minutes of CPU each some three minutes before they ended (read from the
+process table), so a conversion costs more with every core busy. CI would
+take about three hours on a machine with two cores, over CI's limit of two
+hours.
 
 CI prints its core-minutes beside its wall time at the end of `bash .ci/run`.

@@ -86,3 +86,13 @@ The runs below used the finger-merged extraction of the integrator
 The 1 MHz wall time includes the first minute of the 2 MHz run, which
 started beside it and was stopped. CI with this schedule has not been run
 whole.
+
+## 5 Whole run
+
+`bash .ci/run` in a fresh clone of commit 0d0a33b, beside a read-only copy
+of shared/ with an empty HOME and CI=true, took 2844 s of wall time and 369
+core-minutes on 8 cores, close to the plan of section 3. About 50 ngspice
+processes ran at once in the first minutes and memory use stayed under 3 GB.
+The single-process benches ended within about 15 minutes, the over-range
+bench within about 30, and the 24 conversions of conv64 near 46 minutes,
+after which the faults check took about a minute.
