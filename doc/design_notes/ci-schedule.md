@@ -94,5 +94,5 @@ of shared/ with an empty HOME and CI=true, took 2844 s of wall time and 369
 core-minutes on 8 cores, close to the plan of section 3. About 50 ngspice
 processes ran at once in the first minutes and memory use stayed under 3 GB.
 The single-process benches ended within about 15 minutes, the over-range
-bench within about 30, and the 24 conversions of conv64 near 46 minutes,
+bench within about 25, and the 24 conversions of conv64 near 46 minutes,
 after which the faults check took about a minute.
