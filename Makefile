@@ -85,7 +85,7 @@ model: logic extract
 	for corner in $(CORNERS); do signoff sim $(CONFIG) model --corner $$corner || exit 1; done
 
 signoff: logic extract
-	signoff run $(CONFIG)
+	signoff run -j 64 $(CONFIG)
 
 # -----------------------------------------------------------------------------
 # Block benches at the crossings, outside CI (make -j2 crossings)
