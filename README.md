@@ -219,7 +219,9 @@ once (`-j 64`) and conv64 ran at nice 10.
 A 64-cycle conversion took 629 to 665 s of CPU at tt on a lightly loaded
 machine. In the CI run the conversions of conv64 had used about 12.5
 minutes of CPU each some three minutes before they ended (read from the
-process table), so a conversion costs more with every core busy. CI would
+process table), so a conversion costs more with every core busy. A second clean-clone CI run, of commit d4d9207 (README, notes and the
+`make signoff` target changed since 0d0a33b), gave the same figures and
+verdicts in 3122 s of wall time and 402 core-minutes. CI would
 take about three hours on a machine with two cores, over CI's limit of two
 hours.
 
