@@ -458,7 +458,7 @@ def comparator_offset(time, strobe, difference, decision):
 # All figures at one corner
 # -----------------------------------------------------------------------------
 
-def measure(folder, environment, drift):
+def measure(folder, environment, drift, drift_points=DRIFT_POINTS, seeds=SEEDS):
     """Run the block decks at the corner of environment in folder/blocks, write folder/blocks.json and return it."""
     folder = Path(folder)
     work = folder / "blocks"
@@ -471,7 +471,7 @@ def measure(folder, environment, drift):
     except (KeyError, OSError, ValueError) as error:
         raise DataError(f"the corner environment is incomplete: {error}") from None
     own = (vdd, temp)
-    points = [own] + [point for point in DRIFT_POINTS if point != own] if drift else [own]
+    points = [own] + [point for point in drift_points if point != own] if drift else [own]
 
     def header(name, **changes):
         path = work / f"header_{name}.spice"
@@ -493,7 +493,7 @@ def measure(folder, environment, drift):
             zero_runs[name] = point
             decks[name], stops[name] = signal_path_deck(
                 name, header(name, vdd=point[0], temp=point[1]), netlist, [Group("none", None)])
-        for seed in SEEDS:
+        for seed in seeds:
             decks[f"seed{seed}"] = follower_deck(f"blocks seed{seed}: A2 offset with mismatch",
                                                  header(f"seed{seed}", seed=seed), netlist, points, gain=False)
     run_decks(work, decks, environment)
@@ -536,7 +536,7 @@ def measure(folder, environment, drift):
                                    "q_zero": zero_charge(step, ci, ccomp, vrefs[points.index(point)])})
         result["offsets"] = [{"seed": 0, "vdd": point[0], "temp": point[1], "vos": vos}
                              for point, vos in zip(points, offsets)]
-        for seed in SEEDS:
+        for seed in seeds:
             found = logged_values(work / f"seed{seed}.log", "vos")
             if len(found) != len(points):
                 raise DataError(f"seed {seed}: {len(found)} operating points for {len(points)}")
