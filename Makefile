@@ -8,7 +8,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/cdc.toml
 BUILD   := build
 
-.PHONY: all logic tables layout layout-image extract test conversion conv64 overrange steps blocks model crossings signoff clean
+.PHONY: all logic logic-bench tables layout layout-image extract test conversion conv64 overrange steps blocks model crossings signoff clean
 
 all: logic
 
@@ -56,6 +56,10 @@ extract: layout
 
 test: logic
 	$(PYTHON) -m pytest -q tests
+
+# control logic around the nominal model in Icarus, no corner
+logic-bench:
+	signoff sim $(CONFIG) logic --corner tt
 
 # one 64-cycle conversion at x = 0.5, typical corner
 conversion: logic extract
