@@ -244,6 +244,7 @@ module logic_tb;
     endtask
 
     // Waits for DONE, at most N + 4 falling edges, and gives the edges taken.
+    // A caller that waited before adds its own edges to the figure.
     task automatic wait_done(input string label, input int cycles, output int waited);
         waited = 1;
         while (done !== 1'b1 && waited <= cycles + 4) begin
@@ -253,7 +254,7 @@ module logic_tb;
                 waited++;
         end
         if (done !== 1'b1)
-            check({label, "_done"}, 1'b0, $sformatf("no DONE within %0d falling edges of START", cycles + 4));
+            check({label, "_done"}, 1'b0, $sformatf("no DONE in the %0d falling edges waited", cycles + 4));
     endtask
 
     // Judges a conversion at the falling edge where DONE rose.
