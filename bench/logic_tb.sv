@@ -170,8 +170,9 @@ module logic_tb;
     // Unknown outputs
     // -------------------------------------------------------------------------
 
-    // Sampled 1 ps after time zero and after every clock edge to the end of
-    // the run. Each output is counted once, at its first unknown sample.
+    // Sampled 1 ps after time zero, after every clock edge and after every
+    // change of an output or RST_N, to the end of the run. Each output is
+    // counted once, at its first unknown sample.
     localparam int OUTPUTS = 6;
 
     string output_names [OUTPUTS] = '{"COUNT", "DONE", "OVR", "INT_RST", "CR_EN", "CH_EN"};
@@ -200,6 +201,11 @@ module logic_tb;
     end
 
     always @(clk) begin
+        #(SETTLE);
+        sample_unknowns();
+    end
+
+    always @(count, done, ovr, int_rst, cr_en, ch_en, rst_n) begin
         #(SETTLE);
         sample_unknowns();
     end
