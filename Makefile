@@ -8,7 +8,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/cdc.toml
 BUILD   := build
 
-.PHONY: all logic tables layout layout-image extract test conversion conv64 overrange steps blocks model crossings signoff clean
+.PHONY: all logic tables layout layout-image extract flow flow-image test conversion conv64 overrange steps blocks model crossings signoff clean
 
 all: logic
 
@@ -49,6 +49,18 @@ layout-image: layout
 extract: layout
 	signoff extract -D merged= signoff/integrator.toml integrator
 	$(PYTHON) scripts/merge_fingers.py $(BUILD)/extracted/integrator.spice $(BUILD)/extracted/integrator_merged.spice
+
+# -----------------------------------------------------------------------------
+# Logic through the stock ORFS flow
+# -----------------------------------------------------------------------------
+
+FLOW_RESULTS := $(BUILD)/flow/results/ihp-sg13g2/cdc_ctrl/base
+
+flow:
+	bash flow/run.sh
+
+flow-image:
+	klayout -zz -r flow/picture.py -rd gds=$(FLOW_RESULTS)/6_final.gds -rd png=doc/flow_layout.png
 
 # -----------------------------------------------------------------------------
 # Tests and runs
