@@ -9,8 +9,8 @@ TM1.c/d and TM2.c/d. The detailed router and the antenna check reported none.
 ## 2 Cause
 
 Every one of these is a whole-chip density or coverage rule of the kit's
-deck, evaluated over the block's own outline. A block of 147 µm square with
-one clock domain of logic cannot reach 35 % Activ or Metal1 density, and the
+deck, evaluated over the block's own outline. A die of 147 µm square that
+holds 5,300 µm² of cells cannot reach 35 % Activ or Metal1 density, and the
 stock flow fills no Activ or GatPoly at all.
 
 ## 3 Fix
