@@ -123,5 +123,25 @@ $(BUILD)/crossings/%.log: logic layout
 	signoff sim bench/crossings.toml $$bench --corner $$corner --out $(BUILD)/crossings/$* > $@ 2>&1 \
 	    || echo "$$bench $$corner: run failed" >> $@
 
+# -----------------------------------------------------------------------------
+# Datasheet curves
+# -----------------------------------------------------------------------------
+
+# Hand runs at tt beside the CI run: supply over VDDA, the zero count over
+# supply and temperature, and an open and a shorted sensor.
+datasheet-runs: logic extract
+	signoff sim $(CONFIG) supply --corner tt --at vdd=2.7,3.0,3.3,3.6 -j 2 --out $(BUILD)/signoff/supply_vdd
+	signoff sim $(CONFIG) zero_grid --corner tt --out $(BUILD)/signoff/zero_grid
+	signoff sim $(CONFIG) sensor_faults --corner tt --at fault=1,2 -j 2 --out $(BUILD)/signoff/sensor_faults
+
+# CI_DIR is signoff's folder of a whole run of $(CONFIG), such as a clean
+# clone's build/signoff/cdc; CI_LABEL and LABEL name that run and the hand runs.
+datasheet-data:
+	$(PYTHON) scripts/datasheet_data.py $(CI_DIR) --ci-label "$(CI_LABEL)" --label "$(LABEL)" \
+	    --zero-grid $(BUILD)/signoff/zero_grid --supply $(BUILD)/signoff/supply_vdd
+
+plots:
+	$(PYTHON) scripts/plots.py
+
 clean:
 	rm -rf $(BUILD)

@@ -406,3 +406,41 @@ the second review that waited for the model.
        taken from the unclamped fractional count, and a zero count of 0
        anywhere fails the model command.
      - model rows zero_drift; design note on the trim of each part.
+
+1.5  Closing review: logic, flow, 2 MHz and datasheet
+=====================================================
+
+The logic bench, the routed logic, the 2 MHz runs and the datasheet closed
+the covers that earlier tables marked *later*. They are listed first, as
+the table below gives, with the run that now covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 60 30
+
+   * - Case
+     - Cover now in place
+     - Run
+   * - DR-2
+     - The block benches take A1's delivered charge at seven values of x at
+       every corner, and the model carries its residue (RR-8).
+     - model rows inl and pressure; agree and agree_residue.
+   * - DR-4
+     - conv64 runs to its end at ff_cold (0, 22 and 64 counts at x = 0, 0.5
+       and 0.75), the model prints ovr_x = 0.7492 there, and the datasheet
+       states the input range at cap bcs (section 10).
+     - count64 and model at ff_cold.
+   * - DR-5
+     - The logic bench checks every output for X and Z from time zero with
+       RST_N low, through reset and release, on every clock edge and every
+       change of an output, and asserts RST_N in the middle of a conversion.
+     - logic bench, row logic_unknown.
+   * - DR-7
+     - The logic bench converts x = 0.85 in both modes (COUNT 64 and 1023
+       with OVR) and an in-range conversion right after each; overrange
+       does the same on transistors in 64 cycles.
+     - rows logic_failures, overrange_flag, overrange_count, overrange_after.
+   * - DR-8, DR-9
+     - The block benches measure the zero charge a cycle at 2.7 and 3.6 V
+       and -40 and 125 C, with A2's offset of five mismatch samples.
+     - model row zero_drift at every corner.

@@ -170,10 +170,16 @@ with each device's parallel fingers merged into one instance, which the
 converter benches simulate. `make steps` runs the 20 samples of the steps row on the
 signal path, and `make blocks CORNER=tt` prints the block figures that the
 model takes (doc/blocks.md). `make model` runs the model command at each of
-the four corners in turn (doc/model.md).
+the four corners in turn (doc/model.md). `make logic-bench` runs the
+self-checking testbench of the control logic around the model in Icarus
+(doc/logic_bench.md), and `make flow` takes the control logic through the
+stock OpenROAD flow into `build/flow` (doc/flow.md). `make datasheet-runs`,
+`make datasheet-data` and `make plots` record the runs and draw the curves
+of the datasheet (doc/datasheet.md).
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog, Python 3 with
-numpy and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off
+numpy, pytest and matplotlib, the OpenROAD flow scripts under `$FLOW_HOME`
+with Yosys and KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off
 command `signoff`. `signoff run signoff/cdc.toml` judges every row of the
 specification, and only a run whose last line is SIGNOFF PASS is signed off.
 Rows not met yet are listed with their reasons in `signoff/pending`.

@@ -1,0 +1,334 @@
+# majolica-gauge: capacitance-to-digital converter for a capacitive pressure die
+
+## 1 Features
+
+- Switched-capacitor charge balancing with offset-capacitance cancellation:
+  only ΔC = C(x) − Cc is converted
+- 64-cycle (6-bit) and 1024-cycle (10-bit) conversions, selected by a pin
+- Ratiometric count m = round(N·ΔC/Cr), Cr = 2.4 pF, Vr = VREF = 1.0 V
+- Linearized pressure error 0.28 % of full scale at typical (limit 1.5 %)
+- Count INL at most 0.80 of 1024 and zero-count drift at most 1.43 of 1024
+  over 2.7 to 3.6 V and −40 to 125 C
+- 6-bit offset trim, 10 fF a step, and a stored zero count
+- Over-range flag in both modes
+- VDDA 2.7 to 3.6 V at 317 µA typical, VDDD 1.08 to 1.32 V
+- 1 MHz clock
+- IHP SG13G2: sg13_hv MOS, cap_cmim capacitors, sg13g2_stdcell logic
+
+## 2 Description
+
+The converter measures a capacitive pressure die whose capacitance follows
+C(x) = C0 (1 − αx)/(1 − x), with C0 = 2 pF, α = 0.64 and x from 0 to 0.75
+(full scale), so that C(x) runs from 2.0 to 4.16 pF. Each sensor pad carries
+about 1 pF to VSS.
+
+Every clock cycle the charge amplifier A1 moves C(x)·Vr onto its feedback
+capacitor Cf, and the hold capacitor CH (matched to Cf) carries the same
+charge to the integrator A2. In the same integration phase the integrator
+takes −Cc·Vr from the offset capacitor (1.6 pF plus the trim), and −Cr·Vr
+when the comparator decided 1 on the state left by the previous
+integration. A first-order loop of this kind keeps A2's output near VREF,
+and the number of ones over N cycles is m = round(N·ΔC/Cr). Ch subtracts
+half a Cr step in the first cycle, so the count rounds instead of
+truncating.
+
+VREF is both the excitation level and the analog ground. Every capacitor
+bottom plate switches between VSS and VREF, so the count is a ratio of
+capacitors with a single reference voltage. The switches whose charge is
+integrated take their gate level from a rail referred to VREF and carry
+half-size dummies, so their injected charge does not follow VDDA.
+
+## 3 Block diagram
+
+The signal path is shown below. Every block is one SPICE subcircuit in
+`circuit/`, and the control logic is `logic/cdc_ctrl.sv`.
+
+```
+             VREF                          CR_EN, CH_EN, INT_RST (retimed)
+              |                                      |
+ EXC <--[EXC switches]   CH        T    +------------v-------------+
+              |        +-||--+----o----| integrator: A2, Ci, Cc+trim,|--AOUT--+
+ sensor C(x)  |        |     |    |     | Cr, Ch, T and plate switches|       |
+              |    +---+ Cf  |    +-----+----------------------------+       |
+ SNS ---------+----| A1 |----+ OUT1                   ^ D                    |
+                   +----+  (sample_hold)              |                      |
+                                              +-------+-------+   INP  <----+
+ CLK -->[levelshift_up]-->[clockgen]--> phases | comparator   |   INN = VREF
+ TRIM[5:0] -->[levelshift_up] --> TR[5:0]      +-------+-------+
+                                                       | D
+ bias (beta multiplier), gaterail (VREF + Vgs)          v
+                                              [levelshift_down] --> DEC
+ cdc_ctrl (SystemVerilog, VDDD): RST_N, START, MODE64, DEC --> COUNT, DONE, OVR,
+                                 INT_RST, CR_EN, CH_EN
+```
+
+The blocks are listed in the table below.
+
+| Block | Function |
+|---|---|
+| bias | beta multiplier with an rppd resistor and its own start-up, mirrors for every block |
+| gaterail | gate high level of the integrated-charge switches, VREF plus a replica Vgs |
+| ota_sh (A1) | folded-cascode OTA with PMOS input, 150 µA budget |
+| sample_hold | A1, Cf and CH (4.8 pF each), reset switch, sensor excitation switches |
+| ota_int (A2) | folded-cascode OTA with PMOS input, 100 µA budget |
+| integrator | A2, Ci (9.6 pF), Cc with trim, Cr, Ch, T switches, bottom-plate switches, reset; drawn |
+| comparator | PMOS-input preamplifier, regenerative latch and SR output |
+| clockgen | non-overlapping φ1 and φ2 with early copies for the top-plate switches |
+| levelshift_up, levelshift_down | VDDD to VDDA and back |
+| retime | VDDA-domain latches that pass each logic enable in φ2 and hold it through φ1 |
+| cdc_ctrl | sequencer and 10-bit counter, asynchronous reset, on sg13g2_stdcell |
+
+## 4 Pin description
+
+The IP has the pins below. Digital pins are at VDDD levels.
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDDA | supply | analog supply, 2.7 to 3.6 V |
+| VDDD | supply | logic supply, 1.08 to 1.32 V |
+| VSS | supply | common ground |
+| VREF | input | 1.0 V reference and analog ground, decoupled on chip |
+| EXC | output | sensor drive, VSS in φ2 and VREF in φ1 |
+| SNS | input | sensor sense plate, A1's inverting input |
+| CLK | input | conversion clock, 1 MHz; high is φ1 (integrate), low is φ2 (sample, compare) |
+| RST_N | input | asynchronous reset, active low, released on CLK |
+| START | input | starts a conversion on a falling edge of CLK, obeyed only when idle |
+| MODE64 | input | 1 selects 64 cycles, 0 selects 1024, captured with START |
+| TRIM[5:0] | input | Cc trim, 10 fF a step |
+| COUNT[9:0] | output | result, held until the next conversion ends |
+| DONE | output | high from the end of a conversion to the next accepted START |
+| OVR | output | every counted decision was 1; COUNT then reads N, or 1023 for N = 1024 |
+
+## 5 Operating conditions
+
+The converter is specified and simulated at the corners below. Passives
+(cap_cmim and rppd) go to their worst case with slow MOS and to their best
+case with fast MOS.
+
+| Corner | MOS | VDDA | VDDD | Temperature | Passives |
+|---|---|---|---|---|---|
+| tt | typical | 3.3 V | 1.2 V | 27 C | typical |
+| ss_hot | slow | 2.7 V | 1.08 V | 125 C | wcs |
+| ss_cold | slow | 2.7 V | 1.08 V | −40 C | wcs |
+| ff_cold | fast | 3.6 V | 1.32 V | −40 C | bcs |
+
+Four crossings (slow and cold at 3.6 V, fast and hot at 2.7 V, and passives
+against MOS) were run block by block outside CI (section 14).
+
+## 6 Electrical characteristics
+
+Each figure below names its source and its run. *Extracted* means that the
+deck simulated the drawn integrator as extracted by Magic (each device's
+fingers merged), with every other block as its schematic netlist.
+*Schematic* means schematic netlists throughout. *Model* means the
+real-number model whose parameters came from block benches on the extracted
+integrator at the same corner. The runs are listed in section 15.
+
+| Parameter | Conditions | Typ | Worst | Limit | Unit | Source | Run |
+|---|---|---|---|---|---|---|---|
+| 64-cycle count error against 64·ΔC/Cr | x = 0, 0.5, 0.75, tt | 0.60 | | at most 1 | counts | extracted | R1 |
+| 64-cycle count error against 64·ΔC/Cr | x = 0, 0.5, 0.75, every corner | | 0.65 (ss_hot) | at most 1 | counts | extracted | R1 |
+| 64-cycle count error at 2 MHz (stretch) | x = 0, 0.5, 0.75, every corner | 8.98 (tt) | 52.58 (ss_cold) | at most 1, not met | counts | extracted | R1 |
+| Count INL, 1024 cycles | codes below over range, every corner | 0.56 (tt) | 0.80 (ss_cold) | at most 2 | counts | model | R1 |
+| Linearized pressure error | x = 0 to 0.75, tt, quantization included | 0.28 | | at most 1.5 | % FS | model | R1 |
+| Zero-count drift, 1024 cycles | 2.7 to 3.6 V, −40 to 125 C, nominal part and five mismatch samples | 1.22 (tt) | 1.43 (ff_cold) | at most 2 | counts | model | R1 |
+| Zero count m0 | x = 0, 3.3 V, 27 C, trim chosen for 5 | 5 (tt) | 5 to 6 | | counts | model | R1 |
+| Step ratio (step at x = 0.75 − step at x = 0)/Cr step | tt, 20 mismatch samples | | 0.8985 to 0.8994 | 0.8955 to 0.9045 | | extracted, signal path | R1 |
+| Onset of over range, 1024 cycles | cap bcs (ff_cold) | | x = 0.7492 | | | model | R1 |
+| Onset of over range, 1024 cycles | tt, ss | 0.7686 (tt) | 0.7852 (ss) | | | model | R1 |
+| Model against transistors, 64-cycle count | x = 0, 0.5, 0.75, every corner | 0 | 0 | at most 1 | counts | model and extracted | R1 |
+| Model against transistors, fractional count | x = 0, 0.5, 0.75, every corner | 0.39 | 0.54 | at most 2 | counts of 1024 | model and extracted | R1 |
+| VDDA supply current | conversion at x = 0.5, 3.3 V, 27 C | 316.9 | | at most 350 | µA | extracted | R1 |
+| VDDA supply current | 2.7 to 3.6 V, 27 C, tt | 311.6 to 319.5 | | | µA | extracted | R2 |
+| Bias start-up | 10 µs and 10 ms supply ramps, every corner | 0 | 0 | at most 20 | µs | schematic | R1 |
+| A1 phase margin | transfer and reset, real loads, every corner | | 74.4 (ff_cold) | at least 55 | deg | schematic | R1 |
+| A2 phase margin | integration, hold and reset, real loads, every corner | | 62.2 (ff_cold) | at least 55 | deg | extracted | R1 |
+| Over-range flag | 64 cycles, x = 0.85, tt | OVR = 1, COUNT = 64 | | OVR = 1, COUNT = 64 | | extracted | R1 |
+| Count after over range | 64 cycles, x = 0.5 right after x = 0.85, tt | 0.60 | | at most 1 | counts | extracted | R1 |
+| Logic checks | conversions, modes, over range, reset, START and MODE64 sequences | 0 failures of 144 checks, 0 unknown outputs | | 0 | | logic bench (Icarus) | R1 |
+| Logic setup slack | routed, slow and fast, 5 % derate, 2 MHz clock | | 16.38 (slow) | at least 0 | ns | routed logic | R1 |
+| Logic hold slack | routed, slow and fast, 5 % derate | | 0.20 (fast) | at least 0 | ns | routed logic | R1 |
+| Logic routing, antenna and DRC violations | routed cdc_ctrl, density rules apart | 0 | | 0 | | routed logic | R1 |
+
+The VDDD current and the noise of the converter were not simulated. The
+kT/C noise on the T node (10.6 pF) is estimated from .noise at 2.1·10⁻¹⁶ C rms
+a cycle, 0.01 count over 1024 cycles. The estimate comes from the error
+budget, not from a transient, because ngspice's devices are silent in
+transient analysis and it has no periodic noise analysis.
+
+## 7 Conversion timing
+
+A conversion starts on the falling edge of CLK at which START is high and
+the logic is idle. Falling edges are counted from that edge (edge 0). The
+events of a conversion of N cycles are listed in the table below.
+
+| Edge | Event |
+|---|---|
+| 0 | START sampled high; MODE64 captured; INT_RST falls; CH_EN rises; DONE falls |
+| φ1 after edge 0 | integration 1: sensor charge, −Cc·Vr and −Ch·Vr; Cr off |
+| 1 | comparator strobes the state after integration 1 (d[1]); CH_EN falls; CR_EN rises |
+| φ1 after edge k | integration k + 1, with −Cr·Vr when d[k] = 1 |
+| k + 1, k = 1 to N | d[k] counted |
+| N + 1 | DONE rises; COUNT and OVR take their new values; INT_RST rises; CR_EN falls |
+
+A conversion therefore takes N + 1 clock periods from the START edge to
+DONE: 65 µs in the 64-cycle mode and 1025 µs in the 1024-cycle mode at
+1 MHz. The logic's enables change on falling edges of CLK and pass retiming
+latches in the VDDA domain, so each takes effect in the φ1 that follows. The
+figure below shows both modes.
+
+```
+edge            0     1     2             N-1    N    N+1   N+2
+CLK         ‾‾‾‾\__/‾‾\__/‾‾\__/‾‾  ...  \__/‾‾\__/‾‾\__/‾‾\__/‾‾
+START       __/‾‾‾‾‾\____________________________________________
+MODE64      ==X= captured at edge 0, free afterwards ============
+INT_RST     ‾‾‾‾\______________________  ...  _________/‾‾‾‾‾‾‾‾‾
+CH_EN       ____/‾‾‾‾\_________________  ...  ___________________
+CR_EN       _________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾  ...  ‾‾‾‾‾‾‾‾‾\_________
+DONE        ‾‾‾‾\______________________  ...  _________/‾‾‾‾‾‾‾‾‾
+COUNT, OVR  ==== previous result ======  ...  =========X= new ===
+
+N = 64:   edge N+1 comes 65 periods after edge 0 (65 µs at 1 MHz)
+N = 1024: edge N+1 comes 1025 periods after edge 0 (1025 µs at 1 MHz)
+```
+
+The routed logic is timed against the interface budgets below at a 2 MHz
+clock with a 5 % derate (`flow/cdc_ctrl.sdc`), so the 1 MHz clock has more
+margin on every path.
+
+| Signal | Budget |
+|---|---|
+| START, MODE64 | change after CLK rises and are valid within 150 ns |
+| COUNT, DONE, OVR | change as CLK falls and are valid 150 ns before the next rising edge |
+| DEC (internal) | valid 80 ns after CLK falls (comparator decision and down shifter) |
+| INT_RST, CR_EN, CH_EN (internal) | valid 20 ns before CLK rises, at the retiming latches |
+| RST_N | asserts at any time; reaches every register and output within 20 ns |
+
+START may stay high through a conversion. It is ignored until DONE rises,
+and if it is still high at the next falling edge a new conversion starts
+there, so DONE is high for one clock period. MODE64 may change at any time
+after the START edge. RST_N clears every output at once when it falls (DONE,
+OVR and COUNT to 0, INT_RST to 1, CR_EN and CH_EN to 0) and is released
+through a two-stage synchronizer on falling edges of CLK. Each of these
+sequences is a case of the logic bench (`doc/logic_bench.md`).
+
+## 8 Typical performance curves
+
+Each curve below was drawn by `scripts/plots.py` from `doc/data/datasheet.json`,
+which `scripts/datasheet_data.py` wrote from the recorded runs named on each
+plot (section 15).
+
+The 64-cycle count of the transistors follows the model and 64·ΔC/Cr at
+every corner.
+
+![Count against x](plots/count_against_x.png)
+
+The linearized pressure error at typical stays within ±0.3 % of full scale,
+with the 1024-cycle counts of the model and the stored zero count.
+
+![Pressure error against x](plots/pressure_error.png)
+
+The deviation of the 1024-cycle count from its best straight line bends
+upwards near the top of the range, where A1's φ1 residue grows with C(x).
+
+![INL against code](plots/inl.png)
+
+The zero count of a part trimmed at 3.3 V and 27 C is shown below over supply
+and temperature.
+
+![Zero count against temperature](plots/zero_count.png)
+
+The supply current rises by 8 µA (2.5 %) from 2.7 to 3.6 V.
+
+![Supply current](plots/supply_current.png)
+
+## 9 Trim and zero count
+
+Each part is trimmed once at 27 C and 3.3 V with the sensor at zero
+pressure (x = 0). The trim code is set from the pins so that the 1024-cycle
+zero count lies between 3 and 7, nearest 5, and that count is stored as m0.
+At cap typical the code is about 36, at cap wcs about 19 and at cap bcs
+about 56 (model, R1). The trim code must be chosen from the part's own zero
+count, because A2's offset mismatch of up to 1.5 mV moves the zero count by
+about 6 counts: with one nominal code on every mismatch sample, some samples
+read 0 (`doc/design_notes/model-trim-each-part.md`).
+
+The pressure is then found from a 1024-cycle count m as
+
+    r = 1.2·(m − m0)/1024,    x = r/(1 − α + r),   α = 0.64
+
+The least zero count over supply, temperature and five mismatch samples,
+each with its own trim, is 3 to 5 counts (model, R1), so drift never reaches
+the dead zone at 0.
+
+## 10 Input range
+
+The range is x = 0 to 0.75 (ΔC up to 2.16 pF). At cap bcs every unit is 0.9
+of its typical value, so Cr is 2.162 pF while the sensor span stays
+2.16 pF, and with the zero residue ΔC/Cr reaches 1.003 to 1.007 at x = 0.75.
+The 1024-cycle count is then over range above x = 0.7492 (ff_cold, model,
+R1), and COUNT reads 1023 with OVR set between there and full scale. No
+trim code avoids this, since the window between the dead zone and over
+range (1.5 fF) is narrower than a trim step. The INL figure is taken over
+the codes below the onset of over range. At typical and slow the onset lies
+at x = 0.7686 and 0.7852.
+
+## 11 Over range and sensor faults
+
+OVR is set when every counted decision of a conversion was 1, in either
+mode. COUNT then reads N in the 64-cycle mode and 1023 in the 1024-cycle
+mode. The next conversion after an over-range one is clean, because the
+integrator is reset at every START.
+
+An open or shorted sensor gives the readings below in one 64-cycle
+conversion at tt (extracted, R2).
+
+| Sensor | COUNT | OVR | Reading |
+|---|---|---|---|
+| open (SNS with its pad alone) | 0 | 0 | no sensor charge, so the net charge of every cycle is −Cc·Vr and every decision is 0 |
+| shorted (EXC to SNS through 100 Ω) | 64 | 1 | every decision is 1, as for any ΔC above Cr |
+
+A trimmed part reads a zero count of 3 to 7 at zero pressure, so a
+1024-cycle COUNT of 0 marks a fault and not a pressure.
+
+## 12 Operation at 2 MHz
+
+The 64-cycle count misses ±1 at 2 MHz at every corner (R1): the errors at
+x = 0, 0.5 and 0.75 reach 8.98 counts at tt, 13.58 at ss_hot, 5.34 at
+ff_cold and 52.58 at ss_cold, where x = 0.75 reads 0 in place of 52. This
+row is a stretch goal of the specification and gates nothing. STRETCH
+
+## 13 Layout
+
+The integrator is drawn as one leaf cell by `layout/integrator.py`: A2 with
+an interdigitated input pair, the T, reset and bottom-plate switches with
+their gate drivers, and an 8 by 8 array of 400 fF units in which Cr, Cc and
+Ci share one centroid inside a ring of dummy units, with Ch and the 63 trim
+units beside it. It passes DRC and LVS, and its extraction is the netlist
+that every converter bench simulates.
+
+![Integrator layout](integrator_layout.png)
+
+The control logic is placed and routed by the stock OpenROAD flow on
+sg13g2_stdcell (`doc/flow.md`): 359 cells, of which 40 are flip-flops, in a
+die 146.7 µm square. The whole-chip density and coverage rules of the
+kit's DRC deck fire on a block of this size (15 markers), because the
+stock flow cannot fill Activ or GatPoly. They are counted apart from the
+violations and must be met by the fill of the chip that holds the block.
+
+![Routed control logic](flow_layout.png)
+
+## 14 Verification status
+
+Every row of the specification is judged by `signoff run` in CI on a clean
+clone (R1). Items that are not met are listed in `signoff/pending` with
+their reasons. PENDING
+
+## 15 Runs
+
+The runs that made the figures of this datasheet are listed below.
+
+| Run | What was run | Commit |
+|---|---|---|
+| R1 | `bash .ci/run` in a fresh clone, with an empty HOME and CI=true: `signoff run` on signoff/cdc.toml and signoff/integrator.toml | RUN1 |
+| R2 | `signoff sim signoff/cdc.toml supply --corner tt --at vdd=2.7,3.0,3.3,3.6`, `signoff sim signoff/cdc.toml zero_grid --corner tt` and `signoff sim signoff/cdc.toml sensor_faults --corner tt --at fault=1,2` | RUN2 |
