@@ -12,10 +12,10 @@ VDDA    VDDA   0  {vdd}
 VDDC    VDDC   0  {vdd}
 VDDD    VDDD   0  {vddd}
 
-* Bias sink of 5 uA at 27 C, falling by a third at -40 C and rising when hot.
-* This slope is an estimate that stands until the bias block is simulated.
-BIB1    IB1    0  I=5u*(1+0.005*(temper-27))
-BIB2    IB2    0  I=5u*(1+0.005*(temper-27))
+* Both comparators take a sink of the bias block, as in the converter. The
+* integrator and gate-rail sinks return to VDDA so that no drain floats.
+XBIAS   VDDA   0  IB2  VDDA  IB1  VDDA  bias
+.nodeset v(xbias.p)={vdd-0.85} v(xbias.n1)=0.7 v(xbias.vcn)=1.8 v(xbias.n3)=0.8 v(xbias.su)=0
 
 VREF    VREFS  0  1.0
 RREF    VREFS  VREF  100
@@ -71,7 +71,10 @@ RSTR    STR    STROBE2  50
 XOFS    RIN  VREF  STROBE2  D2  IB2  VDDA  0  comparator
 CD2     D2   0     50f
 
-.tran 0.5n 20u
+* Held at trtol 1 and a 5 ns step bound, as the converter benches are,
+* because larger steps into a latch decision stopped the run.
+.options trtol=1
+.tran 0.5n 20u 0 5n
 
 * -----------------------------------------------------------------------------
 * Measurements
