@@ -27,26 +27,28 @@ and the last the bench of commit f80dd78.
 | `signoff sim bench/crossings.toml comparator_tb --corner x_ff_wcs --out build/crossings/trialA` | bias block | trtol 7 | stops at 3.601 us, node xbias.n1 |
 | `signoff sim bench/crossings.toml comparator_tb --corner x_ff_wcs --out build/crossings/attempt1` | bias block | trtol 1, 5 ns | runs to 20 us |
 
-The three stops in the table fall 0.75 to 1.2 ns after a multiple of
-100 ns, that is on a rising edge of the 10 MHz strobe of the offset
-comparator (XOFS), and the other two crossings had stopped at 0.50 and
-3.9 us. At 0.40 and
-0.50 us the strobe of the comparator under test has not yet started (its
-first one follows the CLK fall at 0.6 us) and no clock edge is due, so the
-only switching in the circuit is the offset comparator's latch. After the stop
-every MOS terminal voltage reads NaN, as in the top-level note.
+The stops in the table (0.40075, 3.601 and 17.90 us) fall 0.75 to 1.2 ns
+after a multiple of 100 ns, that is on a rising edge of the 10 MHz strobe of
+the offset comparator (XOFS). The other two crossings had stopped at 0.50 and
+3.9 us. At 0.40 and 0.50 us the strobe of the comparator under test has not
+yet started (its first one follows the CLK fall at 0.6 us) and no clock edge
+is due, so the only switching in the circuit is the offset comparator's
+latch. After the stop every MOS terminal voltage reads NaN, as in the
+top-level note.
 
-The node in the message is the first free node of the circuit's node list.
-That is IB1 with the ideal sinks and xbias.n1, the first node of the bias
-block, once the block is placed. Once the iterate holds NaN everywhere,
-ngspice names that first node. The ideal sink on IB1 is therefore not the
-origin of the stop. It does make a stop more likely. The ideal sinks stopped
-even at trtol 1 with the 5 ns bound, and the bias block ran to its end there.
-A plausible reason is that an ideal sink keeps drawing its full current when
-a Newton iterate turns the diode off, so only gmin holds the node, while the
-bias block's cascode sink loses its current as its drain falls. This reason
-was not traced in the solver. The comparison rests on one run of each
-case at one crossing.
+The node in the message is the first free node of the circuit's node list,
+after the three supplies, in both versions of the bench. That is IB1 with
+the ideal sinks and xbias.n1, the first node of the bias block, once the
+block is placed. The name follows the node order while every node holds
+NaN, and the ideal sink on IB1 is not the origin of the stop.
+
+The ideal sinks may still make a stop more likely. At trtol 1 with the 5 ns
+bound they stopped at 17.90 us, where the bias block ran to its end. A
+plausible reason is that an ideal sink keeps drawing its full current when a
+Newton iterate turns the diode off, so only gmin holds the node, while the
+bias block's cascode sink loses its current as its drain falls. This was not
+traced in the solver, and the comparison rests on one run of each case at
+one crossing.
 
 ## 3 Fix
 
