@@ -49,9 +49,11 @@ One case does not work as planned.
 - A2's gain at 0.75 V out falls to 74.2 dB (x_ff_hot_low) and 70.3 dB
   (x_ss_bcs). Hot, the bias gives 7.1 to 7.3 uA in place of 5 uA, A2's tail
   doubles and its output stage leaves less headroom at the low end of the
-  swing. The 75 dB is a budget of the INL row, which the model judges, so
-  the model must take A2's gain from these corners. It is listed with the
-  model in signoff/pending.
+  swing. The 75 dB is a budget of the INL row, which the model judges. The
+  model takes A2's leak from its gain near VREF, and a run of the model on
+  the ss_cold block figures with six times that leak gave an INL of 1.13
+  against 0.81 (the real-number model's document, section 3), so the row
+  keeps its margin at this gain.
 
 The bias current rises by 45 % at 125 C, so A1 draws about 217 uA and A2
 about 181 uA at the hot crossings. The supply row is judged at tt only.
