@@ -13,6 +13,9 @@ from wavedata import DataError, column, crossings, logged_value, main_guard, rea
 VR = 1.0
 BEFORE_EDGE = 1e-9
 
+# A1 counts as slewing while SNS is this far from VREF
+OVERDRIVE = 0.05
+
 
 @dataclass
 class Capacitors:
@@ -94,16 +97,23 @@ def cycles(table, caps, start, analog_high):
     return found
 
 
-def slew_currents(table, start):
-    """(largest current that A1 sources in a phi2, largest that it sinks in a phi1) after start, in amperes."""
+def slew_currents(table, start, overdrive=OVERDRIVE):
+    """(mean current that A1 sources in phi2, mean that it sinks in phi1) while SNS is more than overdrive from VREF.
+
+    Time-weighted over every such stretch after start, in amperes.
+    """
     time, clock, current = column(table, "time"), column(table, "clk"), column(table, "iout")
+    error = column(table, "sns") - column(table, "ref")
     middle = (np.max(clock) + np.min(clock)) / 2
+    width = np.gradient(time)
     after = time >= start
-    source = current[after & (clock < middle)]
-    sink = current[after & (clock > middle)]
-    if not len(source) or not len(sink):
-        raise DataError("no phase of either kind after the conversion starts")
-    return float(np.max(source)), float(-np.min(sink))
+    sourcing = after & (clock < middle) & (error < -overdrive)
+    sinking = after & (clock > middle) & (error > overdrive)
+    if not np.any(sourcing) or not np.any(sinking):
+        raise DataError(f"SNS is never {overdrive * 1e3:g} mV from VREF in both phases after the conversion starts")
+    source = np.sum(current[sourcing] * width[sourcing]) / np.sum(width[sourcing])
+    sink = -np.sum(current[sinking] * width[sinking]) / np.sum(width[sinking])
+    return float(source), float(sink)
 
 
 def report(found, caps):

@@ -105,11 +105,28 @@ def test_worst_positive_a1_error_in_both_orders():
     assert phase_ends.summary([first, smaller, larger], CAPS)[0] == pytest.approx(40e-15, abs=1e-18)
 
 
+def slewing(columns):
+    """SNS 0.2 V below VREF for the first 100 ns of every phi2 and above it in every phi1, current only then."""
+    time, reference = columns["time"], columns["ref"]
+    phase = np.mod(time, PERIOD)
+    early2 = phase < 100e-9
+    early1 = (phase >= PERIOD / 2) & (phase < PERIOD / 2 + 100e-9)
+    columns["sns"] = reference + np.where(early2, -0.2, np.where(early1, 0.2, 0.0))
+    columns["iout"] = np.where(early2, 30e-6, np.where(early1, -20e-6, np.where(phase < PERIOD / 2, 1e-6, -1e-6)))
+    return columns
+
+
 def test_slew_currents(tmp_path):
-    table, _ = found(tmp_path)
+    table, _ = found(tmp_path, slewing(record()))
     source, sink = phase_ends.slew_currents(table, START)
-    assert source == pytest.approx(30e-6)
-    assert sink == pytest.approx(20e-6)
+    assert source == pytest.approx(30e-6, rel=1e-2)
+    assert sink == pytest.approx(20e-6, rel=1e-2)
+
+
+def test_no_slewing_fails(tmp_path):
+    table, _ = found(tmp_path)
+    with pytest.raises(DataError):
+        phase_ends.slew_currents(table, START)
 
 
 def test_swapped_clock_moves_the_reads(tmp_path):
