@@ -116,6 +116,26 @@ def slew_currents(table, start, overdrive=OVERDRIVE):
     return float(source), float(sink)
 
 
+def slew_times(table, start, overdrive=OVERDRIVE):
+    """(phi2, phi1) of the last cycle: time from the CLK edge that opens the phase to the last sample with SNS
+    more than overdrive from VREF, in seconds. A phase that is still slewing at its end reads its whole length.
+    """
+    time, clock = column(table, "time"), column(table, "clk")
+    error = np.abs(column(table, "sns") - column(table, "ref"))
+    _, ends = phase_ends(time, clock, start)
+    middle = (np.max(clock) + np.min(clock)) / 2
+    end2, _, end1 = ends[-1]
+    fall = crossings(time, clock, middle, rising=False)
+    rise = crossings(time, clock, middle)
+    opened2 = fall[fall < end2][-1]
+    opened1 = rise[rise < end1][-1]
+    found = []
+    for opened, closed in ((opened2, end2), (opened1, end1)):
+        inside = (time >= opened) & (time <= closed) & (error > overdrive)
+        found.append(float(time[inside][-1] - opened) if np.any(inside) else 0.0)
+    return tuple(found)
+
+
 def report(found, caps):
     for index, one in enumerate(found, 1):
         for phase, values in (("phi2", one.phi2), ("phi1", one.phi1)):
@@ -155,6 +175,9 @@ def main():
     source, sink = slew_currents(table, start)
     say("a1_source_ua", source * 1e6)
     say("a1_sink_ua", sink * 1e6)
+    slew2, slew1 = slew_times(table, start)
+    say("a1_slew_phi2_ns", slew2 * 1e9)
+    say("a1_slew_phi1_ns", slew1 * 1e9)
 
 
 if __name__ == "__main__":

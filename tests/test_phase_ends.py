@@ -123,6 +123,24 @@ def test_slew_currents(tmp_path):
     assert sink == pytest.approx(20e-6, rel=1e-2)
 
 
+def test_slew_times(tmp_path):
+    table, _ = found(tmp_path, slewing(record()))
+    slew2, slew1 = phase_ends.slew_times(table, START)
+    assert slew2 == pytest.approx(100e-9, abs=2e-9)
+    assert slew1 == pytest.approx(100e-9, abs=2e-9)
+
+
+def test_slew_times_apart(tmp_path):
+    columns = slewing(record())
+    phase = np.mod(columns["time"], PERIOD)
+    late1 = (phase >= PERIOD / 2 + 100e-9) & (phase < PERIOD / 2 + 300e-9)
+    columns["sns"] = np.where(late1, columns["ref"] + 0.2, columns["sns"])
+    table, _ = found(tmp_path, columns)
+    slew2, slew1 = phase_ends.slew_times(table, START)
+    assert slew2 == pytest.approx(100e-9, abs=2e-9)
+    assert slew1 == pytest.approx(300e-9, abs=2e-9)
+
+
 def test_no_slewing_fails(tmp_path):
     table, _ = found(tmp_path)
     with pytest.raises(DataError):
