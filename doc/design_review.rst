@@ -444,3 +444,72 @@ the table below gives, with the run that now covers each.
      - The block benches measure the zero charge a cycle at 2.7 and 3.6 V
        and -40 and 125 C, with A2's offset of five mismatch samples.
      - model row zero_drift at every corner.
+
+The logic bench, the flow and the datasheet's runs found the further cases
+below. Each was checked in a run before it was accepted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - L1
+     - With a comparator offset of 0 the masked first decision compares the
+       reset integrator as 0 > 0, which is always 0, so logic that also
+       counted it passed every check.
+     - medium
+     - Two cases run with an offset of -1 mV, so the masked decision is 1.
+       A copy of the logic that counted it then failed three checks.
+     - logic bench, masked_first_64 and masked_first_1024.
+   * - L2
+     - Every transistor bench holds MODE64 at a DC level, so logic that read
+       MODE64 live in place of the mode captured with START would pass them
+       all.
+     - medium
+     - The logic bench changes MODE64 ten cycles into a conversion in both
+       directions. The planted fault cdc_ctrl_mode_live reads it live.
+     - row logic_failures; faults check, fault cdc_ctrl_mode_live.
+   * - L3
+     - A 20 ns bound on RST_N to the gated outputs gave -133 ns of slack and
+       115 repair buffers, because OpenSTA subtracts a port's output delay
+       from a max delay that ends at the port.
+     - low
+     - The bound to the outputs is 20 ns plus their output delay.
+     - row flow_setup; design note on the reset bound.
+   * - L4
+     - The whole-chip density and coverage rules of the kit's DRC deck fire
+       on a block 147 um square, since the stock flow cannot fill Activ or
+       GatPoly.
+     - low
+     - Those 15 markers are printed apart as density_markers and left to the
+       fill of the chip. Every other DRC marker, routing and antenna
+       violation counts.
+     - row flow_violations; design note on the density rules.
+   * - L5
+     - The flow's extraction has one set of rules, so the slow and fast
+       timing sessions read the same nominal RC. The fast corner's hold
+       slack with minimum RC was not run.
+     - low
+     - None. The hold repair keeps a margin of 0.2 ns, and the nets of a
+       block this size are short.
+     - row flow_hold (0.20 ns at fast with nominal RC).
+   * - L6
+     - comparator_tb stopped with a timestep too small at three crossings,
+       on the latch edges of its offset comparator, with the bias from ideal
+       sinks and ngspice's default truncation tolerance.
+     - low
+     - The bench takes its bias from the bias block and keeps trtol 1 and a
+       5 ns step bound, as the converter benches do.
+     - comparator_tb at the four crossings and four corners (crossings
+       record).
+   * - G4
+     - (from section 1.4) signoff's table says "on the schematic" for rows
+       that come from the extracted integrator.
+     - low
+     - The datasheet's table of electrical characteristics names the source
+       and the run of every figure.
+     - datasheet section 6.
