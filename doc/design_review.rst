@@ -506,6 +506,21 @@ below. Each was checked in a run before it was accepted.
        5 ns step bound, as the converter benches do.
      - comparator_tb at the four crossings and four corners (crossings
        record).
+   * - G3
+     - (from section 1.4) At 2 MHz the count reads 0 for 52 at ss_cold,
+       x = 0.75. A six-cycle bench shows A1 slewing through the whole phase
+       at about 28 uA of output current against a tail of 73 uA, because
+       each folding sink carries less than the tail, so A1 delivers about
+       2.4 of the 4.16 pC it owes and every cycle's net charge is negative.
+     - medium (stretch)
+     - None within 350 uA. Three recorded attempts gave the folding sinks
+       more than the tail and raised the slew current to 49 to 53 uA for 24
+       to 29 uA more at tt, but A1 still fell 230 to 400 fC short a phase,
+       and every change was reverted. The datasheet states the highest
+       clock at which the count is estimated to hold (about 1.25 MHz at tt,
+       1.0 MHz at ss_cold).
+     - count64_2mhz printed as a stretch row; bench stretch; design note on
+       the stretch clock; attempts count64-2mhz-1 to 3.
    * - G4
      - (from section 1.4) signoff's table says "on the schematic" for rows
        that come from the extracted integrator.

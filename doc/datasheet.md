@@ -296,7 +296,39 @@ A trimmed part reads a zero count of 3 to 7 at zero pressure, so a
 The 64-cycle count misses ±1 at 2 MHz at every corner (R1): the errors at
 x = 0, 0.5 and 0.75 reach 8.98 counts at tt, 13.58 at ss_hot, 5.34 at
 ff_cold and 52.58 at ss_cold, where x = 0.75 reads 0 in place of 52. This
-row is a stretch goal of the specification and gates nothing. STRETCH
+row is a stretch goal of the specification and gates nothing.
+
+At 2 MHz A1 cannot move its charge within a phase. It must slew
+2·C(x)·Vr (8.3 pC at x = 0.75) in each phase, and while its input pair is
+driven hard its output current is only about 28 µA at ss_cold, because each
+folding sink carries less than the tail. It slews through the whole 250 ns
+phase there and delivers about 2.4 of the 4.16 pC it owes, so the net charge
+of every cycle is negative, A2's output falls and every decision is 0.
+Three recorded attempts that gave the folding sinks more than the tail
+raised the slew current to 49 to 53 µA at ss_cold for 24 to 29 µA more at
+tt, and still left A1 230 to 400 fC short a phase. The count would need
+both amplifiers about three times faster, which the supply limit of 350 µA
+cannot carry (`doc/design_notes/stretch-2mhz.md`, R3).
+
+The highest clock at which the 64-cycle count is estimated to hold is
+given below. The estimate comes from the mean net charge error a cycle in
+six-cycle runs at x = 0.75 (R3), holding the predicted shift of the
+fractional count within 0.4 count. The count itself was not run at these
+clocks.
+
+| Corner | 1.0 MHz | 1.1 MHz | 1.25 MHz | 1.5 MHz | Highest clock |
+|---|---|---|---|---|---|
+| tt | −0.15 | | −0.37 | −1.30 | about 1.25 MHz |
+| ss_cold | −0.30 | −0.63 | −1.74 | | about 1.0 MHz |
+
+At 2 MHz the transistor counts of R1 are those below.
+
+| Corner | Counts at x = 0, 0.5, 0.75 | Errors (counts) |
+|---|---|---|
+| tt | STRETCH_TT |
+| ss_hot | STRETCH_SS_HOT |
+| ss_cold | STRETCH_SS_COLD |
+| ff_cold | STRETCH_FF_COLD |
 
 ## 13 Layout
 
@@ -332,3 +364,4 @@ The runs that made the figures of this datasheet are listed below.
 |---|---|---|
 | R1 | `bash .ci/run` in a fresh clone, with an empty HOME and CI=true: `signoff run` on signoff/cdc.toml and signoff/integrator.toml | RUN1 |
 | R2 | `signoff sim signoff/cdc.toml supply --corner tt --at vdd=2.7,3.0,3.3,3.6`, `signoff sim signoff/cdc.toml zero_grid --corner tt` and `signoff sim signoff/cdc.toml sensor_faults --corner tt --at fault=1,2` | RUN2 |
+| R3 | `signoff sim signoff/cdc.toml stretch --corner C --at fclk=F` at tt and ss_cold, six cycles at x = 0.75, read by scripts/phase_ends.py | bench of 7e9d716 and script of 35417b0, circuits as at acbea04 |
