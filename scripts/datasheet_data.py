@@ -129,7 +129,7 @@ def conversion_record(run, blocks_folder, work):
 
     # the model's curve with the code that the conversions applied
     blocks = read_json(blocks_folder / "blocks.json")
-    code = int(figures(run / "conv1" / "run.log")["trim_code"])
+    code = int(logged_value(run / "conversion_1" / "run.log", "trim_code"))
     charge = model.zero_charge(blocks)
     results = model.simulate(blocks, [model.Job(float(x), CONV64_CYCLES, code, *charge) for x in CURVE_X], work)
     delta = model.sensor(CURVE_X) - blocks["cc"] - code * blocks["ctrim"]

@@ -51,13 +51,13 @@ the extracted cell. The figure below shows the layout.
 ## 2  Results
 
 The table below is signoff's specification table from `bash .ci/run` in a
-fresh clone of commit 0d0a33b, beside a read-only copy of shared/, with an
-empty HOME and CI=true (CI wall time 2844 s on 8 cores, 369 core-minutes).
-signoff/cdc.toml ended in SIGNOFF OPEN, with only the logic bench, the flow,
-the logic fault and the datasheet open in `signoff/pending`, and
-signoff/integrator.toml ended in SIGNOFF PASS. Both planted faults of
-signoff/cdc.toml (A1's long cascodes on pm_sh, CH with 11 units on pressure)
-were caught, and so was the missing via of signoff/integrator.toml.
+fresh clone of commit adf40dd, beside a read-only copy of shared/, with an
+empty HOME and CI=true (CI wall time 3324 s on 8 cores, 431 core-minutes).
+signoff/cdc.toml and signoff/integrator.toml both ended in SIGNOFF PASS. All
+four planted faults were caught: A1's long cascodes on pm_sh, CH with 11
+units on pressure, MODE64 read live on logic_failures, and the missing via
+of the capacitor array at LVS in signoff/integrator.toml. The datasheet
+(doc/datasheet.md) gives the same figures with their conditions and curves.
 
 signoff's status column says "on the schematic" for every row of a
 configuration of kind models. The Source column below says what each figure
@@ -82,8 +82,11 @@ at the same corner.
 | zero_drift, zero count drift of 1024, 2.7 to 3.6 V, -40 to 125 C | at most 2 | 1.425 | counts | ff_cold | 0.82889 | 1.425 | model |
 | agree, model against transistors, 64-cycle count | at most 1 | 0 | counts | every corner | 0 | 0 | model and extracted |
 | agree_residue, the same on the fractional count (project row) | at most 2 | 0.54377 | counts of 1024 | ff_cold | 0.39238 | 0.54377 | model and extracted |
-| logic_failures, logic_unknown | at most 0 | | | | | | not built |
-| flow_violations, flow_setup, flow_hold | 0, at least 0 ns | | | | | | not built |
+| logic_failures, self-checking bench of the control logic (144 checks) | at most 0 | 0 | | no corner | 0 | 0 | logic bench, Icarus |
+| logic_unknown, outputs unknown after reset | at most 0 | 0 | | no corner | 0 | 0 | logic bench, Icarus |
+| flow_violations, routing, antenna and DRC violations of the logic | at most 0 | 0 | | slow and fast | 0 | 0 | routed logic |
+| flow_setup, worst setup slack, 5 % derate, 2 MHz clock | at least 0 | 16.383 | ns | slow | 16.383 | 17.278 | routed logic |
+| flow_hold, worst hold slack, 5 % derate | at least 0 | 0.20043 | ns | fast | 0.20043 | 0.62238 | routed logic |
 | overrange_flag, OVR after a conversion at x = 0.85 | at least 1 | 1 | bit | tt | 1 | 1 | extracted |
 | overrange_count, COUNT after a conversion at x = 0.85 | 64 | 64 | counts | tt | 64 | 64 | extracted |
 | overrange_after, count at x = 0.5 after over range | at most 1 | 0.5995 | counts | tt | 0.5995 | 0.5995 | extracted |
@@ -220,14 +223,19 @@ once (`-j 64`) and conv64 ran at nice 10.
 | supply over ten cycles | 1 | 184 s | 3 |
 | model (block benches with drift and 1024-cycle records) | 4 | 6 to 10 core-minutes | about 30 |
 | loops, start-up, build, tests, faults and signoff/integrator.toml | | | about 40 |
-| total | | | about 370 planned, 369 measured by .ci/run in 2844 s |
+| logic bench and flow (added with commit adf40dd) | 2 | seconds; the flow about 2 core-minutes | about 3 |
+| total | | | about 375 planned; 369 measured in 2844 s at 0d0a33b, 431 in 3324 s at adf40dd |
 
 A 64-cycle conversion took 629 to 665 s of CPU at tt on a lightly loaded
 machine. In the CI run the conversions of conv64 had used about 12.5
 minutes of CPU each some three minutes before they ended (read from the
 process table), so a conversion costs more with every core busy. A second clean-clone CI run, of commit d4d9207 (README, notes and the
 `make signoff` target changed since 0d0a33b), gave the same figures and
-verdicts in 3122 s of wall time and 402 core-minutes. CI would
+verdicts in 3122 s of wall time and 402 core-minutes. The clean-clone CI
+run of commit adf40dd, with the logic bench, the flow and the logic fault
+added, took 3324 s and 431 core-minutes; its figures of the earlier rows were
+the same again. The flow alone took 363 s of wall time and about 2
+core-minutes inside that run, against 87 s on an idle machine. CI would
 take about three hours on a machine with two cores, over CI's limit of two
 hours.
 

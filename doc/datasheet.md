@@ -228,8 +228,8 @@ with the 1024-cycle counts of the model and the stored zero count.
 
 ![Pressure error against x](plots/pressure_error.png)
 
-The deviation of the 1024-cycle count from its best straight line bends
-upwards near the top of the range, where A1's φ1 residue grows with C(x).
+The deviation of the 1024-cycle count from its best straight line is
+dominated by quantization and stays within 0.8 count at every corner.
 
 ![INL against code](plots/inl.png)
 
@@ -288,8 +288,11 @@ conversion at tt (extracted, R2).
 | open (SNS with its pad alone) | 0 | 0 | no sensor charge, so the net charge of every cycle is −Cc·Vr and every decision is 0 |
 | shorted (EXC to SNS through 100 Ω) | 64 | 1 | every decision is 1, as for any ΔC above Cr |
 
-A trimmed part reads a zero count of 3 to 7 at zero pressure, so a
-1024-cycle COUNT of 0 marks a fault and not a pressure.
+In the 1024-cycle mode the same charges give COUNT = 0 for an open sensor
+and COUNT = 1023 with OVR for a short. This follows from the charge balance
+and the logic bench's over-range case, and was not run on transistors. A
+trimmed part reads a zero count of 3 to 7 at zero pressure, so a 1024-cycle
+COUNT of 0 marks a fault and not a pressure.
 
 ## 12 Operation at 2 MHz
 
@@ -325,10 +328,10 @@ At 2 MHz the transistor counts of R1 are those below.
 
 | Corner | Counts at x = 0, 0.5, 0.75 | Errors (counts) |
 |---|---|---|
-| tt | STRETCH_TT |
-| ss_hot | STRETCH_SS_HOT |
-| ss_cold | STRETCH_SS_COLD |
-| ff_cold | STRETCH_FF_COLD |
+| tt | 0, 18, 49 | 0.41, 1.60, 8.98 |
+| ss_hot | 0, 14, 39 | 0.18, 3.65, 13.58 |
+| ss_cold | 0, 13, 0 | 0.18, 4.65, 52.58 |
+| ff_cold | 0, 21, 59 | 0.45, 0.75, 5.34 |
 
 ## 13 Layout
 
@@ -354,7 +357,13 @@ violations and must be met by the fill of the chip that holds the block.
 
 Every row of the specification is judged by `signoff run` in CI on a clean
 clone (R1). Items that are not met are listed in `signoff/pending` with
-their reasons. PENDING
+their reasons. In R1 both configurations ended in SIGNOFF PASS, with the
+four planted faults caught (A1's long cascodes on the A1 phase margin, CH
+drawn with 11 units on the pressure error, MODE64 read live on the logic
+bench, and a missing via of the capacitor array at LVS). The stretch row
+at 2 MHz was printed as missed (section 12). The one open item is CI's
+time, which is inside an hour on 8 cores but not inside the 30 minutes
+that the specification aims at.
 
 ## 15 Runs
 
@@ -362,6 +371,6 @@ The runs that made the figures of this datasheet are listed below.
 
 | Run | What was run | Commit |
 |---|---|---|
-| R1 | `bash .ci/run` in a fresh clone, with an empty HOME and CI=true: `signoff run` on signoff/cdc.toml and signoff/integrator.toml | RUN1 |
-| R2 | `signoff sim signoff/cdc.toml supply --corner tt --at vdd=2.7,3.0,3.3,3.6`, `signoff sim signoff/cdc.toml zero_grid --corner tt` and `signoff sim signoff/cdc.toml sensor_faults --corner tt --at fault=1,2` | RUN2 |
+| R1 | `bash .ci/run` in a fresh clone, with an empty HOME and CI=true: `signoff run` on signoff/cdc.toml and signoff/integrator.toml | adf40dd, 3324 s of wall time and 431 core-minutes on 8 cores |
+| R2 | `signoff sim signoff/cdc.toml supply --corner tt --at vdd=2.7,3.0,3.3,3.6`, `signoff sim signoff/cdc.toml zero_grid --corner tt` and `signoff sim signoff/cdc.toml sensor_faults --corner tt --at fault=1,2` | circuits and benches of fd8b061 (circuits as at acbea04) |
 | R3 | `signoff sim signoff/cdc.toml stretch --corner C --at fclk=F` at tt and ss_cold, six cycles at x = 0.75, read by scripts/phase_ends.py | bench of 7e9d716 and script of 35417b0, circuits as at acbea04 |
