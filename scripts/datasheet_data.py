@@ -74,6 +74,13 @@ def figures(path):
     return found
 
 
+def required(found, name, run):
+    """A figure that a run must have printed as a number."""
+    if found.get(name) is None:
+        raise DataError(f"{run} printed no number for {name}")
+    return found[name]
+
+
 def read_json(path):
     path = Path(path)
     if not path.is_file():
@@ -118,14 +125,17 @@ def rows(path):
 def conversion_record(run, blocks_folder, work):
     """Transistor and model 64-cycle counts of conv64 at one corner and clock."""
     found = figures(run / "command.log")
+
+    # The model is run beside the transistors at 1 MHz only.
+    keys = ["count", "error", "frac"] + (["model_count", "model_frac"] if blocks_folder else [])
     record = {"x": [0.0, 0.5, 0.75]}
-    for key in ("count", "error", "frac", "model_count", "model_frac"):
-        record[key] = [found.get(f"{key}_{index}") for index in (1, 2, 3)]
-    record["error_counts"] = found.get("error_counts")
-    record["model_diff_counts"] = found.get("model_diff_counts")
-    record["model_residue_diff"] = found.get("model_residue_diff")
+    for key in keys:
+        record[key] = [required(found, f"{key}_{index}", run) for index in (1, 2, 3)]
+    record["error_counts"] = required(found, "error_counts", run)
     if blocks_folder is None:
         return record
+    record["model_diff_counts"] = required(found, "model_diff_counts", run)
+    record["model_residue_diff"] = required(found, "model_residue_diff", run)
 
     # the model's curve with the code that the conversions applied
     blocks = read_json(blocks_folder / "blocks.json")
@@ -176,7 +186,7 @@ def zero_grid_record(run):
             continue
         vdd = float(f"{match.group(1)}.{match.group(2) or 0}")
         temp = float(match.group(3).replace("m", "-"))
-        fraction = found.get(name.replace("count", "frac"))
+        fraction = required(found, name.replace("count", "frac"), run)
         points.append({"vdd": vdd, "temp": temp, "count": value, "fraction": fraction})
     if len(points) < 9:
         raise DataError(f"{run}: {len(points)} zero counts, not a grid")

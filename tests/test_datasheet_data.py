@@ -123,3 +123,18 @@ def test_zero_grid_refuses_too_few_points(tmp_path):
     (tmp_path / "command.log").write_text("trim_code = 36\nzero_count_3v3_27 = 5\n")
     with pytest.raises(DataError):
         datasheet_data.zero_grid_record(tmp_path)
+
+
+def test_conversion_record_refuses_a_missing_count(tmp_path):
+    lines = [f"{key}_{index} = 1" for key in ("count", "error", "frac") for index in (1, 2)]
+    (tmp_path / "command.log").write_text("\n".join(lines + ["count_3 = nan", "error_3 = 1", "frac_3 = 1",
+                                                             "error_counts = 1"]) + "\n")
+    with pytest.raises(DataError):
+        datasheet_data.conversion_record(tmp_path, None, None)
+
+
+def test_conversion_record_at_the_stretch_clock(tmp_path):
+    lines = [f"{key}_{index} = {index}" for key in ("count", "error", "frac") for index in (1, 2, 3)]
+    (tmp_path / "command.log").write_text("\n".join(lines + ["error_counts = 3"]) + "\n")
+    found = datasheet_data.conversion_record(tmp_path, None, None)
+    assert found["count"] == [1, 2, 3] and found["error_counts"] == 3
