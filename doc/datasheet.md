@@ -6,12 +6,14 @@
   only ΔC = C(x) − Cc is converted
 - 64-cycle (6-bit) and 1024-cycle (10-bit) conversions, selected by a pin
 - Ratiometric count m = round(N·ΔC/Cr), Cr = 2.4 pF, Vr = VREF = 1.0 V
-- Linearized pressure error 0.28 % of full scale at typical (limit 1.5 %)
+- Linearized pressure error 0.28 % of full scale at typical (limit 1.5 %;
+  model, R1)
 - Count INL at most 0.80 of 1024 and zero-count drift at most 1.43 of 1024
-  over 2.7 to 3.6 V and −40 to 125 C
+  over 2.7 to 3.6 V and −40 to 125 C (model, R1)
 - 6-bit offset trim, 10 fF a step, and a stored zero count
 - Over-range flag in both modes
-- VDDA 2.7 to 3.6 V at 317 µA typical, VDDD 1.08 to 1.32 V
+- VDDA 2.7 to 3.6 V at 317 µA typical (extracted integrator, R1), VDDD
+  1.08 to 1.32 V
 - 1 MHz clock
 - IHP SG13G2: sg13_hv MOS, cap_cmim capacitors, sg13g2_stdcell logic
 
