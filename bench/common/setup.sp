@@ -14,7 +14,7 @@
 * supplies ramp up from zero, as at power-on, with board decoupling
 .param tramp  = 1u
 .param trst   = {max(4.2*tclk, 5u)}
-.param first  = {ceil(trst/tclk) + 3}
+.param first  = {ceil(trst/tclk - 1e-6) + ceil(3u/tclk - 1e-6)}
 
 VDDA    vdda_s  0       PWL(0 0 {tramp} {vdd})
 RDDA    vdda_s  vdda    0.5
