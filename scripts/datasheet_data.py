@@ -43,10 +43,13 @@ def deviations(delta, counts):
 def pressure_errors(x, counts, zero_count, bits=10):
     """x_est - x in percent of full scale at each point, with the stored zero count."""
     x = np.asarray(x, dtype=float)
-    counts = linearize.whole(counts, "counts")
-    if x.shape != counts.shape:
-        raise DataError("x and counts differ in length")
-    estimate = linearize.position(linearize.ratio(counts, zero_count, bits))
+    try:
+        counts = linearize.whole(counts, "counts")
+        if x.shape != counts.shape:
+            raise DataError("x and counts differ in length")
+        estimate = linearize.position(linearize.ratio(counts, zero_count, bits))
+    except linearize.CountError as error:
+        raise DataError(str(error)) from None
     return (estimate - x) / linearize.FULL_SCALE * 100
 
 

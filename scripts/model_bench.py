@@ -152,7 +152,10 @@ def figures(blocks, folder):
     # linearized pressure error with the stored zero count
     span = sweep <= TOP
     counts = [result.count for result, keep in zip(swept, span) if keep]
-    pressure = linearize.pressure_error(sweep[span], counts, zero_count, bits=10)
+    try:
+        pressure = linearize.pressure_error(sweep[span], counts, zero_count, bits=10)
+    except linearize.CountError as error:
+        raise DataError(str(error)) from None
 
     found = {
         "trim_code": code,

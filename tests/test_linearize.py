@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 import linearize
-from wavedata import DataError
+from linearize import CountError
 
 GRID = np.linspace(0, 0.75, 64)
 
@@ -56,17 +56,17 @@ def test_worst_in_either_order():
     (GRID, ["five"] * 64, 5),
 ])
 def test_bad_input_fails(x, counts, zero_count):
-    with pytest.raises(DataError):
+    with pytest.raises(CountError):
         linearize.pressure_error(x, counts, zero_count)
 
 
 def test_count_far_below_zero_fails():
     counts = counts_of(GRID, 400)
     counts[10] = 0
-    with pytest.raises(DataError):
+    with pytest.raises(CountError):
         linearize.pressure_error(GRID, counts, 400)
 
 
 def test_bad_length_fails():
-    with pytest.raises(DataError):
+    with pytest.raises(CountError):
         linearize.pressure_error(GRID, counts_of(GRID, 5), 5, bits=8)
