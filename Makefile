@@ -48,7 +48,7 @@ layout-image: layout
 # that the converter benches simulate, through the cell's extracted key.
 extract: layout
 	signoff extract -D merged= signoff/integrator.toml integrator
-	$(PYTHON) scripts/merge_fingers.py $(BUILD)/extracted/integrator.spice $(BUILD)/extracted/integrator_merged.spice
+	$(PYTHON) bench/scripts/merge_fingers.py $(BUILD)/extracted/integrator.spice $(BUILD)/extracted/integrator_merged.spice
 
 # -----------------------------------------------------------------------------
 # Logic through the stock ORFS flow
@@ -137,11 +137,11 @@ datasheet-runs: logic extract
 # CI_DIR is signoff's folder of a whole run of $(CONFIG), such as a clean
 # clone's build/signoff/cdc; CI_LABEL and LABEL name that run and the hand runs.
 datasheet-data:
-	$(PYTHON) scripts/datasheet_data.py $(CI_DIR) --ci-label "$(CI_LABEL)" --label "$(LABEL)" \
+	$(PYTHON) doc/tools/datasheet_data.py $(CI_DIR) --ci-label "$(CI_LABEL)" --label "$(LABEL)" \
 	    --zero-grid $(BUILD)/signoff/zero_grid --supply $(BUILD)/signoff/supply_vdd
 
 plots:
-	$(PYTHON) scripts/plots.py
+	$(PYTHON) doc/tools/plots.py
 
 clean:
 	rm -rf $(BUILD)

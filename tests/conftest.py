@@ -6,4 +6,5 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "scripts"))
+for folder in ("software", "bench/scripts", "doc/tools"):
+    sys.path.insert(0, str(ROOT / folder))

@@ -12,10 +12,14 @@ from pathlib import Path
 
 import numpy as np
 
-import linearize
-import model
-import model_bench
-from wavedata import DataError, logged_value, main_guard
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "software"))
+sys.path.insert(0, str(ROOT / "bench" / "scripts"))
+
+import linearize  # noqa: E402
+import model  # noqa: E402
+import model_bench  # noqa: E402
+from wavedata import DataError, logged_value, main_guard  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 CONV64_CYCLES = 64
@@ -223,7 +227,7 @@ def main(arguments=None):
     spec = Path(options.ci) / "spec"
     work = Path(options.work)
     data = {
-        "generated_by": "scripts/datasheet_data.py",
+        "generated_by": "doc/tools/datasheet_data.py",
         "ci_run": options.ci_label,
         "hand_runs": options.label,
         "rows": rows(spec / "values.csv"),

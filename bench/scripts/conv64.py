@@ -16,7 +16,7 @@ from conversion import level, report, results
 from residue import fractional_count, last_strobes
 from wavedata import DataError, column, logged_value, logged_values, main_guard, read_table, run_folder, say
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 POSITIONS = (0, 0.5, 0.75)
 CYCLES = 64
 MODEL_CLOCK = 1e6

@@ -14,9 +14,9 @@ from pathlib import Path
 
 from wavedata import DataError, main_guard, run_folder, say
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 RUN_SCRIPT = ROOT / "flow" / "run.sh"
-STA_SCRIPT = ROOT / "scripts" / "flow_sta.tcl"
+STA_SCRIPT = Path(__file__).resolve().with_name("flow_sta.tcl")
 
 CORNERS = ("slow", "fast")
 

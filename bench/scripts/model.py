@@ -15,7 +15,7 @@ import numpy as np
 
 from wavedata import DataError, main_guard
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 SOURCES = [ROOT / "logic" / "cdc_ctrl.sv", ROOT / "model" / "cdc_model.sv", ROOT / "model" / "conversions.sv"]
 
 C0 = 2e-12

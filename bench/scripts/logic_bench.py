@@ -9,7 +9,7 @@ from pathlib import Path
 
 from wavedata import DataError, main_guard, run_folder, say
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 SOURCES = [ROOT / "logic" / "cdc_ctrl.sv", ROOT / "model" / "cdc_model.sv", ROOT / "bench" / "logic_tb.sv"]
 TOP = "logic_tb"
 

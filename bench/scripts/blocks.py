@@ -15,7 +15,7 @@ import numpy as np
 from steps import held_steps
 from wavedata import DataError, column, crossings, logged_values, main_guard, read_table, run_folder, sample, say
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 COMMON = ROOT / "bench" / "common"
 
 # -----------------------------------------------------------------------------
@@ -358,7 +358,7 @@ def read_run(path, stop):
 # -----------------------------------------------------------------------------
 
 def group_steps(table, groups):
-    """Held steps of every integration of every group, in volts, as scripts/steps.py reads them."""
+    """Held steps of every integration of every group, in volts, as steps.py reads them."""
     time = column(table, "time")
     found = held_steps(time, column(table, "clk"), column(table, "out"))
     rises = np.array([held.rise for held in found])

@@ -4,12 +4,15 @@
 
 import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
-import linearize
-import model
-from wavedata import DataError, main_guard, run_folder, say
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "software"))
+
+import linearize  # noqa: E402
+import model  # noqa: E402
+from wavedata import DataError, main_guard, run_folder, say  # noqa: E402
 
 CYCLES = 1024
 ZERO_TARGET = 5
