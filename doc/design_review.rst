@@ -309,8 +309,8 @@ the second review that waited for the model.
      - steps runs on the signal path alone (about 35 s of CPU a sample at
        tt), supply averages ten cycles (184 s), the converter benches
        simulate a netlist with each device's fingers merged (88 MOS,
-       ``scripts/merge_fingers.py``), conv64 runs its three conversions and
-       the model's block benches side by side, and CI starts every run of
+       ``bench/scripts/merge_fingers.py``), conv64 runs its three conversions
+       and the model's block benches side by side, and CI starts every run of
        signoff/cdc.toml at once with conv64 at nice 10.
      - .ci/run's printed wall time and core-minutes (README section 5).
    * - G2

@@ -1,5 +1,5 @@
 # =============================================================================
-# conftest.py    Test set-up for the measurement scripts
+# conftest.py    Module paths of the tested code
 # =============================================================================
 
 import sys

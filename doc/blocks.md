@@ -3,7 +3,7 @@
 ## 1 Measurement
 
 The real-number model takes its parameters from transistor runs at the same
-corner. scripts/blocks.py makes them from the corner's header and netlist
+corner. bench/scripts/blocks.py makes them from the corner's header and netlist
 (the integrator extracted under sign-off) and writes blocks.json in its run
 folder. `measure(folder, environment, drift)` returns the same figures to the
 scripts that import it, and the bench `blocks` of signoff/cdc.toml (no row,
@@ -16,7 +16,7 @@ load), which the steps testbench also uses. Each point is one integration
 after a reset cycle: the reset opens early in phi2, the sensor of that point
 was switched in during the reset phi1 before, and the step is A2's output
 held at 0.9 of phi2 after the integration less the same read before it, as
-scripts/steps.py reads it. A2 therefore stays within VREF ± 0.23 V. The
+bench/scripts/steps.py reads it. A2 therefore stays within VREF ± 0.23 V. The
 charge a cycle is Ci times that step.
 
 The table below lists the figures of blocks.json, all in SI units.
@@ -136,7 +136,7 @@ the five mismatch samples. At the other corners each sample lies within
 
 ## 4 Cost and accuracy
 
-At tt the nominal set (`python3 scripts/blocks.py --nominal`) took 70 s of
+At tt the nominal set (`python3 bench/scripts/blocks.py --nominal`) took 70 s of
 wall time and 153 s of CPU. The whole set with drift took 94 to 103 s of
 wall time and 263 to 298 s of CPU at each of the four corners (signoff's
 run included). The two path decks dominate, at about 55 s each at tt.

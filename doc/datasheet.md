@@ -216,9 +216,9 @@ sequences is a case of the logic bench (`doc/logic_bench.md`).
 
 ## 8 Typical performance curves
 
-Each curve below was drawn by `scripts/plots.py` from `doc/data/datasheet.json`,
-which `scripts/datasheet_data.py` wrote from the recorded runs named on each
-plot (section 15).
+Each curve below was drawn by `doc/tools/plots.py` from
+`doc/data/datasheet.json`, which `doc/tools/datasheet_data.py` wrote from the
+recorded runs named on each plot (section 15).
 
 The 64-cycle count of the transistors follows the model and 64·ΔC/Cr at
 every corner.

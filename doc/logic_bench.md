@@ -83,13 +83,13 @@ resets the logic and goes on with the next case.
 
 ## 4 Runner
 
-The command `python3 scripts/logic_bench.py` compiles the logic, the model and
-the bench with `iverilog -g2012` into the run folder, runs `vvp` there and
-prints `failures = N` and `unknown_outputs = N`. It prints no figure and exits
-with code 1 if a tool is missing, a source is missing, the compiler reports an
-error, vvp ends with a non-zero code, or the log is not exactly a list of
-checks followed by the three summary lines. A summary that disagrees with the
-checks above it, a log with no `reset_outputs_known` check, and an
+The command `python3 bench/scripts/logic_bench.py` compiles the logic, the
+model and the bench with `iverilog -g2012` into the run folder, runs `vvp`
+there and prints `failures = N` and `unknown_outputs = N`. It prints no figure
+and exits with code 1 if a tool is missing, a source is missing, the compiler
+reports an error, vvp ends with a non-zero code, or the log is not exactly a
+list of checks followed by the three summary lines. A summary that disagrees
+with the checks above it, a log with no `reset_outputs_known` check, and an
 `unknown_outputs` figure that disagrees with that check are refused as well.
 Failed checks are repeated on standard error.
 

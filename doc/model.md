@@ -37,9 +37,9 @@ The ports are listed in the table below. Every real is in SI units.
 `model/conversions.sv` runs cdc_ctrl and the model together in Icarus. It
 reads a job file of the parameters and a list of conversions, starts each
 conversion with START, waits for DONE, and writes the count, OVR, d[N] and
-v[N] of each. `scripts/model.py` writes the job file from the block figures
-of `scripts/blocks.py`, runs Icarus once for the whole list and returns the
-count, OVR and fractional count
+v[N] of each. `bench/scripts/model.py` writes the job file from the block
+figures of `bench/scripts/blocks.py`, runs Icarus once for the whole list and
+returns the count, OVR and fractional count
 
     N ΔC/Cr ≈ m − d[N] + 0.5 + v[N] Ci / (Cr Vr)
 
@@ -53,9 +53,10 @@ charges of one decision and of the first-cycle half step.
 
 ## 2 Bench figures
 
-The command bench `model` (`scripts/model_bench.py`) runs the block benches
-with drift at its corner and then the model over 1024 cycles, in two Icarus
-runs that take about a second. The figures are listed in the table below.
+The command bench `model` (`bench/scripts/model_bench.py`) runs the block
+benches with drift at its corner and then the model over 1024 cycles, in two
+Icarus runs that take about a second. The figures are listed in the table
+below.
 
 | Figure | Meaning |
 |---|---|
@@ -123,7 +124,7 @@ shared machine).
 
 ## 4 Linearization
 
-`scripts/linearize.py` turns a count into a position with the stored zero
+`software/linearize.py` turns a count into a position with the stored zero
 count, r = 1.2 (m − m0)/2^n and x = r/(1 − α + r). The pressure error is the
 largest abs(x_est − x) over 64 or more points from 0 to 0.75, both ends
 included, in percent of the full scale of 0.75. The counts must be whole, so

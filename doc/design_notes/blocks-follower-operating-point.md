@@ -2,8 +2,8 @@
 
 ## 1 Failure
 
-The follower decks of scripts/blocks.py take A2's offset as OUT − VREF at the
-operating point of the integrator in phi2 with its reset closed. At ff_cold
+The follower decks of bench/scripts/blocks.py take A2's offset as OUT − VREF at
+the operating point of the integrator in phi2 with its reset closed. At ff_cold
 (3.6 V, −40 C) the first operating point of mismatch sample 5, and after a
 first fix that of sample 3, failed dynamic gmin stepping, true gmin stepping
 and source stepping, and ngspice replaced it by a transient operating point.

@@ -17,7 +17,7 @@ writes its decks itself and gets no such help.
 
 ## 3 Fix
 
-scripts/conv64.py copies build/logic/cdc_ctrl.vvp into each conversion's
+bench/scripts/conv64.py copies build/logic/cdc_ctrl.vvp into each conversion's
 folder and writes a copy of the d_cosim wrapper that names it as
 `./cdc_ctrl.vvp`, a relative name in lower case. The script fails if the
 wrapper no longer names `$ROOT/build/logic/cdc_ctrl.vvp`, so the two files

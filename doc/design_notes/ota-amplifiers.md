@@ -44,7 +44,7 @@ The supply currents include the IB diode of each amplifier.
 
 ## 4 Loop gain
 
-bench/loop_sh.sp and bench/loop_int.sp cut each loop at the amplifier output and combine a voltage and a current injection into the return ratio. Each configuration is its own copy of the amplifier, the bias block, the gate rail and the network of cap_cmim units and hv switches. The phase margins and crossovers below are those printed by scripts/loopgain.py after `signoff sim signoff/cdc.toml loop_sh --corner CORNER` and `signoff sim signoff/cdc.toml loop_int --corner CORNER`.
+bench/loop_sh.sp and bench/loop_int.sp cut each loop at the amplifier output and combine a voltage and a current injection into the return ratio. Each configuration is its own copy of the amplifier, the bias block, the gate rail and the network of cap_cmim units and hv switches. The phase margins and crossovers below are those printed by bench/scripts/loopgain.py after `signoff sim signoff/cdc.toml loop_sh --corner CORNER` and `signoff sim signoff/cdc.toml loop_int --corner CORNER`.
 
 | Corner | A1 transfer x = 0 | A1 transfer x = 0.75 | A1 reset | A2 integration | A2 hold | A2 reset in φ1 | A2 reset in φ2 |
 |---|---|---|---|---|---|---|---|

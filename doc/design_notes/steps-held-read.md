@@ -40,7 +40,7 @@ about 1 fC, which the model's per-cycle charges cannot carry.
 The bench starts from an operating point with the supplies up, in phi1 with
 the reset closed, so the rail is within 1 mV of its final value after one
 cycle. The ratio was the same to five digits with the first integration at
-cycle 2, 3 or 4. The held output is read at 0.9 of phi2 (scripts/steps.py,
+cycle 2, 3 or 4. The held output is read at 0.9 of phi2 (bench/scripts/steps.py,
 HELD_SHARE), where it has settled within a few microvolts. The three
 integrations are x = 0.75 with Cr off, x = 0.75 with Cr on, and x = 0 with
 Cr off, so the sensor changes once, in the phi1 of the Cr step. With these
