@@ -157,7 +157,7 @@ The IP has the following ports. Digital pins are at VDDD levels.
 On a fresh machine the first command below installs what the project uses
 and runs one 64-cycle conversion at x = 0.5 at the typical corner, which
 prints its count and its error against 64 dC/Cr. The second runs the tests of
-the measurement scripts.
+the Python code.
 
 ```
 bash .ci/setup && make conversion
@@ -240,3 +240,25 @@ take about three hours on a machine with two cores, over CI's limit of two
 hours.
 
 CI prints its core-minutes beside its wall time at the end of `bash .ci/run`.
+
+## 6  Folders
+
+The code is kept in folders by the kind of code, as the table below gives.
+`software/` holds the only code that a customer's firmware needs. The bench
+scripts are run from the project root by the `command` and `post` keys of
+signoff/cdc.toml and signoff/integrator.toml and by the Makefile, and import
+one another from their own folder.
+
+| Folder | Contents |
+|---|---|
+| `circuit/`, `logic/` | SPICE subcircuits of the IP and its control logic |
+| `layout/`, `flow/` | Drawn integrator core and the OpenROAD flow of the control logic |
+| `software/` | Product software, the linearization x = r/(1 − α + r) from the count and the stored zero count (`linearize.py`) |
+| `bench/` | Testbench decks, with their shared parts in `bench/common/` |
+| `bench/scripts/` | Command scripts and post-processors of the benches, and the runner of the real-number model |
+| `model/` | Real-number model of the analog path in SystemVerilog |
+| `sizing/` | gm/ID tables and the error budget |
+| `signoff/` | Sign-off configurations, their limits and the open items |
+| `tests/` | Tests of the Python code and the planted faults |
+| `doc/` | Datasheet, design notes, design review and recorded attempts |
+| `doc/tools/` | Generators of the datasheet's data and curves |
