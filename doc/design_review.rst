@@ -528,3 +528,124 @@ below. Each was checked in a run before it was accepted.
      - The datasheet's table of electrical characteristics names the source
        and the run of every figure.
      - datasheet section 6.
+
+1.6  Review of the model, logic and datasheet, and of the plan beyond the specification
+=======================================================================================
+
+The landed specification was run again on a clean clone. Both configurations
+ended in SIGNOFF PASS with 20 of 20 rows met and all four planted faults
+caught, in 3,354 s and 408 core-minutes. The routed netlist of cdc_ctrl was
+run in Icarus under the logic bench, and against the RTL under random
+stimulus for 18,204 comparisons with no difference. The model's fractional
+transfer was compared with the transistors' at six values of x at tt and
+ss_cold and at two at ss_hot, and one conversion was profiled by time point.
+The R cases come from these runs and the project's records, the LR cases from
+the plan's sections on the LIN mode and the 2 MHz clock. They are listed in
+the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R1
+     - The 2 MHz record concludes that both amplifiers would have to be about
+       three times faster and that 350 uA cannot carry that. The three
+       attempts only raised the folding sinks of a class-A folded cascode (49
+       to 53 uA of slew at ss_cold). An output stage that slews without
+       quiescent current was not tried, so the conclusion is an inference.
+     - medium
+     - A1 gets a class-AB output, and both amplifiers are sized for cascaded
+       settling (LR-3). The datasheet states only what a run shows.
+     - count64_2mhz at every corner; the stretch testbench's phase residues
+       at ss_cold and tt.
+   * - R2
+     - The linearized pressure error is 0.28 %FS at tt but 3.26 to 3.49 %FS
+       at ss and ff, because the linearization's gain of 1.2 is fixed while
+       Cr follows the capacitor corner. A part calibrated at full scale would
+       not show this error.
+     - medium
+     - A two-point form of the linearization, which takes its gain from the
+       count at full scale, and the LIN mode.
+     - rows pressure_cal and lin_pressure at every corner *later*.
+   * - R3
+     - CI's wall time grew over four clean-clone runs (2,844, 3,122, 3,324
+       and 3,549 s) and stands at 92 % of the planned hour. Each further
+       conversion costs 11 to 16 core-minutes, and a machine with two cores
+       could not finish inside CI's limit.
+     - medium
+     - Every new row pays for its conversions elsewhere, and the cost table
+       names where. LIN runs one transistor conversion in CI (LR-4).
+     - .ci/run's printed wall time and core-minutes.
+   * - R4
+     - The model follows the transistors' fractional transfer within 0.4
+       count of 1024 at every x that was run, but its best-line bow at
+       ss_cold is 0.51 count against the transistors' 0.72.
+     - low
+     - None now. agree_residue (bound 2) and inl (0.80 of 2) keep their
+       margins, and the bow is measured again when A1 changes.
+     - agree_residue at every corner, measured again when A1 changes.
+   * - R5
+     - scripts/ held the product's own software (the linearization that a
+       customer's firmware needs) beside the bench runners and the datasheet
+       generators.
+     - low
+     - The linearization moved to software/, the bench command scripts and
+       post-processors to bench/scripts/, and the datasheet generators to
+       doc/tools/.
+     - The README's folder table (section 6) and the folder layout itself.
+   * - LR-1
+     - The LIN calibration as first written set the Calpha trim for a
+       full-scale count of 0.9 N + m0. With a zero count of 5 (delta =
+       11.7 fF) the ideal Calpha gives m_fs - m0 = 906.6, so the trim moves
+       Calpha by about 42 fF to reach 921.6. After the two points the
+       transfer then bends by 1.37 %FS at x = 0.37, and by 2.03 %FS at a
+       zero count of 7.
+     - high
+     - Every fixed charge that a cycle adds counts in proportion to 1 - x,
+       so the Calpha trim aims at 0.9 N + m0/4.
+     - calibration tests and row lin_pressure at every corner *later*.
+   * - LR-2
+     - In LIN the first-cycle Ch step (1.2 pC) is two references at x = 0.
+       At a zero count of 5 the 64-cycle LIN count should be 1.25, but the
+       integrator needs about 103 cycles to climb back and reads 0. At
+       x = 0.5 Ch biases the count by -0.5.
+     - medium
+     - The 64-cycle LIN count is held against
+       (g N (C - Cc) - g Ch)/(C - g Calpha) + 1/2, floored at 0. The
+       1024-cycle shift is linear in x and is calibrated out.
+     - row count64_lin and the calibration tests *later*.
+   * - LR-3
+     - A recycling folded cascode for 2 MHz gives about 56 uA of slew
+       (148 ns for 8.3 pC), which leaves too little time. The budget gave A1
+       the whole phase, although A2 settles on A1's output in phi1. At equal
+       time constants of 29 ns the residue is 3.1 %, about 3.5 counts.
+     - medium
+     - A1 with a class-AB output that gives at least 105 uA at ss_cold, and
+       GBW x beta of at least 7.6 MHz for A1 and A2, budgeted as a cascade.
+     - count64_2mhz at every corner; the stretch testbench's phase residues
+       at ss_cold and tt.
+   * - LR-4
+     - Three LIN conversions at tt add about 49 core-minutes to a CI of 431,
+       which brings it to the hour before the new switches and drawn cells
+       add to every conversion.
+     - medium
+     - One LIN conversion in CI (x = 0.75). x = 0 and 0.5 come from the
+       model, and the three transistor points are a recorded make target.
+     - row count64_lin at x = 0.75 *later*, with .ci/run's printed
+       core-minutes.
+   * - LR-5
+     - A charge that comes with only one value of the decision is not linear
+       in x. TB's injection comes with decisions of 1, and A2's offset charge
+       on CHb reaches S only on decisions of 0. Such a charge acts as an
+       error of Calpha and bends the transfer by 0.31 %FS per 10 fC.
+     - low
+     - The Calpha trim removes it at calibration, and its drift is budgeted.
+       The model carries q_d d[k - 1] from a block bench with TB in both
+       states.
+     - the LIN block bench with TB in both states and the calibration tests
+       *later*.
