@@ -2,9 +2,9 @@
 .. design_review.rst    Faults found in the plan and their cover
 .. ============================================================================
 
-==========================
+============================
 1  Design review of the plan
-==========================
+============================
 
 The plan was broken by hand calculation before any circuit existed: headroom,
 range, stability and start-up at the worst corner, the logic's sequences, and
