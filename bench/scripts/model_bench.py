@@ -4,12 +4,15 @@
 
 import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
-import linearize
-import model
-from wavedata import DataError, main_guard, run_folder, say
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "software"))
+
+import linearize  # noqa: E402
+import model  # noqa: E402
+from wavedata import DataError, main_guard, run_folder, say  # noqa: E402
 
 CYCLES = 1024
 ZERO_TARGET = 5
@@ -152,7 +155,10 @@ def figures(blocks, folder):
     # linearized pressure error with the stored zero count
     span = sweep <= TOP
     counts = [result.count for result, keep in zip(swept, span) if keep]
-    pressure = linearize.pressure_error(sweep[span], counts, zero_count, bits=10)
+    try:
+        pressure = linearize.pressure_error(sweep[span], counts, zero_count, bits=10)
+    except linearize.CountError as error:
+        raise DataError(str(error)) from None
 
     found = {
         "trim_code": code,
