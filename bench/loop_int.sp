@@ -66,6 +66,10 @@ Vc2     c2      0       1
 * is given a decided state to start from.
 .nodeset v(xcase.xcmp.o1)={vdd} v(xcase.xcmp.o2)=0
 
+* S starts at VREF. In hold its only DC path is the reset switch in
+* subthreshold, and Newton from a cold start lost that point at ff_cold.
+.nodeset v(xcase.xint.s)=1.0
+
 .control
 set noaskquit
 set wr_singlescale
