@@ -24,21 +24,21 @@ DEVICES = {
     "XA2.XMPB":  ("p", "IB IB VDDA VDDA",        5.0,  1.0,  1, 1),
     "XA2.XMPN":  ("p", "vnr IB VDDA VDDA",       2.5,  1.0,  1, 1),
     "XA2.XMPK":  ("p", "vcn IB VDDA VDDA",       2.5,  1.0,  1, 1),
-    "XA2.XMNR":  ("n", "vnr vnr VSS VSS",        2.5,  2.0,  1, 1),
+    "XA2.XMNR":  ("n", "vnr vnr VSS VSS",        5.0,  4.0,  1, 1),
     "XA2.XMNK":  ("n", "vcn vcn VSS VSS",        0.3,  2.0,  1, 1),
-    "XA2.XMNP":  ("n", "vcp vnr VSS VSS",        2.5,  2.0,  1, 1),
+    "XA2.XMNP":  ("n", "vcp vnr VSS VSS",        5.0,  4.0,  1, 1),
     "XA2.XMPK2": ("p", "vcp vcp VDDA VDDA",      0.4,  1.0,  1, 1),
     # ota_int input pair and tail
-    "XA2.XMT":   ("p", "tail IB VDDA VDDA",     75.0,  1.0,  5, 1),
-    "XA2.XMI1":  ("p", "fl VREF tail tail",    300.0,  1.0, 20, 4),
-    "XA2.XMI2":  ("p", "fr S tail tail",       300.0,  1.0, 20, 4),
+    "XA2.XMT":   ("p", "tail IB VDDA VDDA",     85.0,  1.0,  5, 1),
+    "XA2.XMI1":  ("p", "fl VREF tail tail",    480.0,  0.7, 32, 4),
+    "XA2.XMI2":  ("p", "fr S tail tail",       480.0,  0.7, 32, 4),
     # ota_int folding sinks, cascodes and mirror
-    "XA2.XMS1":  ("n", "fl vnr VSS VSS",        55.0,  2.0,  5, 1),
-    "XA2.XMS2":  ("n", "fr vnr VSS VSS",        55.0,  2.0,  5, 1),
-    "XA2.XMNC1": ("n", "x vcn fl VSS",          90.0,  2.0,  9, 1),
-    "XA2.XMNC2": ("n", "OUT vcn fr VSS",        90.0,  2.0,  9, 1),
-    "XA2.XMP1":  ("p", "y x VDDA VDDA",         30.0,  1.0,  3, 1),
-    "XA2.XMP2":  ("p", "z x VDDA VDDA",         30.0,  1.0,  3, 1),
+    "XA2.XMS1":  ("n", "fl vnr VSS VSS",       115.0,  4.0, 10, 1),
+    "XA2.XMS2":  ("n", "fr vnr VSS VSS",       115.0,  4.0, 10, 1),
+    "XA2.XMNC1": ("n", "x vcn fl VSS",          90.0,  1.0,  9, 1),
+    "XA2.XMNC2": ("n", "OUT vcn fr VSS",        90.0,  1.0,  9, 1),
+    "XA2.XMP1":  ("p", "y x VDDA VDDA",         20.0,  0.7,  4, 1),
+    "XA2.XMP2":  ("p", "z x VDDA VDDA",         20.0,  0.7,  4, 1),
     "XA2.XMPC1": ("p", "x vcp y VDDA",          30.0,  1.0,  3, 1),
     "XA2.XMPC2": ("p", "OUT vcp z VDDA",        30.0,  1.0,  3, 1),
     # T switches, dummies and reset
@@ -69,7 +69,7 @@ GATE_LN, GATE_LP = 0.45, 0.4
 # capacitors: side of the 400 fF unit, of the 10 fF trim unit and of the load
 CAP_UNIT = 16.24
 CAP_TRIM = 2.53
-CAP_LOAD = 44.7
+CAP_LOAD = 40.77
 
 
 def inverter(name, a, y, supply, size=INV):
