@@ -45,10 +45,10 @@ XMRST   S     RST   CIO   VSS   sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p
 * T switches with half-size dummies
 * -----------------------------------------------------------------------------
 
-XMTV    T     GTV   VREF  VSS   sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  $ 1.3 to 1.7 kohm at the rail's overdrive, so R C of T stays near 15 ns
-XMTVD   T     GTVB  T     VSS   sg13_hv_nmos w=2.5u l=0.45u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u  $ dummy on T, which holds the charge that is integrated
-XMTS    T     GTS   S     VSS   sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  $ same size as the VREF switch so that the two injections are alike
-XMTSD   S     GTSB  S     VSS   sg13_hv_nmos w=2.5u l=0.45u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u  $ dummy on S, the integrated side
+XMTV    T     GTV   VREF  VSS   sg13_hv_nmos w=9u l=0.45u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u  $ 0.9 to 1.6 kohm at the rail's overdrive, so T settles in phi2 of a 2 MHz clock
+XMTVD   T     GTVB  T     VSS   sg13_hv_nmos w=4.5u l=0.45u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u  $ dummy on T, which holds the charge that is integrated
+XMTS    T     GTS   S     VSS   sg13_hv_nmos w=9u l=0.45u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u  $ same size as the VREF switch so that the two injections are alike
+XMTSD   S     GTSB  S     VSS   sg13_hv_nmos w=4.5u l=0.45u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u  $ dummy on S, the integrated side
 
 * Gate drivers from RAIL, early phases so that T opens before the bottom plates move
 XDTV    P2EB  GTV   RAIL  VSS   integrator_railinv

@@ -42,10 +42,10 @@ DEVICES = {
     "XA2.XMPC1": ("p", "x vcp y VDDA",          30.0,  1.0,  3, 1),
     "XA2.XMPC2": ("p", "OUT vcp z VDDA",        30.0,  1.0,  3, 1),
     # T switches, dummies and reset
-    "XMTV":      ("n", "T GTV VREF VSS",         5.0,  0.45, 1, 1),
-    "XMTVD":     ("n", "T GTVB T VSS",           2.5,  0.45, 1, 1),
-    "XMTS":      ("n", "T GTS S VSS",            5.0,  0.45, 1, 1),
-    "XMTSD":     ("n", "S GTSB S VSS",           2.5,  0.45, 1, 1),
+    "XMTV":      ("n", "T GTV VREF VSS",        9.0,  0.45, 1, 1),
+    "XMTVD":     ("n", "T GTVB T VSS",           4.5,  0.45, 1, 1),
+    "XMTS":      ("n", "T GTS S VSS",           9.0,  0.45, 1, 1),
+    "XMTSD":     ("n", "S GTSB S VSS",           4.5,  0.45, 1, 1),
     "XMRST":     ("n", "S RST CIO VSS",          2.0,  0.45, 1, 1),
     # bottom-plate switches
     "XMCR":      ("n", "CCB P1 VREF VSS",        4.0,  0.45, 1, 1),
