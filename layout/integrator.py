@@ -425,11 +425,19 @@ class Channel:
             self.nets.append(net)
 
 
-m4_used = []            # (x, y1, y2) of every vertical Metal4 line
+m4_used = []            # (x, y1, y2, net) of every vertical Metal4 line
+
+# A switching net beside S couples its edges into the charge on Ci, so S's
+# Metal4 lines keep S_CLEAR from every line but those of static nets.
+STATIC = {"S", "VREF", "VSS", "VDDA", "T", "CIO", "OUT", "IB"}
+S_CLEAR = 6.0
 
 
-def m4_free(x, y1, y2):
-    return all(abs(x - ux) >= TRUNK_PITCH or y2 < uy1 - 0.6 or y1 > uy2 + 0.6 for ux, uy1, uy2 in m4_used)
+def m4_free(x, y1, y2, net):
+    def space(other):
+        return S_CLEAR if "S" in (net, other) and not {net, other} <= STATIC else TRUNK_PITCH
+
+    return all(abs(x - ux) >= space(unet) or y2 < uy1 - 0.6 or y1 > uy2 + 0.6 for ux, uy1, uy2, unet in m4_used)
 
 
 def place_stubs(channel, bottom_y):
@@ -711,7 +719,7 @@ def build():
         yt = tracks[-1][net]
         rect("Metal4", x - 0.2, yt - 0.2, x + 0.2, y_exit)
         via_array("Via3", x - 0.2, yt - 0.15, x + 0.2, yt + 0.15, 0.19, 0.22, 0.0)
-        m4_used.append((x, yt, y_exit))
+        m4_used.append((x, yt, y_exit, net))
         spans[-1][net].append(x)
 
     # trunks for nets on several channels
@@ -724,9 +732,9 @@ def build():
         centre = snap(sum(xs) / len(xs))
         for step in range(2000):
             x = snap(centre + (step // 2 + 1) * TRUNK_PITCH * (1 if step % 2 else -1)) if step else centre
-            if m4_free(x, y1, y2):
+            if m4_free(x, y1, y2, net):
                 break
-        m4_used.append((x, y1, y2))
+        m4_used.append((x, y1, y2, net))
         rect("Metal4", x - TRUNK_W / 2, y1 - 0.2, x + TRUNK_W / 2, y2 + 0.2)
         for i in present:
             yt = tracks[i][net]
