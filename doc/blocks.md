@@ -77,7 +77,11 @@ fails the run.
 ## 3 Results
 
 The figures below were made with `signoff sim signoff/cdc.toml blocks
---corner C` on the extracted integrator, with drift set.
+--corner C` on the extracted integrator, with drift set. The rows A and leak
+and A2's offsets are those of the A2 sizes of f932b63 with the layout of
+b31e2b4. The blocks bench gave them at ss_hot and ss_cold, and the model
+bench, which runs the same decks, at tt and ff_cold. The other figures are
+of the earlier A2.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -92,8 +96,8 @@ The figures below were made with `signoff sim signoff/cdc.toml blocks
 | q_cr | 2.40310 pC | 2.63958 pC | 2.64038 pC | 2.16638 pC |
 | q_ch | 1.19839 pC | 1.31639 pC | 1.31681 pC | 1.07976 pC |
 | q_zero | −3.765 fC | −2.135 fC | −2.505 fC | −2.219 fC |
-| A (printed as a2_gain) | 19035 | 18341 | 17920 | 17036 |
-| leak | 5.682e−5 | 5.801e−5 | 5.937e−5 | 6.480e−5 |
+| A (printed as a2_gain) | 20756 | 20811 | 18358 | 18143 |
+| leak | 5.211e−5 | 5.113e−5 | 5.795e−5 | 6.085e−5 |
 | vos_cmp | −0.188 mV | 0.011 mV | −0.148 mV | −0.137 mV |
 
 A1's delivered charge q_a1 in femtocoulombs follows, with its difference
@@ -123,16 +127,16 @@ at every point.
 
 A2's offset at tt in microvolts follows for the nominal device (seed 0) and
 the five mismatch samples. At the other corners each sample lies within
-16 uV of these.
+133 uV of these.
 
 | Seed | 3.3 V 27 C | 2.7 V −40 C | 2.7 V 125 C | 3.6 V −40 C | 3.6 V 125 C |
 |---|---|---|---|---|---|
-| 0 | 62.6 | 39.9 | 40.9 | 99.6 | 86.8 |
-| 1 | 900.9 | 880.2 | 855.0 | 934.8 | 899.6 |
-| 2 | 490.8 | 497.2 | 437.0 | 572.5 | 488.9 |
-| 3 | −1415.0 | −1354.0 | −1482.0 | −1291.6 | −1433.3 |
-| 4 | 411.5 | 347.6 | 445.9 | 403.0 | 489.8 |
-| 5 | −878.6 | −856.6 | −886.5 | −800.9 | −840.2 |
+| 0 | 65.7 | 42.3 | 41.3 | 102.7 | 86.8 |
+| 1 | −209.8 | −214.8 | −287.6 | −151.1 | −241.9 |
+| 2 | −71.1 | −83.1 | −157.4 | −20.8 | −114.6 |
+| 3 | −244.0 | −268.4 | −263.6 | −209.2 | −219.5 |
+| 4 | 500.2 | 443.0 | 516.1 | 501.8 | 561.1 |
+| 5 | 221.4 | 246.0 | 95.3 | 295.6 | 133.1 |
 
 ## 4 Cost and accuracy
 

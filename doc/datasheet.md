@@ -144,7 +144,7 @@ integrator at the same corner. The runs are listed in section 15.
 | VDDA supply current | 2.7 to 3.6 V, 27 C, tt | 311.6 to 319.5 | | | µA | extracted | R2 |
 | Bias start-up | 10 µs and 10 ms supply ramps, every corner | 0 | 0 | at most 20 | µs | schematic | R1 |
 | A1 phase margin | transfer and reset, real loads, every corner | | 74.4 (ff_cold) | at least 55 | deg | schematic | R1 |
-| A2 phase margin | integration, hold and reset, real loads, every corner | | 62.2 (ff_cold) | at least 55 | deg | extracted | R1 |
+| A2 phase margin | integration, hold and reset, real loads, every corner | | 65.3 (ff_cold) | at least 55 | deg | extracted | R4 |
 | Over-range flag | 64 cycles, x = 0.85, tt | OVR = 1, COUNT = 64 | | OVR = 1, COUNT = 64 | | extracted | R1 |
 | Count after over range | 64 cycles, x = 0.5 right after x = 0.85, tt | 0.60 | | at most 1 | counts | extracted | R1 |
 | Logic checks | conversions, modes, over range, reset, START and MODE64 sequences | 0 failures of 144 checks, 0 unknown outputs | | 0 | | logic bench (Icarus) | R1 |
@@ -376,3 +376,4 @@ The runs that made the figures of this datasheet are listed below.
 | R1 | `bash .ci/run` in a fresh clone, with an empty HOME and CI=true: `signoff run` on signoff/cdc.toml and signoff/integrator.toml | adf40dd, 3324 s of wall time and 431 core-minutes on 8 cores |
 | R2 | `signoff sim signoff/cdc.toml supply --corner tt --at vdd=2.7,3.0,3.3,3.6`, `signoff sim signoff/cdc.toml zero_grid --corner tt` and `signoff sim signoff/cdc.toml sensor_faults --corner tt --at fault=1,2` | circuits and benches of fd8b061 (circuits as at acbea04) |
 | R3 | `signoff sim signoff/cdc.toml stretch --corner C --at fclk=F` at tt and ss_cold, six cycles at x = 0.75, read by scripts/phase_ends.py | bench of 7e9d716 and script of 35417b0, circuits as at acbea04 |
+| R4 | `signoff sim signoff/cdc.toml loop_int --corner C` at every corner after `make extract` | A2 sizes of f932b63, layout of b31e2b4, bench of cc35de3 |
