@@ -2,6 +2,12 @@
 
 ## 1 Design
 
+This note describes the first cut of both amplifiers. For the 2 MHz clock A1 was
+replaced by a class-AB current-mirror OTA (design note "Charge amplifier A1:
+class-AB current-mirror OTA") and A2 was resized (design note "A2 crossover in
+phi1 for the 2 MHz clock"), so the sizes and figures below are those of the
+earlier circuits.
+
 A1 (ota_sh) and A2 (ota_int) are the same folded cascode with a PMOS input pair, NMOS folding sinks and a PMOS cascode mirror to a single-ended output. Each puts its own PMOS diode on IB and derives every current from it. Two half-unit branches feed the sink reference XMNR and the NMOS cascode gate diode XMNK, and a copy of XMNR pulls the PMOS cascode gate diode XMPK2. Both cascode gate diodes have the length of the devices that they bias, so the folding nodes and the mirror keep their headroom over temperature.
 
 The devices were sized from the gm/ID tables that `python3 sizing/gmid.py` writes into sizing/tables/ (tt, 27 C). The chosen operating points at tt are listed below.

@@ -53,15 +53,18 @@ frequency was 0.41 at tt, 0.38 at ss_hot, 0.48 at ss_cold and 0.43 at
 ff_cold (`signoff sim signoff/cdc.toml adaptive_loop --corner C`), so the
 loop cannot oscillate.
 
-The stretch testbench gave A1 these output currents while slewing (the
+The stretch testbench gave A1 the output currents below while slewing (the
 mean while SNS is more than 50 mV from VREF, cycles 1 to 6 at x = 0.75 and
-2 MHz), with the drawn integrator of the time and its T switches widened as
-in design note "T switches at 2 MHz".
+2 MHz). The runs at ss_cold and ff_cold had the T switches at 9 µm and those
+at tt and ss_hot at 10 µm (design note "T switches at 2 MHz"), which does
+not change A1's current.
 
 | Corner | Sourced in phi2 (µA) | Sunk in phi1 (µA) | Slew time phi2, phi1 (ns) |
 |---|---|---|---|
-| tt | 156.3 | 220.0 | 62, 54 |
-| ss_cold | 117.5 | 166.0 | 80, 69 |
+| tt | 156.3 | 219.8 | 62, 54 |
+| ss_hot | 140.4 | 204.7 | 87, 74 |
+| ss_cold | 117.5 | 165.7 | 80, 69 |
+| ff_cold | 162.7 | 223.4 | 53, 47 |
 
 ## 3 Failures met on the way
 
