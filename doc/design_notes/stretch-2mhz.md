@@ -120,7 +120,7 @@ circuit change was reverted. Attempt 1 also improved the 1 MHz case at
 ss_cold (A1 error −2.1 against −3.7 fC, net error −8.3 against −12.5 fC) for
 24 µA more in A1 at tt.
 
-The stretch row stays unmet within 350 µA. With attempt 1, about 80 ns of
+The attempts concluded that the stretch row stays unmet within 350 µA. That conclusion was an inference about class-A amplifiers, and section 7 shows that it does not hold for a class-AB A1. With attempt 1, about 80 ns of
 each 250 ns phase remain once A1 stops slewing. Fitted by hand to the
 waveforms of its runs, SNS settles in phi2 with a time constant of 38 ns at
 tt and 48 ns at ss_cold, and T settles in phi1 (A2's loop and the T switch)
@@ -151,7 +151,7 @@ predicted shift stays within 0.4 count, which leaves 0.6 for quantization.
 | tt | 2.0 | −331 | −8.8 |
 
 The highest clock at which count64 is estimated to hold is about 1.0 MHz at
-ss_cold, with no margin above it, and about 1.25 MHz at tt.
+ss_cold, with no margin above it, and about 1.25 MHz at tt. These estimates belong to the folded-cascode A1 and are superseded by section 7.
 
 ## 6 Measurement trap
 
@@ -160,3 +160,35 @@ with `let d = v > 0.5`. ngspice reads the `>` there as a redirection, writes
 the result to a file named 0.5 and assigns the raw level, so the decisions
 and the owed charges came out wrong without an error. The comparisons now
 sit in the post script.
+
+## 7 Class-AB A1 and faster integrator
+
+Three changes remove the causes of section 3. A1 became a class-AB
+current-mirror OTA with an adaptive tail, which sources 117 µA and sinks
+166 µA while slewing at ss_cold (design note "Charge amplifier A1: class-AB
+current-mirror OTA"). A2 was resized for a faster phi1 loop (design note
+"A2 crossover in phi1 for the 2 MHz clock"). The T switches were widened to
+9 µm so that T follows A1 within the phase (design note "T switches at
+2 MHz"). The benches also start a conversion 8 µs after power-up at either
+clock, because the gate rail was still rising at the 6.5 µs start of the
+2 MHz runs (design note "Gate rail still rising when a 2 MHz conversion
+starts").
+
+The table below compares the stretch testbench at 2 MHz (x = 0.75, mean net
+charge error over cycles 2 to 6, predicted shift of the fractional count
+over 64 cycles) before and after. The runs after the change are those of
+the T switch note at 9 µm (ss_cold, ff_cold) and 10 µm (tt, ss_hot).
+
+| Corner | Net error before (fC) | Net error after (fC) | Predicted shift after (counts) |
+|---|---|---|---|
+| tt | −331 | −10.5 | −0.28 |
+| ss_hot | | −17.9 | −0.48 |
+| ss_cold | −2594 | −18.5 | −0.49 |
+| ff_cold | | −6.0 | −0.16 |
+
+The 64-cycle conversions of conv64 at 2 MHz then met the stretch row at
+ff_cold (error 0.45 counts, fractional counts 0.28, 21.57 and 64.16 at the
+three x, against 0.27, 21.57 and 64.16 at 1 MHz in the same run) before CI
+was run, and the whole converter at every corner is
+judged by CI (datasheet, section 12).
+
