@@ -36,6 +36,12 @@ VSEL    xsel    0       PWL(0 {vdd} {(first+1.75)*tclk} {vdd} {(first+1.75)*tclk
 * Analysis and figures
 * =============================================================================
 
+* The operating point of a mismatch sample can fail in every stepping mode,
+* so the bias core, the clock generator's delay latches and the comparator
+* latch are given the states that the run starts from.
+.nodeset v(xbias.p)={vdd-0.85} v(xbias.n1)=0.7 v(xbias.vcn)=1.8 v(xbias.n3)=0.8 v(xbias.su)=0
+.nodeset v(xclk.late1)=0 v(xclk.late2)={vdd} v(xcmp.o1)={vdd} v(xcmp.o2)=0
+
 .tran 5n {tstop} 0 5n
 .save v(clk) v(xsel) v(aout) v(d) v(cr_en) v(ch_en) v(int_rst)
 
