@@ -8,7 +8,8 @@ integrator takes that charge less the offset charge Cc Vr, so only
 dC = C(x) - Cc accumulates. Each comparator decision of 1 removes Cr Vr, and
 after N cycles the count is m = round(N dC / Cr). Vr is 1.0 V and Cr is 2.4 pF.
 The converter runs from VDDA = 2.7 to 3.6 V and -40 to 125 C with a 1 MHz
-clock, and N is 64 or 1024.
+clock, and N is 64 or 1024. The 64-cycle count also holds with a 2 MHz clock
+at every corner, because the charge amplifier A1 is a class-AB stage.
 
 ## 1  Block diagram
 
@@ -50,38 +51,43 @@ the extracted cell. The figure below shows the layout.
 
 ## 2  Results
 
-The table below is signoff's specification table from `bash .ci/run` in a
-fresh clone of commit adf40dd, beside a read-only copy of shared/, with an
-empty HOME and CI=true (CI wall time 3324 s on 8 cores, 431 core-minutes).
-signoff/cdc.toml and signoff/integrator.toml both ended in SIGNOFF PASS. All
-four planted faults were caught: A1's long cascodes on pm_sh, CH with 11
-units on pressure, MODE64 read live on logic_failures, and the missing via
-of the capacitor array at LVS in signoff/integrator.toml. The datasheet
-(doc/datasheet.md) gives the same figures with their conditions and curves.
+The table below comes from `bash .ci/run` in a fresh clone of commit 1306211,
+beside a read-only copy of shared/, with an empty HOME and CI=true (run R1,
+3433 s of wall time and 443 core-minutes on 8 cores). signoff/integrator.toml
+ended in SIGNOFF PASS. signoff/cdc.toml ended in SIGNOFF FAIL, because the
+operating point of mismatch sample 16 of the steps row failed, so that row
+gave no value. Every other row was met and all four planted faults were
+caught: A1's long output cascode on pm_sh (47.5 deg at ff_cold), CH with 11
+units on pressure (2.94 %FS), MODE64 read live on logic_failures (3), and the
+missing via of the capacitor array at LVS. Commit 7e0a98a gave the steps
+testbench nodesets on its bistable parts (design note "Steps testbench:
+operating point of a mismatch sample"), and `signoff sim signoff/cdc.toml
+steps --corner tt --samples 20` then ran all 20 samples (run R5 of the
+datasheet). CI was not run again after that commit. The datasheet
+(doc/datasheet.md) gives the figures with their conditions and curves.
 
-signoff's status column says "on the schematic" for every row of a
-configuration of kind models. The Source column below says what each figure
-really comes from. Extracted means that the deck simulated the drawn
-integrator, extracted by Magic with each device's fingers merged, with every
-other block as its schematic netlist. Model means the real-number model,
-whose parameters came from block benches on that same extracted integrator
-at the same corner.
+The Source column says what each figure comes from. Extracted means that the
+deck simulated the drawn integrator, extracted by Magic with each device's
+fingers merged, with every other block as its schematic netlist. Model means
+the real-number model, whose parameters came from block benches on that
+extracted integrator at the same corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Source |
 |---|---|---|---|---|---|---|---|
 | count64_tt, 64-cycle count against 64 dC/Cr at x = 0, 0.5, 0.75, typical | at most 1 | 0.5995 | counts | tt | 0.0201 | 0.5995 | extracted |
 | count64, the same at every corner | at most 1 | 0.6485 | counts | ss_hot | 0.0201 | 0.6485 | extracted |
-| count64_2mhz, the same with a 2 MHz clock (stretch) | at most 1 | 52.576 | counts | ss_cold | 0.18465 | 52.576 | extracted, missed |
-| pm_sh, charge-amplifier OTA phase margin, real load | at least 55 | 74.446 | deg | ff_cold | 74.446 | 95.245 | schematic |
-| pm_int, integrator OTA phase margin, real load | at least 55 | 62.152 | deg | ff_cold | 62.152 | 113.76 | extracted |
+| count64_2mhz, the same with a 2 MHz clock (stretch) | at most 1 | 0.6485 | counts | ss_hot | 0.0201 | 0.6485 | extracted, met |
+| pm_sh, charge-amplifier OTA phase margin, real load | at least 55 | 60.45 | deg | ff_cold | 60.45 | 87.56 | schematic |
+| pm_int, integrator OTA phase margin, real load | at least 55 | 65.39 | deg | ff_cold | 65.39 | 112.99 | extracted |
 | startup, bias start-up after a supply ramp | at most 20 | 0 | us | tt | 0 | 0 | schematic |
-| steps, step difference over the Cr step, 20 mismatch samples | 0.8955 to 0.9045 | 0.8985 | | tt sample 4 | 0.8985 | 0.89944 | extracted, signal path |
-| idd, VDDA current during conversion, 3.3 V, 27 C | at most 350 | 316.86 | uA | tt | 316.86 | 316.86 | extracted |
-| inl, count INL of 1024 | at most 2 | 0.8011 | counts | ss_cold | 0.56393 | 0.8011 | model |
-| pressure, linearized pressure error with quantization | at most 1.5 | 0.27843 | %FS | tt | 0.27843 | 0.27843 | model |
-| zero_drift, zero count drift of 1024, 2.7 to 3.6 V, -40 to 125 C | at most 2 | 1.425 | counts | ff_cold | 0.82889 | 1.425 | model |
+| steps, step difference over the Cr step, 20 mismatch samples | 0.8955 to 0.9045 | 0.89848 | | tt sample 17 | 0.89848 | 0.89956 | extracted, signal path, run R5 |
+| idd, VDDA current during conversion, 3.3 V, 27 C | at most 350 | 325.35 | uA | tt | 325.35 | 325.35 | extracted |
+| inl, count INL of 1024 | at most 2 | 0.7533 | counts | ff_cold | 0.5343 | 0.7533 | model |
+| pressure, linearized pressure error with quantization | at most 1.5 | 0.1655 | %FS | tt | 0.1655 | 0.1655 | model |
+| zero_drift, zero count drift of 1024, 2.7 to 3.6 V, -40 to 125 C | at most 2 | 1.5658 | counts | ff_cold | 1.1785 | 1.5658 | model |
 | agree, model against transistors, 64-cycle count | at most 1 | 0 | counts | every corner | 0 | 0 | model and extracted |
-| agree_residue, the same on the fractional count (project row) | at most 2 | 0.54377 | counts of 1024 | ff_cold | 0.39238 | 0.54377 | model and extracted |
+| agree_residue, the same on the fractional count (project row) | at most 2 | 0.5974 | counts of 1024 | ff_cold | 0.2602 | 0.5974 | model and extracted |
+| adaptive_loop, peak return ratio of A1's adaptive tail (project row) | at most 0.8 | 0.4800 | | ss_cold | 0.3788 | 0.4800 | schematic |
 | logic_failures, self-checking bench of the control logic (144 checks) | at most 0 | 0 | | no corner | 0 | 0 | logic bench, Icarus |
 | logic_unknown, outputs unknown after reset | at most 0 | 0 | | no corner | 0 | 0 | logic bench, Icarus |
 | flow_violations, routing, antenna and DRC violations of the logic | at most 0 | 0 | | slow and fast | 0 | 0 | routed logic |
@@ -96,41 +102,39 @@ cell in the same run, with zero DRC errors and an LVS match.
 
 | Row | Limit | Worst | Unit | Where | Source |
 |---|---|---|---|---|---|
-| pm_int_drawn, integrator OTA phase margin, drawn core extracted | at least 55 | 62.152 | deg | ff_cold | extracted |
+| pm_int_drawn, integrator OTA phase margin, drawn core extracted | at least 55 | 65.39 | deg | ff_cold | extracted |
 
-conv64 gave the counts and fractional counts below in that run, with the
-model's own beside them at 1 MHz. The fractional count is
-m − d[N] + 0.5 + v[N] Ci/(Cr Vr), from the residue on the integrator after
-the last counted strobe. The 2 MHz row is a stretch row and gates nothing,
-and the model is not run at 2 MHz.
+conv64 gave the counts and fractional counts below in R1, with the model's
+beside them at 1 MHz. The fractional count is m − d[N] + 0.5 + v[N] Ci/(Cr Vr),
+from the residue on the integrator after the last counted strobe. The model
+is not run at 2 MHz.
 
 | Corner | Clock | Counts | Errors (counts) | Fractional counts | Model counts | Model fractional counts |
 |---|---|---|---|---|---|---|
-| tt | 1 MHz | 0, 19, 58 | 0.41, 0.60, 0.02 | 0.309, 19.499, 57.857 | 0, 19, 58 | 0.290, 19.470, 57.833 |
-| ss_hot | 1 MHz | 0, 17, 52 | 0.18, 0.65, 0.58 | 0.055, 17.488, 52.291 | 0, 17, 52 | 0.042, 17.463, 52.277 |
-| ss_cold | 1 MHz | 0, 18, 52 | 0.18, 0.35, 0.58 | 0.109, 17.561, 52.293 | 0, 18, 52 | 0.095, 17.531, 52.279 |
-| ff_cold | 1 MHz | 0, 22, 64 | 0.45, 0.25, 0.34 | 0.389, 21.695, 64.290 | 0, 22, 64 | 0.384, 21.674, 64.256 |
-| tt | 2 MHz | 0, 18, 49 | 0.41, 1.60, 8.98 | −0.314, 18.027, 49.107 | | |
-| ss_hot | 2 MHz | 0, 14, 39 | 0.18, 3.65, 13.58 | −1.348, 14.218, 38.941 | | |
-| ss_cold | 2 MHz | 0, 13, 0 | 0.18, 4.65, 52.58 | −1.318, 12.649, −2.815 | | |
-| ff_cold | 2 MHz | 0, 21, 59 | 0.45, 0.75, 5.34 | 0.184, 21.145, 59.040 | | |
+| tt | 1 MHz | 0, 19, 58 | 0.41, 0.60, 0.02 | 0.197, 19.388, 57.766 | 0, 19, 58 | 0.193, 19.366, 57.740 |
+| ss_hot | 1 MHz | 0, 17, 52 | 0.18, 0.65, 0.58 | −0.036, 17.421, 52.335 | 0, 17, 52 | −0.039, 17.408, 52.319 |
+| ss_cold | 1 MHz | 0, 17, 52 | 0.18, 0.65, 0.58 | 0.027, 17.494, 52.429 | 0, 17, 52 | 0.023, 17.478, 52.411 |
+| ff_cold | 1 MHz | 0, 22, 64 | 0.45, 0.25, 0.34 | 0.269, 21.567, 64.164 | 0, 22, 64 | 0.262, 21.538, 64.126 |
+| tt | 2 MHz | 0, 19, 58 | 0.41, 0.60, 0.02 | 0.189, 19.372, 57.714 | | |
+| ss_hot | 2 MHz | 0, 17, 52 | 0.18, 0.65, 0.58 | −0.071, 17.357, 52.092 | | |
+| ss_cold | 2 MHz | 0, 17, 52 | 0.18, 0.65, 0.58 | −0.034, 17.423, 52.115 | | |
+| ff_cold | 2 MHz | 0, 22, 64 | 0.45, 0.25, 0.34 | 0.276, 21.572, 64.163 | | |
 
-The model command printed the figures below in the same run. The trim code
-is chosen from the total zero charge at 27 C and 3.3 V, and each mismatch
-sample of A2's offset is trimmed from its own zero charge (doc/model.md).
-The pressure row is judged at tt only. At ss and ff the linearization's
-fixed 1.2 meets a Cr of 1.1 and 0.9 times its typical value, which sets the
-figures there.
+The model command printed the figures below in R1. The trim code is chosen
+from the total zero charge at 27 C and 3.3 V, and each mismatch sample of
+A2's offset is trimmed from its own zero charge (doc/model.md). The pressure
+row is judged at tt only. At ss and ff the linearization's fixed 1.2 meets a
+Cr of 1.1 and 0.9 times its typical value, which sets the figures there.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | trim_code | 36 | 19 | 19 | 56 |
-| zero_count (m0) | 5 | 5 | 6 | 6 |
-| least zero count over supply, temperature and samples | 4 | 5 | 3 | 3 |
-| zero_drift_counts | 1.221 | 0.829 | 0.829 | 1.425 |
-| inl_counts | 0.564 | 0.574 | 0.801 | 0.609 |
-| ovr_x | 0.7686 | 0.7852 | 0.7853 | 0.7492 |
-| pressure_error_pct | 0.278 | 3.255 | 3.255 | 3.487 |
+| zero_count (m0) | 3 | 4 | 5 | 4 |
+| least zero count over supply, temperature and samples | 3 | 3 | 3 | 3 |
+| zero_drift_counts | 1.378 | 1.179 | 1.178 | 1.566 |
+| inl_counts | 0.694 | 0.622 | 0.534 | 0.753 |
+| ovr_x | 0.7688 | 0.7850 | 0.7848 | 0.7496 |
+| pressure_error_pct | 0.165 | 3.255 | 3.236 | 3.487 |
 
 ## 3  Ports
 
@@ -144,7 +148,7 @@ The IP has the following ports. Digital pins are at VDDD levels.
 | VREF | input | 1.0 V reference and analog ground, decoupled on chip |
 | EXC | output | sensor drive, VSS in phi2 and VREF in phi1 |
 | SNS | input | sensor sense plate, A1's inverting input |
-| CLK | input | 1 MHz clock, high is phi1 (integrate), low is phi2 (sample, compare) |
+| CLK | input | 1 MHz clock (2 MHz met by the 64-cycle count), high is phi1 (integrate), low is phi2 (sample, compare) |
 | START | input | starts a conversion on a falling edge of CLK, obeyed only when idle |
 | MODE64 | input | 1 selects 64 cycles, 0 selects 1024, captured with START |
 | TRIM[5:0] | input | Cc trim, 10 fF a step |
@@ -224,7 +228,7 @@ once (`-j 64`) and conv64 ran at nice 10.
 | model (block benches with drift and 1024-cycle records) | 4 | 6 to 10 core-minutes | about 30 |
 | loops, start-up, build, tests, faults and signoff/integrator.toml | | | about 40 |
 | logic bench and flow (added with commit adf40dd) | 2 | seconds; the flow about 2 core-minutes | about 3 |
-| total | | | about 375 planned; 369 measured in 2844 s at 0d0a33b, 431 in 3324 s at adf40dd |
+| total | | | about 375 planned; 369 measured in 2844 s at 0d0a33b, 431 in 3324 s at adf40dd, 443 in 3433 s at 1306211 |
 
 A 64-cycle conversion took 629 to 665 s of CPU at tt on a lightly loaded
 machine. In the CI run the conversions of conv64 had used about 12.5
@@ -238,6 +242,15 @@ the same again. The flow alone took 363 s of wall time and about 2
 core-minutes inside that run, against 87 s on an idle machine. CI would
 take about three hours on a machine with two cores, over CI's limit of two
 hours.
+
+The clean-clone CI run of commit 1306211 (R1), with the class-AB A1, the
+resized A2, the wider T switches and the adaptive-loop bench, took 3433 s
+and 443 core-minutes. Its 24 conversions ran side by side and had each used
+about 13.3 minutes of CPU after 49 minutes of wall time (read from the
+process table). A conversion at 2 MHz now starts 8 us after power-up, as at
+1 MHz, which adds three reset cycles to each of the twelve 2 MHz
+conversions; the class-AB A1 left the time points a microsecond unchanged
+(1631 against 1624 a microsecond in six-cycle runs at tt and 2 MHz).
 
 CI prints its core-minutes beside its wall time at the end of `bash .ci/run`.
 
