@@ -561,8 +561,10 @@ the table below.
      - medium
      - A1 gets a class-AB output, and both amplifiers are sized for cascaded
        settling (LR-3). The datasheet states only what a run shows.
-     - count64_2mhz at every corner; the stretch testbench's phase residues
-       at ss_cold and tt.
+     - count64_2mhz at every corner, met in the CI run of 1306211 (worst
+       error 0.65 count at ss_hot, the same counts as at 1 MHz); the stretch
+       testbench's residues (mean net error −10.5 fC at tt and −18.5 fC at
+       ss_cold a cycle, against −331 and −2594 fC before).
    * - R2
      - The linearized pressure error is 0.28 %FS at tt but 3.26 to 3.49 %FS
        at ss and ff, because the linearization's gain of 1.2 is fixed while
@@ -627,8 +629,13 @@ the table below.
      - medium
      - A1 with a class-AB output that gives at least 105 uA at ss_cold, and
        GBW x beta of at least 7.6 MHz for A1 and A2, budgeted as a cascade.
-     - count64_2mhz at every corner; the stretch testbench's phase residues
-       at ss_cold and tt.
+     - count64_2mhz at every corner (met in the CI run of 1306211); A1's
+       slew current in the stretch testbench (117 uA sourced and 166 uA
+       sunk at ss_cold); loop_sh (A1 GBW x beta 7.8 MHz at ss_hot in the
+       transfer at x = 0.75) and loop_int (A2 integration crossover 6.5 MHz
+       at ss_hot and 7.3 MHz at ss_cold, below 7.6 MHz once the wider T
+       switches took A2 off the shelf of its loop gain; the count is met all
+       the same).
    * - LR-4
      - Three LIN conversions at tt add about 49 core-minutes to a CI of 431,
        which brings it to the hour before the new switches and drawn cells
