@@ -62,7 +62,7 @@ units on pressure (2.94 %FS), MODE64 read live on logic_failures (3), and the
 missing via of the capacitor array at LVS. Commit 7e0a98a gave the steps
 testbench nodesets on its bistable parts (design note "Steps testbench:
 operating point of a mismatch sample"), and `signoff sim signoff/cdc.toml
-steps --corner tt --samples 20` then ran all 20 samples (run R5 of the
+steps --corner tt --samples 20` then ran all 20 samples (run R4 of the
 datasheet). CI was not run again after that commit. The datasheet
 (doc/datasheet.md) gives the figures with their conditions and curves.
 
@@ -80,7 +80,7 @@ extracted integrator at the same corner.
 | pm_sh, charge-amplifier OTA phase margin, real load | at least 55 | 60.45 | deg | ff_cold | 60.45 | 87.56 | schematic |
 | pm_int, integrator OTA phase margin, real load | at least 55 | 65.39 | deg | ff_cold | 65.39 | 112.99 | extracted |
 | startup, bias start-up after a supply ramp | at most 20 | 0 | us | tt | 0 | 0 | schematic |
-| steps, step difference over the Cr step, 20 mismatch samples | 0.8955 to 0.9045 | 0.89848 | | tt sample 17 | 0.89848 | 0.89956 | extracted, signal path, run R5 |
+| steps, step difference over the Cr step, 20 mismatch samples | 0.8955 to 0.9045 | 0.89848 | | tt sample 17 | 0.89848 | 0.89956 | extracted, signal path, run R4 of the datasheet |
 | idd, VDDA current during conversion, 3.3 V, 27 C | at most 350 | 325.35 | uA | tt | 325.35 | 325.35 | extracted |
 | inl, count INL of 1024 | at most 2 | 0.7533 | counts | ff_cold | 0.5343 | 0.7533 | model |
 | pressure, linearized pressure error with quantization | at most 1.5 | 0.1655 | %FS | tt | 0.1655 | 0.1655 | model |
