@@ -332,7 +332,20 @@ converter benches start their conversions there. Before the rail has
 settled the T and reset switches are weak, and at 2 MHz the first cycles
 of a conversion then lose charge.
 
-HIGHEST_CLOCK_PLACEHOLDER
+The highest clock at which the 64-cycle count holds was measured by counts.
+At 2 MHz it holds at x = 0, 0.5 and 0.75 at every corner (R1). One more
+conversion at x = 0.75 and 2.5 MHz at each corner (R5) gave the counts
+below, so the highest clock lies between 2 and 2.5 MHz at ss_hot and
+ss_cold, and at tt it is 2.5 MHz or more at x = 0.75 with no margin left.
+At ff_cold x = 0.75 is over range (ΔC above Cr at cap bcs), so that count
+shows only that the loop still runs. No other x was run at 2.5 MHz.
+
+| Corner | Count at 2.5 MHz, x = 0.75 | 64·ΔC/Cr | Error (counts) | Highest clock |
+|---|---|---|---|---|
+| tt | 57 | 57.98 | 0.98 | at least 2.5 MHz at x = 0.75 |
+| ss_hot | 51 | 52.58 | 1.58 | 2 to 2.5 MHz |
+| ss_cold | 50 | 52.58 | 2.58 | 2 to 2.5 MHz |
+| ff_cold | 64, OVR | 64.34 | 0.34 | at least 2 MHz |
 
 ## 13 Layout
 
