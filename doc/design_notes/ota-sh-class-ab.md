@@ -32,20 +32,21 @@ the bias block through IB like every other amplifier, so it starts with it.
 ## 2 Figures
 
 The table below gives A1's open-loop figures from `signoff sim
-signoff/cdc.toml ota_sh_ac --corner C` and the loop figures from `signoff
-sim signoff/cdc.toml loop_sh --corner C`, run on the circuit of this note.
+signoff/cdc.toml ota_sh_ac --corner C` on the circuit of this note, and the
+loop figures from loop_sh in the clean-clone CI run of commit 1306211,
+with the integrator of that commit.
 GBW·β is the crossover of the loop at x = 0.75 in the transfer phase and of
 the reset phase.
 
 | Corner | Supply (µA) | Tail (µA) | Gain at 1.0 and 1.87 V (dB) | GBW·β transfer, reset (MHz) | Least phase margin (deg) |
 |---|---|---|---|---|---|
-| tt | 135.0 | 39.8 | 87.3, 91.9 | 10.3, 18.3 | 64.3 |
-| ss_hot | 147.8 | 44.3 | 82.6, 89.4 | 8.4, 14.3 | 70.9 |
-| ss_cold | 99.0 | 29.4 | 87.6, 90.8 | 9.3, 16.7 | 65.1 |
-| ff_cold | 136.5 | 38.6 | 87.1, 91.1 | 13.0, 24.0 | 58.6 |
+| tt | 135.0 | 39.8 | 87.3, 91.9 | 9.6, 17.9 | 66.2 |
+| ss_hot | 147.8 | 44.3 | 82.6, 89.4 | 7.8, 14.0 | 72.5 |
+| ss_cold | 99.0 | 29.4 | 87.6, 90.8 | 8.7, 16.3 | 66.9 |
+| ff_cold | 136.5 | 38.6 | 87.1, 91.1 | 12.2, 23.6 | 60.5 |
 
 The least margin is that of the reset phase at ff_cold, where the follower
-crosses over at 24 MHz and the two mirror poles take most of the phase.
+crosses over at 23.6 MHz and the two mirror poles take most of the phase.
 The adaptive tail is a positive-feedback loop of its own. bench/adaptive_loop.sp
 holds A1 with 100 µA sourced or sunk at its output, injects a test current
 into the tail and reads the return ratio through XMTA. Its peak over

@@ -189,6 +189,7 @@ the T switch note at 9 µm (ss_cold, ff_cold) and 10 µm (tt, ss_hot).
 The 64-cycle conversions of conv64 at 2 MHz then met the stretch row at
 ff_cold (error 0.45 counts, fractional counts 0.28, 21.57 and 64.16 at the
 three x, against 0.27, 21.57 and 64.16 at 1 MHz in the same run) before CI
-was run, and the whole converter at every corner is
-judged by CI (datasheet, section 12).
+was run. In the clean-clone CI run of commit 1306211 conv64 at 2 MHz met
+the row at every corner, with the same counts as at 1 MHz and a worst
+error of 0.65 count (datasheet, section 12).
 
