@@ -8,7 +8,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/cdc.toml
 BUILD   := build
 
-.PHONY: all logic logic-bench tables layout layout-image extract flow flow-image test conversion conv64 overrange steps blocks model crossings datasheet-data plots signoff clean
+.PHONY: all logic logic-bench tables layout layout-image extract flow flow-image test conversion conv64 overrange steps blocks model crossings datasheet-runs highest-clock datasheet-data plots signoff clean
 
 all: logic
 
@@ -133,6 +133,14 @@ datasheet-runs: logic extract
 	signoff sim $(CONFIG) supply --corner tt --at vdd=2.7,3.0,3.3,3.6 -j 2 --out $(BUILD)/signoff/supply_vdd
 	signoff sim $(CONFIG) zero_grid --corner tt --out $(BUILD)/signoff/zero_grid
 	signoff sim $(CONFIG) sensor_faults --corner tt --at fault=1,2 -j 2 --out $(BUILD)/signoff/sensor_faults
+
+# One 64-cycle conversion at x = 0.75 and 2.5 MHz at every corner, for the
+# datasheet's highest clock
+highest-clock: logic extract
+	for corner in $(CORNERS); do \
+	    signoff sim $(CONFIG) conversion --corner $$corner --at fclk=2.5e6 --at xpos=0.75 \
+	        --out $(BUILD)/signoff/clock_$$corner || exit 1; \
+	done
 
 # CI_DIR is signoff's folder of a whole run of $(CONFIG), such as a clean
 # clone's build/signoff/cdc; CI_LABEL and LABEL name that run and the hand runs.

@@ -393,4 +393,4 @@ The runs that made the figures of this datasheet are listed below.
 | R2 | `signoff sim signoff/cdc.toml supply --corner tt --at vdd=2.7,3.0,3.3,3.6`, `signoff sim signoff/cdc.toml zero_grid --corner tt` and `signoff sim signoff/cdc.toml sensor_faults --corner tt --at fault=1,2` | circuits of 1306211 |
 | R3 | `signoff sim signoff/cdc.toml stretch --corner C --at fclk=2e6`, six cycles at x = 0.75, read by bench/scripts/phase_ends.py | A1 of 1306211; T switches 9 µm at ss_cold and ff_cold and 10 µm at tt and ss_hot, before the S trunk clearance of the layout |
 | R4 | `signoff sim signoff/cdc.toml steps --corner tt --samples 20` | 7e0a98a |
-| R5 | `signoff sim signoff/cdc.toml conversion --corner C --at fclk=2.5e6 --at xpos=0.75`, one 64-cycle conversion at each corner | circuits of 1306211 |
+| R5 | `make highest-clock`: `signoff sim signoff/cdc.toml conversion --corner C --at fclk=2.5e6 --at xpos=0.75`, one 64-cycle conversion at each corner | circuits of 1306211 |
