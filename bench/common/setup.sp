@@ -14,6 +14,8 @@
 * supplies ramp up from zero, as at power-on, with board decoupling
 .param tramp  = 1u
 .param trst   = {max(4.2*tclk, 5u)}
+* A conversion starts 3 us after the reset at either clock, 8 us after
+* power-up, once the gate rail has settled.
 .param first  = {ceil(trst/tclk - 1e-6) + ceil(3u/tclk - 1e-6)}
 
 VDDA    vdda_s  0       PWL(0 0 {tramp} {vdd})
