@@ -16,7 +16,9 @@ module cdc_model #(
     input  logic       int_rst,
     input  logic       cr_en,
     input  logic       ch_en,
+    input  logic       lin_en,
     input  logic [5:0] trim,
+    input  logic [5:0] trima,
     output logic       dec,
 
     // -------------------------------------------------------------------------
@@ -38,6 +40,10 @@ module cdc_model #(
     input  real        vos2,
     input  real        leak,
     input  real        vos_cmp,
+    input  real        a_ch,
+    input  real        calpha,
+    input  real        ctrima,
+    input  real        q_d,
 
     // integrator output above VREF, for the residue after the last strobe
     output real        v
@@ -77,14 +83,22 @@ module cdc_model #(
     // Charge a cycle
     // -------------------------------------------------------------------------
 
-    real q_in, q_net;
+    real q_in, q_lin, q_net;
 
     assign q_in  = ch_over_cf * c_x * vref * (1.0 - e_a1_x) + q_res_x;
+
+    // A LIN decision of 1 keeps CHb's share of the sensor charge off S and
+    // moves Calpha's bottom plate to VSS. q_d is the rest of the charge that
+    // comes only with such a decision (TB's injection, A2's offset on CHb).
+    assign q_lin = (lin_en && dec)
+                 ? -(1.0 - a_ch) * q_in + (calpha + trima * ctrima) * vref + q_d
+                 : 0.0;
 
     assign q_net = q_in
                  - (cc + trim * ctrim) * vref
                  - (cr_en && dec ? cr : 0.0) * vref
                  - (ch_en ? ch : 0.0) * vref
+                 + q_lin
                  + q_inj + ct * vos2;
 
     // -------------------------------------------------------------------------

@@ -33,7 +33,8 @@ module conversions;
     );
 
     cdc_model #(.POINTS(POINTS)) analog (
-        .clk(clk), .int_rst(int_rst), .cr_en(cr_en), .ch_en(ch_en), .trim(trim), .dec(dec),
+        .clk(clk), .int_rst(int_rst), .cr_en(cr_en), .ch_en(ch_en), .lin_en(1'b0), .trim(trim), .trima(6'd0), .dec(dec),
+        .a_ch(0.0), .calpha(0.0), .ctrima(0.0), .q_d(0.0),
         .x(x), .vref(vref), .ch_over_cf(ch_over_cf),
         .x_point(x_point), .e_a1(e_a1), .q_res(q_res),
         .cc(cc), .ctrim(ctrim), .cr(cr), .ch(ch), .ci(ci), .ct(ct),
