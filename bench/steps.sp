@@ -16,6 +16,7 @@
 * settled from the reset switch's charge well before the output is read late
 * in that phi2. CR_EN moves in the middle of phi2, where no gate follows it.
 VRST    rst_s   0       PWL(0 {vdd} {(first+0.1)*tclk} {vdd} {(first+0.1)*tclk+2n} 0)
+VLIN    lin_s   0       0
 VCREN   cren_s  0       PWL(0 0 {(first+1.25)*tclk} 0 {(first+1.25)*tclk+2n} {vdd}
 +                           {(first+2.25)*tclk} {vdd} {(first+2.25)*tclk+2n} 0)
 VCHEN   chen_s  0       0

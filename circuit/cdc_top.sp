@@ -3,7 +3,7 @@
 * =============================================================================
 
 .subckt cdc_top VDDA VDDD VSS VREF EXC SNS CLK TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-+ INT_RST CR_EN CH_EN DEC
++ TRIMA5 TRIMA4 TRIMA3 TRIMA2 TRIMA1 TRIMA0 INT_RST CR_EN CH_EN LIN_EN DEC
 
 * -----------------------------------------------------------------------------
 * Bias and gate rail
@@ -42,20 +42,30 @@ XLST3   TRIM3 TR3   VDDD  VDDA  VSS   levelshift_up
 XLST4   TRIM4 TR4   VDDD  VDDA  VSS   levelshift_up
 XLST5   TRIM5 TR5   VDDD  VDDA  VSS   levelshift_up
 
+XLSA0   TRIMA0 TA0  VDDD  VDDA  VSS   levelshift_up
+XLSA1   TRIMA1 TA1  VDDD  VDDA  VSS   levelshift_up
+XLSA2   TRIMA2 TA2  VDDD  VDDA  VSS   levelshift_up
+XLSA3   TRIMA3 TA3  VDDD  VDDA  VSS   levelshift_up
+XLSA4   TRIMA4 TA4  VDDD  VDDA  VSS   levelshift_up
+XLSA5   TRIMA5 TA5  VDDD  VDDA  VSS   levelshift_up
+
 XLSRS   INT_RST RSTL VDDD VDDA  VSS   levelshift_up
 XLSCR   CR_EN CRL   VDDD  VDDA  VSS   levelshift_up
 XLSCH   CH_EN CHL   VDDD  VDDA  VSS   levelshift_up
+XLSLN   LIN_EN LNL  VDDD  VDDA  VSS   levelshift_up
 
 XRTRS   RSTL  RSTR  P2    P2B   VDDA  VSS   retime
 XRTCR   CRL   CRR   P2    P2B   VDDA  VSS   retime
 XRTCH   CHL   CHR   P2    P2B   VDDA  VSS   retime
+XRTLN   LNL   LNR   P2    P2B   VDDA  VSS   retime
 
 * -----------------------------------------------------------------------------
 * Signal path
 * -----------------------------------------------------------------------------
 
-XSH     EXC   SNS   T     OUT1  OUT1  VREF  RAIL  P1    P1B   P2    P2B   IBSH  VDDA  VSS   sample_hold
-XINT    T     AOUT  AOUT  VREF  RAIL  TR5   TR4   TR3   TR2   TR1   TR0   D     CRR   CHR   RSTR
+XSH     EXC   SNS   T     TB    OUT1  OUT1  VREF  RAIL  P1    P1B   P2    P2B   IBSH  VDDA  VSS   sample_hold
+XINT    T     TB    AOUT  AOUT  VREF  RAIL  TR5   TR4   TR3   TR2   TR1   TR0
++       TA5   TA4   TA3   TA2   TA1   TA0   D     CRR   CHR   LNR   RSTR
 +       P1    P1B   P2    P2B   P1E   P1EB  P2E   P2EB  IBINT VDDA  VSS   integrator
 XCMP    AOUT  VREF  P2    D     IBCMP VDDA  VSS   comparator
 

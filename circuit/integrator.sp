@@ -2,8 +2,8 @@
 * integrator.sp    Charge-balancing integrator with offset and reference arrays
 * =============================================================================
 
-.subckt integrator T OUT CIO VREF RAIL TR5 TR4 TR3 TR2 TR1 TR0 D CR_EN CH_EN RST
-+ P1 P1B P2 P2B P1E P1EB P2E P2EB IB VDDA VSS
+.subckt integrator T TB OUT CIO VREF RAIL TR5 TR4 TR3 TR2 TR1 TR0 TA5 TA4 TA3 TA2 TA1 TA0
++ D CR_EN CH_EN LIN_EN RST P1 P1B P2 P2B P1E P1EB P2E P2EB IB VDDA VSS
 
 * -----------------------------------------------------------------------------
 * Integrator A2 and Ci
@@ -197,6 +197,144 @@ XCHS    CH_EN GRH   GGH   P1    P2B   VDDA  VSS   integrator_select
 XMHR    CHB   GRH   VREF  VSS   sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 1.2 pF to VREF
 XMHG    CHB   GGH   VSS   VSS   sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ full drive to ground
 
+* -----------------------------------------------------------------------------
+* TB switches for LIN, with half-size dummies
+* -----------------------------------------------------------------------------
+
+* TB carries CHb (4 pF), so its switches are scaled from the T switches by
+* CHb against T's capacitance. TB follows T in every cycle except in the phi1
+* of a LIN decision of 1, where it stays on VREF.
+XMBV    TB    GBV   VREF  VSS   sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 4 pF in a few ns at the rail's overdrive
+XMBVD   TB    GBVB  TB    VSS   sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ dummy on TB
+XMBS    TB    GBS   S     VSS   sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ same size as the VREF switch
+XMBSD   S     GBSB  S     VSS   sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ dummy on S
+
+* held decision gated by LIN
+XLG     D     LIN_EN DLB  VDDA  VSS   integrator_nand
+XLI     DLB   DL    VDDA  VSS   integrator_inv
+XLS     P1E   DLB   NBS   VDDA  VSS   integrator_nand
+XLSI    NBS   ABS   VDDA  VSS   integrator_inv
+XLV     P2EB  DLB   NBV   VDDA  VSS   integrator_nand
+XLVI    NBV   ABV   VDDA  VSS   integrator_inv
+
+* gate drivers from RAIL
+XDBS    NBS   GBS   RAIL  VSS   integrator_railinv
+XDBSD   ABS   GBSB  RAIL  VSS   integrator_railinv
+XDBV    ABV   GBV   RAIL  VSS   integrator_railinv
+XDBVD   NBV   GBVB  RAIL  VSS   integrator_railinv
+
+* -----------------------------------------------------------------------------
+* LIN reference capacitor Calpha, 2 units and the 6-bit trim
+* -----------------------------------------------------------------------------
+
+XCA1    T     CAB   cap_cmim w=16.24u l=16.24u
+XCA2    T     CAB   cap_cmim w=16.24u l=16.24u
+
+* The bottom plate rests on VREF and drops to VSS only in the phi1 of a LIN
+* decision of 1, so Calpha adds charge of the sensor's sign.
+XCAS    DL    GAG   GAR   P1    P2B   VDDA  VSS   integrator_select
+XMAR    CAB   GAR   VREF  VSS   sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 1.1 to 1.5 pF back to VREF, as the Ch switch
+XMAG    CAB   GAG   VSS   VSS   sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ full drive to ground
+
+* bit 0, 1 units of 10 fF
+XCA0_1  T     AB0   cap_cmim w=2.53u l=2.53u
+
+* bit 1, 2 units of 10 fF
+XCA1_1  T     AB1   cap_cmim w=2.53u l=2.53u
+XCA1_2  T     AB1   cap_cmim w=2.53u l=2.53u
+
+* bit 2, 4 units of 10 fF
+XCA2_1  T     AB2   cap_cmim w=2.53u l=2.53u
+XCA2_2  T     AB2   cap_cmim w=2.53u l=2.53u
+XCA2_3  T     AB2   cap_cmim w=2.53u l=2.53u
+XCA2_4  T     AB2   cap_cmim w=2.53u l=2.53u
+
+* bit 3, 8 units of 10 fF
+XCA3_1  T     AB3   cap_cmim w=2.53u l=2.53u
+XCA3_2  T     AB3   cap_cmim w=2.53u l=2.53u
+XCA3_3  T     AB3   cap_cmim w=2.53u l=2.53u
+XCA3_4  T     AB3   cap_cmim w=2.53u l=2.53u
+XCA3_5  T     AB3   cap_cmim w=2.53u l=2.53u
+XCA3_6  T     AB3   cap_cmim w=2.53u l=2.53u
+XCA3_7  T     AB3   cap_cmim w=2.53u l=2.53u
+XCA3_8  T     AB3   cap_cmim w=2.53u l=2.53u
+
+* bit 4, 16 units of 10 fF
+XCA4_1  T     AB4   cap_cmim w=2.53u l=2.53u
+XCA4_2  T     AB4   cap_cmim w=2.53u l=2.53u
+XCA4_3  T     AB4   cap_cmim w=2.53u l=2.53u
+XCA4_4  T     AB4   cap_cmim w=2.53u l=2.53u
+XCA4_5  T     AB4   cap_cmim w=2.53u l=2.53u
+XCA4_6  T     AB4   cap_cmim w=2.53u l=2.53u
+XCA4_7  T     AB4   cap_cmim w=2.53u l=2.53u
+XCA4_8  T     AB4   cap_cmim w=2.53u l=2.53u
+XCA4_9  T     AB4   cap_cmim w=2.53u l=2.53u
+XCA4_10 T     AB4   cap_cmim w=2.53u l=2.53u
+XCA4_11 T     AB4   cap_cmim w=2.53u l=2.53u
+XCA4_12 T     AB4   cap_cmim w=2.53u l=2.53u
+XCA4_13 T     AB4   cap_cmim w=2.53u l=2.53u
+XCA4_14 T     AB4   cap_cmim w=2.53u l=2.53u
+XCA4_15 T     AB4   cap_cmim w=2.53u l=2.53u
+XCA4_16 T     AB4   cap_cmim w=2.53u l=2.53u
+
+* bit 5, 32 units of 10 fF
+XCA5_1  T     AB5   cap_cmim w=2.53u l=2.53u
+XCA5_2  T     AB5   cap_cmim w=2.53u l=2.53u
+XCA5_3  T     AB5   cap_cmim w=2.53u l=2.53u
+XCA5_4  T     AB5   cap_cmim w=2.53u l=2.53u
+XCA5_5  T     AB5   cap_cmim w=2.53u l=2.53u
+XCA5_6  T     AB5   cap_cmim w=2.53u l=2.53u
+XCA5_7  T     AB5   cap_cmim w=2.53u l=2.53u
+XCA5_8  T     AB5   cap_cmim w=2.53u l=2.53u
+XCA5_9  T     AB5   cap_cmim w=2.53u l=2.53u
+XCA5_10 T     AB5   cap_cmim w=2.53u l=2.53u
+XCA5_11 T     AB5   cap_cmim w=2.53u l=2.53u
+XCA5_12 T     AB5   cap_cmim w=2.53u l=2.53u
+XCA5_13 T     AB5   cap_cmim w=2.53u l=2.53u
+XCA5_14 T     AB5   cap_cmim w=2.53u l=2.53u
+XCA5_15 T     AB5   cap_cmim w=2.53u l=2.53u
+XCA5_16 T     AB5   cap_cmim w=2.53u l=2.53u
+XCA5_17 T     AB5   cap_cmim w=2.53u l=2.53u
+XCA5_18 T     AB5   cap_cmim w=2.53u l=2.53u
+XCA5_19 T     AB5   cap_cmim w=2.53u l=2.53u
+XCA5_20 T     AB5   cap_cmim w=2.53u l=2.53u
+XCA5_21 T     AB5   cap_cmim w=2.53u l=2.53u
+XCA5_22 T     AB5   cap_cmim w=2.53u l=2.53u
+XCA5_23 T     AB5   cap_cmim w=2.53u l=2.53u
+XCA5_24 T     AB5   cap_cmim w=2.53u l=2.53u
+XCA5_25 T     AB5   cap_cmim w=2.53u l=2.53u
+XCA5_26 T     AB5   cap_cmim w=2.53u l=2.53u
+XCA5_27 T     AB5   cap_cmim w=2.53u l=2.53u
+XCA5_28 T     AB5   cap_cmim w=2.53u l=2.53u
+XCA5_29 T     AB5   cap_cmim w=2.53u l=2.53u
+XCA5_30 T     AB5   cap_cmim w=2.53u l=2.53u
+XCA5_31 T     AB5   cap_cmim w=2.53u l=2.53u
+XCA5_32 T     AB5   cap_cmim w=2.53u l=2.53u
+
+* Static like the Cc trim
+XMAP0   AB0   TA0   CAB   VSS   sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMAN0   AB0   TAN0  VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XTAI0   TA0   TAN0  VDDA  VSS   integrator_inv
+
+XMAP1   AB1   TA1   CAB   VSS   sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMAN1   AB1   TAN1  VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XTAI1   TA1   TAN1  VDDA  VSS   integrator_inv
+
+XMAP2   AB2   TA2   CAB   VSS   sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMAN2   AB2   TAN2  VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XTAI2   TA2   TAN2  VDDA  VSS   integrator_inv
+
+XMAP3   AB3   TA3   CAB   VSS   sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMAN3   AB3   TAN3  VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XTAI3   TA3   TAN3  VDDA  VSS   integrator_inv
+
+XMAP4   AB4   TA4   CAB   VSS   sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMAN4   AB4   TAN4  VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XTAI4   TA4   TAN4  VDDA  VSS   integrator_inv
+
+XMAP5   AB5   TA5   CAB   VSS   sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMAN5   AB5   TAN5  VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XTAI5   TA5   TAN5  VDDA  VSS   integrator_inv
 .ends integrator
 
 * -----------------------------------------------------------------------------

@@ -2,7 +2,7 @@
 * sample_hold.sp    Sensor charge amplifier with hold capacitor
 * =============================================================================
 
-.subckt sample_hold EXC SNS T OUT CFO VREF RAIL P1 P1B P2 P2B IB VDDA VSS
+.subckt sample_hold EXC SNS T TB OUT CFO VREF RAIL P1 P1B P2 P2B IB VDDA VSS
 
 * -----------------------------------------------------------------------------
 * Charge amplifier A1
@@ -26,19 +26,20 @@ XCF10  SNS   CFO   cap_cmim w=16.28u l=16.28u
 XCF11  SNS   CFO   cap_cmim w=16.28u l=16.28u
 XCF12  SNS   CFO   cap_cmim w=16.28u l=16.28u
 
-* CH, 12 units matched to Cf, top plates on T
-XCH1   T     CFO   cap_cmim w=16.28u l=16.28u
-XCH2   T     CFO   cap_cmim w=16.28u l=16.28u
-XCH3   T     CFO   cap_cmim w=16.28u l=16.28u
-XCH4   T     CFO   cap_cmim w=16.28u l=16.28u
-XCH5   T     CFO   cap_cmim w=16.28u l=16.28u
-XCH6   T     CFO   cap_cmim w=16.28u l=16.28u
-XCH7   T     CFO   cap_cmim w=16.28u l=16.28u
-XCH8   T     CFO   cap_cmim w=16.28u l=16.28u
-XCH9   T     CFO   cap_cmim w=16.28u l=16.28u
-XCH10  T     CFO   cap_cmim w=16.28u l=16.28u
-XCH11  T     CFO   cap_cmim w=16.28u l=16.28u
-XCH12  T     CFO   cap_cmim w=16.28u l=16.28u
+* CH, 12 units matched to Cf. CHa (2 units) sits on T and CHb (10 units) on
+* TB, so that a LIN decision of 1 can keep CHb's share off S.
+XCHA1  T     CFO   cap_cmim w=16.28u l=16.28u
+XCHA2  T     CFO   cap_cmim w=16.28u l=16.28u
+XCHB1  TB    CFO   cap_cmim w=16.28u l=16.28u
+XCHB2  TB    CFO   cap_cmim w=16.28u l=16.28u
+XCHB3  TB    CFO   cap_cmim w=16.28u l=16.28u
+XCHB4  TB    CFO   cap_cmim w=16.28u l=16.28u
+XCHB5  TB    CFO   cap_cmim w=16.28u l=16.28u
+XCHB6  TB    CFO   cap_cmim w=16.28u l=16.28u
+XCHB7  TB    CFO   cap_cmim w=16.28u l=16.28u
+XCHB8  TB    CFO   cap_cmim w=16.28u l=16.28u
+XCHB9  TB    CFO   cap_cmim w=16.28u l=16.28u
+XCHB10 TB    CFO   cap_cmim w=16.28u l=16.28u
 
 * -----------------------------------------------------------------------------
 * Reset switch with half-size dummy on SNS

@@ -3,6 +3,7 @@
 * =============================================================================
 
 .param fclk   = 1e6
+.param lin    = 0
 .param tclk   = {1/fclk}
 
 .include values.sp
@@ -36,6 +37,8 @@ VRST    rst_s   0       PWL(0 0 {trst} 0 {trst+2n} {vddd})
 RRST    rst_s   rst_n   50
 VMODE   mode_s  0       {vddd}
 RMODE   mode_s  mode64  50
+VLIN    lin_s   0       {vddd*lin}
+RLIN    lin_s   lin     50
 
 VT0     t0_s    0       {vddd*bit0}
 RT0     t0_s    trim0   50
@@ -49,3 +52,16 @@ VT4     t4_s    0       {vddd*bit4}
 RT4     t4_s    trim4   50
 VT5     t5_s    0       {vddd*bit5}
 RT5     t5_s    trim5   50
+
+VA0     a0_s    0       {vddd*abit0}
+RA0     a0_s    trima0  50
+VA1     a1_s    0       {vddd*abit1}
+RA1     a1_s    trima1  50
+VA2     a2_s    0       {vddd*abit2}
+RA2     a2_s    trima2  50
+VA3     a3_s    0       {vddd*abit3}
+RA3     a3_s    trima3  50
+VA4     a4_s    0       {vddd*abit4}
+RA4     a4_s    trima4  50
+VA5     a5_s    0       {vddd*abit5}
+RA5     a5_s    trima5  50

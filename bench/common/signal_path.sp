@@ -51,6 +51,7 @@ RCLK    clk_s   clk     50
 RRST    rst_s   int_rst 50
 RCREN   cren_s  cr_en   50
 RCHEN   chen_s  ch_en   50
+RLIN    lin_s   lin_en  50
 
 VT0     t0_s    0       {vdd*bit0}
 RT0     t0_s    tr0     50
@@ -65,6 +66,19 @@ RT4     t4_s    tr4     50
 VT5     t5_s    0       {vdd*bit5}
 RT5     t5_s    tr5     50
 
+VA0     a0_s    0       {vdd*abit0}
+RA0     a0_s    ta0     50
+VA1     a1_s    0       {vdd*abit1}
+RA1     a1_s    ta1     50
+VA2     a2_s    0       {vdd*abit2}
+RA2     a2_s    ta2     50
+VA3     a3_s    0       {vdd*abit3}
+RA3     a3_s    ta3     50
+VA4     a4_s    0       {vdd*abit4}
+RA4     a4_s    ta4     50
+VA5     a5_s    0       {vdd*abit5}
+RA5     a5_s    ta5     50
+
 * =============================================================================
 * Blocks, joined as in cdc_top
 * =============================================================================
@@ -73,8 +87,9 @@ XBIAS   vdda  0     ibsh  ibint ibcmp ibgr  bias
 XRAIL   vref  rail  ibgr  vdda  0     gaterail
 XCLK    clk   p1    p1b   p2    p2b   p1e   p1eb  p2e   p2eb  vdda  0     clockgen
 
-XSH     exc   sns   t     out1  out1  vref  rail  p1    p1b   p2    p2b   ibsh  vdda  0     sample_hold
-XINT    t     aout  aout  vref  rail  tr5   tr4   tr3   tr2   tr1   tr0   d     cr_en ch_en int_rst
+XSH     exc   sns   t     tb    out1  out1  vref  rail  p1    p1b   p2    p2b   ibsh  vdda  0     sample_hold
+XINT    t     tb    aout  aout  vref  rail  tr5   tr4   tr3   tr2   tr1   tr0
++       ta5   ta4   ta3   ta2   ta1   ta0   d     cr_en ch_en lin_en int_rst
 +       p1    p1b   p2    p2b   p1e   p1eb  p2e   p2eb  ibint vdda  0     integrator
 XCMP    aout  vref  p2    d     ibcmp vdda  0     comparator
 

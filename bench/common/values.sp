@@ -31,3 +31,13 @@
 .param bit3   = {floor(code/8) - 2*floor(code/16)}
 .param bit4   = {floor(code/16) - 2*floor(code/32)}
 .param bit5   = {floor(code/32) - 2*floor(code/64)}
+
+* Calpha trim code that sets g Calpha = alpha C0 with g = CH/CHb = 1.2
+.param codea  = {max(0, min(63, floor((alpha*c0/1.2 - 2*cunit)/ctrim + 0.5)))}
+.param calpha = {2*cunit + codea*ctrim}
+.param abit0  = {codea - 2*floor(codea/2)}
+.param abit1  = {floor(codea/2) - 2*floor(codea/4)}
+.param abit2  = {floor(codea/4) - 2*floor(codea/8)}
+.param abit3  = {floor(codea/8) - 2*floor(codea/16)}
+.param abit4  = {floor(codea/16) - 2*floor(codea/32)}
+.param abit5  = {floor(codea/32) - 2*floor(codea/64)}

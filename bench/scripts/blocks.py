@@ -110,6 +110,7 @@ def signal_path_deck(name, header, netlist, groups):
         "",
         f"VRST    rst_s   0  {pwl(1, [(when * PERIOD, level) for when, level in reset])}",
         f"VCREN   cren_s  0  {pwl(0, merged(reference))}",
+        "VLIN    lin_s   0  0",
         f"VCHEN   chen_s  0  {pwl(0, merged(half))}",
         "",
     ]
@@ -159,11 +160,12 @@ def merged(changes):
 # A2 in reset and the comparator against it
 # -----------------------------------------------------------------------------
 
-# Integrator pins in phi2 with the reset closed: D, CR_EN, CH_EN, RST, then
-# P1 P1B P2 P2B P1E P1EB P2E P2EB.
-HELD_PINS = "0 0 0 vdda 0 vdda vdda 0 0 vdda vdda 0"
+# Integrator pins in phi2 with the reset closed: D, CR_EN, CH_EN, LIN_EN, RST,
+# then P1 P1B P2 P2B P1E P1EB P2E P2EB.
+HELD_PINS = "0 0 0 0 vdda 0 vdda vdda 0 0 vdda vdda 0"
 
-TRIM_SOURCES = "\n".join(f"ETR{bit}  tr{bit}  0  vdda  0  {{bit{bit}}}" for bit in range(6))
+TRIM_SOURCES = "\n".join(f"ETR{bit}  tr{bit}  0  vdda  0  {{bit{bit}}}\nETA{bit}  ta{bit}  0  vdda  0  {{abit{bit}}}"
+                         for bit in range(6))
 
 
 def follower_deck(title, header, netlist, points, gain):
@@ -187,7 +189,8 @@ def follower_deck(title, header, netlist, points, gain):
         TRIM_SOURCES,
         "XBIAS   vdda  0     ibsh  ibint ibcmp ibgr  bias",
         "XRAIL   vref  rail  ibgr  vdda  0     gaterail",
-        f"XINT    t     aout  cio   vref  rail  tr5   tr4   tr3   tr2   tr1   tr0   {HELD_PINS}  ibint vdda  0  integrator",
+        f"XINT    t     tb    aout  cio   vref  rail  tr5   tr4   tr3   tr2   tr1   tr0   ta5   ta4   ta3   ta2   ta1   ta0"
+        f"  {HELD_PINS}  ibint vdda  0  integrator",
         "XCMP    aout  vref  0     dcmp  ibcmp vdda  0     comparator",
         "VPROBE  cio   aout  dc 0 ac 1",
         "",
@@ -258,7 +261,8 @@ def comparator_deck(title, header, netlist):
         TRIM_SOURCES,
         "XBIAS   vdda  0     ibsh  ibint ibcmp ibgr  bias",
         "XRAIL   vref  rail  ibgr  vdda  0     gaterail",
-        f"XINT    t     aout  aout  vin   rail  tr5   tr4   tr3   tr2   tr1   tr0   {HELD_PINS}  ibint vdda  0  integrator",
+        f"XINT    t     tb    aout  aout  vin   rail  tr5   tr4   tr3   tr2   tr1   tr0   ta5   ta4   ta3   ta2   ta1   ta0"
+        f"  {HELD_PINS}  ibint vdda  0  integrator",
         "XCMP    aout  vref  strobe d     ibcmp vdda  0     comparator",
         "",
         "* same tolerance and solver as the signal path",
