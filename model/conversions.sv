@@ -16,25 +16,29 @@ module conversions;
     logic       rst_n = 1'b0;
     logic       start = 1'b0;
     logic       mode64 = 1'b1;
-    logic       dec, done, ovr, int_rst, cr_en, ch_en;
+    logic       lin = 1'b0;
+    logic       dec, done, ovr, int_rst, cr_en, ch_en, lin_en;
     logic [9:0] count;
-    logic [5:0] trim = 6'd0;
+    logic [5:0] trim  = 6'd0;
+    logic [5:0] trima = 6'd0;
 
     real x = 0.0, vref, ch_over_cf, cc, ctrim, cr, ch, ci, ct, leak, vos_cmp;
+    real a_ch, calpha, ctrima, q_d;
     real q_inj = 0.0, vos2 = 0.0, v;
     real x_point [POINTS];
     real e_a1    [POINTS];
     real q_res   [POINTS];
 
     cdc_ctrl logic_core (
-        .clk(clk), .rst_n(rst_n), .start(start), .mode64(mode64), .dec(dec),
+        .clk(clk), .rst_n(rst_n), .start(start), .mode64(mode64), .lin(lin), .dec(dec),
         .count(count), .done(done), .ovr(ovr),
-        .int_rst(int_rst), .cr_en(cr_en), .ch_en(ch_en)
+        .int_rst(int_rst), .cr_en(cr_en), .ch_en(ch_en), .lin_en(lin_en)
     );
 
     cdc_model #(.POINTS(POINTS)) analog (
-        .clk(clk), .int_rst(int_rst), .cr_en(cr_en), .ch_en(ch_en), .lin_en(1'b0), .trim(trim), .trima(6'd0), .dec(dec),
-        .a_ch(0.0), .calpha(0.0), .ctrima(0.0), .q_d(0.0),
+        .clk(clk), .int_rst(int_rst), .cr_en(cr_en), .ch_en(ch_en), .lin_en(lin_en),
+        .trim(trim), .trima(trima), .dec(dec),
+        .a_ch(a_ch), .calpha(calpha), .ctrima(ctrima), .q_d(q_d),
         .x(x), .vref(vref), .ch_over_cf(ch_over_cf),
         .x_point(x_point), .e_a1(e_a1), .q_res(q_res),
         .cc(cc), .ctrim(ctrim), .cr(cr), .ch(ch), .ci(ci), .ct(ct),
@@ -83,7 +87,7 @@ module conversions;
     // Conversions
     // -------------------------------------------------------------------------
 
-    integer total, cycles, code, waited;
+    integer total, cycles, code, mode_lin, code_a, waited;
 
     initial begin
         if (!$value$plusargs("jobs=%s", jobs_name) || !$value$plusargs("results=%s", results_name)) begin
@@ -112,6 +116,10 @@ module conversions;
         read_real(ct);
         read_real(leak);
         read_real(vos_cmp);
+        read_real(a_ch);
+        read_real(calpha);
+        read_real(ctrima);
+        read_real(q_d);
         for (int i = 0; i < POINTS; i++) begin
             read_real(x_point[i]);
             read_real(e_a1[i]);
@@ -130,12 +138,18 @@ module conversions;
             read_int(code);
             read_real(q_inj);
             read_real(vos2);
-            if ((cycles != 64 && cycles != 1024) || code < 0 || code > 63) begin
-                $display("error: conversion %0d asks for %0d cycles and trim code %0d", n + 1, cycles, code);
+            read_int(mode_lin);
+            read_int(code_a);
+            if ((cycles != 64 && cycles != 1024) || code < 0 || code > 63 || mode_lin < 0 || mode_lin > 1
+                    || code_a < 0 || code_a > 63) begin
+                $display("error: conversion %0d asks for %0d cycles, trim code %0d, LIN %0d and Calpha code %0d",
+                         n + 1, cycles, code, mode_lin, code_a);
                 $fatal(1);
             end
             mode64 = cycles == 64;
+            lin    = mode_lin;
             trim   = code;
+            trima  = code_a;
 
             // START is sampled on the falling edge
             start = 1'b1;

@@ -14,6 +14,8 @@ CASES = Path(__file__).parent / "cases"
 CR = 2.4e-12
 CI = 9.6e-12
 STEP = CR / CI
+GAIN = 1.2
+DESIGN_CODE = 27
 
 
 def ideal(cc=2e-12):
@@ -24,6 +26,9 @@ def ideal(cc=2e-12):
         "ci": CI, "cr": CR, "cc": cc, "ctrim": 10e-15, "ch": CR / 2, "ct": 10.6e-12, "code": 0,
         "x": x, "q_a1": [float(model.sensor(value)) for value in x],
         "q_cr": CR, "q_ch": CR / 2, "q_zero": 0.0, "leak": 0.0, "vos_cmp": 0.0,
+        # g Calpha = alpha C0 at the design code
+        "a_ch": 1 / 6, "calpha": 0.64 * 2e-12 / GAIN - DESIGN_CODE * 10e-15, "ctrima": 10e-15, "codea": DESIGN_CODE,
+        "q_d": 0.0,
     }
 
 
@@ -118,6 +123,69 @@ def test_gain_error_scales_the_charge(tmp_path):
     assert result.fraction == pytest.approx(1024 * (2.72e-12 * (1 - 1e-3) - 1.6e-12) / CR, abs=1e-6)
 
 
+# =============================================================================
+# LIN
+# =============================================================================
+
+def lin_jobs(x, cycles=1024, code=0, trima=DESIGN_CODE):
+    return [model.Job(float(value), cycles, code, 0.0, 0.0, 1, trima) for value in x]
+
+
+def test_lin_count_is_proportional_to_x(tmp_path):
+    x = [0.0, 0.1, 0.3, 0.5, 0.6, 0.75]
+    results = model.simulate(ideal(), lin_jobs(x), tmp_path)
+    for value, result in zip(x, results):
+        # Ch's step of 1.2 pC is g Ch / (C - g Calpha) = 2 (1 - x) LIN counts
+        shift = GAIN * 1.2e-12 / (model.sensor(value) - 0.64 * 2e-12)
+        assert result.fraction == pytest.approx(GAIN * 1024 * value, abs=1e-6)
+        assert abs(result.count - max(0, GAIN * 1024 * value - shift + 0.5)) < 1
+        assert result.ovr == 0
+    assert results[-1].count == 922
+
+
+def test_lin_leaves_cr_idle(tmp_path):
+    blocks = ideal()
+    plain = model.simulate(blocks, lin_jobs([0.5]), tmp_path)[0]
+    assert plain.count == 614
+    blocks["cr"], blocks["q_cr"] = 1.08 * CR, 1.08 * CR
+    doubled = model.simulate(blocks, lin_jobs([0.5]), tmp_path)[0]
+    assert doubled == plain
+
+
+def test_lin_first_cycle_of_64(tmp_path):
+    # dC of 11.7 fF is a zero count of 5 of 1024, and Ch's 1.2 pC needs over 100 cycles to climb back
+    blocks = ideal(cc=2e-12 - 11.7e-15)
+    linear, short, long = model.simulate(blocks, [model.Job(0.0, 1024, 0, 0.0, 0.0)] + lin_jobs([0.0], 64)
+                                         + lin_jobs([0.0]), tmp_path)
+    assert linear.count == 5
+    assert short.count == 0
+    assert long.count == 18
+
+
+def test_lin_trim_and_q_d(tmp_path):
+    # a code of Calpha and q_d of 10 fC each move the reference by the same charge
+    blocks = ideal()
+    base, trimmed = model.simulate(blocks, lin_jobs([0.75]) + lin_jobs([0.75], trima=DESIGN_CODE + 1), tmp_path)
+    blocks["q_d"] = 10e-15
+    moved = model.simulate(blocks, lin_jobs([0.75]), tmp_path)[0]
+    # m = g N (C - Cc) / (C - g Calpha) with 12 fF more of g Calpha
+    wanted = GAIN * 1024 * 2.16e-12 / (4.16e-12 - 0.64 * 2e-12 - GAIN * 10e-15)
+    assert trimmed.fraction == pytest.approx(wanted, abs=1e-6)
+    assert moved.fraction == pytest.approx(wanted, abs=1e-6)
+    assert moved.count == trimmed.count > base.count
+
+
+@pytest.mark.parametrize("old, new", [
+    ("-(1.0 - a_ch) * q_in", "+(1.0 - a_ch) * q_in"),
+    ("-(1.0 - a_ch) * q_in", "-(1.0 - 2.0 * a_ch) * q_in"),
+    ("(calpha + trima * ctrima) * vref", "2.0 * (calpha + trima * ctrima) * vref"),
+    ("(lin_en && dec)", "(lin_en && !dec)"),
+])
+def test_lin_known_answers_catch_a_slip(tmp_path, old, new):
+    results = model.simulate(ideal(), lin_jobs([0.3, 0.75]), tmp_path, mutated(tmp_path, old, new))
+    assert [result.count for result in results] != [368, 922]
+
+
 def test_over_range(tmp_path):
     results = at_ratio(ideal(), [1.01, 1.01, 0.99], 1024, tmp_path)
     assert (results[0].count, results[0].ovr) == (1023, 1)
@@ -130,6 +198,25 @@ def test_over_range(tmp_path):
 # =============================================================================
 # Inputs
 # =============================================================================
+
+def test_old_block_figures_without_lin_fail():
+    blocks = json.loads((CASES / "blocks_tt.json").read_text())
+    with pytest.raises(DataError):
+        model.check_blocks(blocks)
+    model.check_blocks(json.loads((CASES / "blocks_lin_tt.json").read_text()))
+
+
+def test_a1_charge_as_the_model_interpolates():
+    blocks = json.loads((CASES / "blocks_lin_tt.json").read_text())
+    gain = 1.999594 / 2
+    residue = [charge - float(model.sensor(x)) * gain for x, charge in zip(blocks["x"], blocks["q_a1"])]
+    assert model.a1_charge(blocks, 0.6) == pytest.approx(blocks["q_a1"][3], rel=1e-12)
+    assert model.a1_charge(blocks, 0.625) == pytest.approx(float(model.sensor(0.625)) * gain
+                                                           + (residue[3] + residue[4]) / 2, rel=1e-12)
+    # past 0.75 the last segment is extended
+    assert model.a1_charge(blocks, 0.8) == pytest.approx(float(model.sensor(0.8)) * gain + 2 * residue[6]
+                                                         - residue[5], rel=1e-12)
+
 
 def test_a1_split_keeps_the_measured_charge():
     blocks = json.loads((CASES / "blocks_tt.json").read_text())
@@ -162,6 +249,16 @@ def test_zero_charge_of_a_seed():
     lambda blocks: blocks.update(x=[0, 0.4, 0.2, 0.6, 0.65, 0.7, 0.75]),
     lambda blocks: blocks["q_a1"].pop(),
     lambda blocks: blocks["q_a1"].__setitem__(3, 3.08e-15),
+    lambda blocks: blocks.pop("a_ch"),
+    lambda blocks: blocks.update(a_ch=5 / 6),
+    lambda blocks: blocks.update(calpha=blocks["calpha"] * 1e15),
+    lambda blocks: blocks.update(calpha=-blocks["calpha"]),
+    lambda blocks: blocks.update(ctrima=None),
+    lambda blocks: blocks.update(ctrima=20e-15),
+    lambda blocks: blocks.update(q_d=6.0),
+    lambda blocks: blocks.update(q_d="6e-15"),
+    lambda blocks: blocks.update(codea=64),
+    lambda blocks: blocks.pop("codea"),
 ])
 def test_garbled_block_figures_fail(tmp_path, change):
     blocks = ideal()
@@ -175,6 +272,9 @@ def test_garbled_block_figures_fail(tmp_path, change):
     model.Job(0.5, 64, 64, 0.0, 0.0),
     model.Job(1.0, 64, 0, 0.0, 0.0),
     model.Job(0.5, 64, 0, float("nan"), 0.0),
+    model.Job(0.5, 64, 0, 0.0, 0.0, 2, 27),
+    model.Job(0.5, 64, 0, 0.0, 0.0, 1, 64),
+    model.Job(0.5, 64, 0, 0.0, 0.0, 1, 2.5),
 ])
 def test_bad_jobs_fail(tmp_path, job):
     with pytest.raises(DataError):
@@ -204,10 +304,13 @@ def test_failed_compile_fails(tmp_path):
 
 
 def test_command_line(tmp_path, capsys):
-    model.main([str(CASES / "blocks_tt.json"), "--x", "0", "0.5", "--cycles", "64", "--folder", str(tmp_path)])
+    model.main([str(CASES / "blocks_lin_tt.json"), "--x", "0", "0.5", "--cycles", "64", "--folder", str(tmp_path)])
     lines = capsys.readouterr().out.splitlines()
     assert lines[0] == "x count ovr fraction"
     assert len(lines) == 3
+    model.main([str(CASES / "blocks_lin_tt.json"), "--x", "0.75", "--lin", "--folder", str(tmp_path)])
+    count = int(capsys.readouterr().out.splitlines()[1].split()[1])
+    assert 895 < count < 950
     with pytest.raises(DataError):
         model.main([str(tmp_path / "none.json"), "--x", "0", "--folder", str(tmp_path)])
 

@@ -22,11 +22,20 @@ C0 = 2e-12
 ALPHA = 0.64
 TRIM_CODES = 64
 
-Job = namedtuple("Job", "x cycles code q_inj vos2")
+# A job in LIN mode gives lin = 1 and its Calpha trim code.
+Job = namedtuple("Job", "x cycles code q_inj vos2 lin trima", defaults=(0, 0))
 Result = namedtuple("Result", "count ovr fraction")
 
-SCALARS = ["vdd", "temp", "vref", "ci", "cr", "cc", "ctrim", "ch", "ct", "q_cr", "q_ch", "q_zero", "leak", "vos_cmp"]
-POSITIVE = ["vref", "ci", "cr", "cc", "ctrim", "ch", "ct", "q_cr", "q_ch"]
+SCALARS = ["vdd", "temp", "vref", "ci", "cr", "cc", "ctrim", "ch", "ct", "q_cr", "q_ch", "q_zero", "leak", "vos_cmp",
+           "a_ch", "calpha", "ctrima", "q_d"]
+POSITIVE = ["vref", "ci", "cr", "cc", "ctrim", "ch", "ct", "q_cr", "q_ch", "calpha", "ctrima"]
+
+# LIN parts against their design values: CHa/CH = 2/12, Calpha = 2 units
+# against Cr's 6, one Calpha trim step against one Cc trim step
+A_CH_RANGE = (0.12, 0.22)
+CALPHA_RANGE = (0.30, 0.37)
+CTRIMA_RANGE = (0.8, 1.25)
+Q_D_LIMIT = 0.1
 
 
 # =============================================================================
@@ -64,9 +73,20 @@ def check_blocks(blocks):
         if not 0.9 < ratio < 1.1:
             raise DataError(f"{charge} is {ratio:.3g} times {capacitor} * vref")
 
-    code = blocks.get("code")
-    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < TRIM_CODES:
-        raise DataError(f"block figure code is not a trim code: {code!r}")
+    for name in ("code", "codea"):
+        code = blocks.get(name)
+        if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < TRIM_CODES:
+            raise DataError(f"block figure {name} is not a trim code: {code!r}")
+
+    # LIN parts
+    checks = (("a_ch", values["a_ch"], A_CH_RANGE),
+              ("calpha / cr", values["calpha"] / values["cr"], CALPHA_RANGE),
+              ("ctrima / ctrim", values["ctrima"] / values["ctrim"], CTRIMA_RANGE))
+    for name, value, (low, high) in checks:
+        if not low < value < high:
+            raise DataError(f"block figure {name} = {value:.4g} is outside {low} to {high}")
+    if not abs(values["q_d"]) < Q_D_LIMIT * values["calpha"] * values["vref"]:
+        raise DataError(f"block figure q_d = {values['q_d']:.4g} C is more than {Q_D_LIMIT:g} of Calpha Vr")
 
     x, charge = blocks.get("x"), blocks.get("q_a1")
     if not isinstance(x, list) or not isinstance(charge, list) or len(x) != len(charge) or len(x) < 5:
@@ -96,6 +116,25 @@ def a1_tables(blocks):
     gain_error = 1 - charge[0] / ideal[0]
     residue = charge - ideal * (1 - gain_error)
     return x, np.full(len(x), gain_error), residue
+
+
+def a1_charge(blocks, x):
+    """A1's charge a cycle at x, interpolated as the model does, with the end segments extended."""
+    points, gain_error, residue = a1_tables(blocks)
+    ideal = sensor(x) * float(blocks["vref"]) * (1 - gain_error[0])
+    segment = max([0] + [index for index in range(1, len(points) - 1) if x >= points[index]])
+    share = (x - points[segment]) / (points[segment + 1] - points[segment])
+    return float(ideal + residue[segment] + share * (residue[segment + 1] - residue[segment]))
+
+
+def lin_reference(blocks, x, trima):
+    """Charge that a LIN decision of 1 removes at x: CHb's share less Calpha Vr and q_d."""
+    reference = ((1 - number(blocks, "a_ch")) * a1_charge(blocks, x)
+                 - (number(blocks, "calpha") + trima * number(blocks, "ctrima")) * number(blocks, "vref")
+                 - number(blocks, "q_d"))
+    if not reference > 0:
+        raise DataError(f"a LIN decision at x = {x:g} and Calpha code {trima} removes no charge")
+    return reference
 
 
 def find_point(entries, vdd, temp, what, seed=None):
@@ -146,28 +185,39 @@ def job_text(blocks, jobs):
     # The measured charges of one Cr decision and of the half step stand for
     # Cr Vr and Ch Vr, since they hold the switches' own share.
     head = [vref, 1.0, values["cc"], values["ctrim"], values["q_cr"] / vref, values["q_ch"] / vref,
-            values["ci"], values["ct"], values["leak"], values["vos_cmp"]]
+            values["ci"], values["ct"], values["leak"], values["vos_cmp"],
+            values["a_ch"], values["calpha"], values["ctrima"], values["q_d"]]
     lines = [" ".join(f"{value:.15e}" for value in head)]
     lines += [f"{a:.15e} {b:.15e} {c:.15e}" for a, b, c in zip(x, gain_error, residue)]
     lines.append(str(len(jobs)))
     for job in jobs:
         if job.cycles not in (64, 1024):
             raise DataError(f"a conversion has {job.cycles} cycles, not 64 or 1024")
-        if not 0 <= job.code < TRIM_CODES or int(job.code) != job.code:
-            raise DataError(f"trim code {job.code} is not 0 to {TRIM_CODES - 1}")
+        for code in (job.code, job.trima):
+            if not 0 <= code < TRIM_CODES or int(code) != code:
+                raise DataError(f"trim code {code} is not 0 to {TRIM_CODES - 1}")
+        if job.lin not in (0, 1):
+            raise DataError(f"a conversion asks for LIN = {job.lin!r}")
         if not all(math.isfinite(value) for value in (job.x, job.q_inj, job.vos2)) or not 0 <= job.x < 1:
             raise DataError(f"a conversion asks for x = {job.x}, q_inj = {job.q_inj}, vos2 = {job.vos2}")
-        lines.append(f"{job.x:.15e} {job.cycles} {int(job.code)} {job.q_inj:.15e} {job.vos2:.15e}")
+        lines.append(f"{job.x:.15e} {job.cycles} {int(job.code)} {job.q_inj:.15e} {job.vos2:.15e}"
+                     f" {int(job.lin)} {int(job.trima)}")
     return "\n".join(lines) + "\n", values, len(x)
 
 
-def fraction(count, ovr, last, state, cycles, values):
-    """N dC/Cr from the residue after the last strobe: m - d[N] + 0.5 + v[N] Ci / (Cr Vr)."""
+def fraction(count, ovr, last, state, cycles, values, reference=None):
+    """N dC/Cr from the residue after the last strobe: m - d[N] + 0.5 + v[N] Ci / (Cr Vr).
+
+    In LIN the reference of a decision is given, and Ch's step counts against
+    it in place of the half step.
+    """
     decisions = cycles if ovr else count
-    return decisions - last + 0.5 + state * values["ci"] / values["q_cr"]
+    if reference is None:
+        return decisions - last + 0.5 + state * values["ci"] / values["q_cr"]
+    return decisions - last + (values["q_ch"] + state * values["ci"]) / reference
 
 
-def parse_results(text, jobs, values):
+def parse_results(text, jobs, values, blocks=None):
     rows = [line.split() for line in text.splitlines() if line.strip()]
     if len(rows) != len(jobs):
         raise DataError(f"the model returned {len(rows)} conversions of {len(jobs)}")
@@ -179,7 +229,8 @@ def parse_results(text, jobs, values):
             raise DataError(f"unreadable model result: {' '.join(row)}") from None
         if len(row) != 4 or ovr not in (0, 1) or last not in (0, 1) or not 0 <= count < 1024 or not math.isfinite(state):
             raise DataError(f"unreadable model result: {' '.join(row)}")
-        found.append(Result(count, ovr, fraction(count, ovr, last, state, job.cycles, values)))
+        reference = lin_reference(blocks, job.x, job.trima) if job.lin else None
+        found.append(Result(count, ovr, fraction(count, ovr, last, state, job.cycles, values, reference)))
     return found
 
 
@@ -212,7 +263,7 @@ def simulate(blocks, jobs, folder, sources=SOURCES):
             raise DataError(f"{name} failed: {log.strip()[-400:]}")
     if not results.is_file():
         raise DataError("the model wrote no results")
-    return parse_results(results.read_text(), jobs, values)
+    return parse_results(results.read_text(), jobs, values, blocks)
 
 
 # =============================================================================
@@ -230,6 +281,8 @@ def main(arguments=None):
     parser.add_argument("--vdd", type=float, help="supply of the zero charge (default: the corner's own)")
     parser.add_argument("--temp", type=float, help="temperature of the zero charge")
     parser.add_argument("--seed", type=int, default=0, help="mismatch seed of A2's offset (0: nominal)")
+    parser.add_argument("--lin", action="store_true", help="LIN mode")
+    parser.add_argument("--trima", type=int, default=None, help="Calpha trim code (default: the block benches' own)")
     parser.add_argument("--folder", default="build/model", help="working folder")
     options = parser.parse_args(arguments)
 
@@ -244,7 +297,8 @@ def main(arguments=None):
     code = blocks["code"] if options.code is None else options.code
     q_inj, vos2 = zero_charge(blocks, options.vdd, options.temp, options.seed)
     positions = options.x if options.x is not None else list(x_for_delta(options.delta, blocks, code))
-    jobs = [Job(float(x), options.cycles, code, q_inj, vos2) for x in positions]
+    trima = blocks["codea"] if options.trima is None else options.trima
+    jobs = [Job(float(x), options.cycles, code, q_inj, vos2, int(options.lin), trima) for x in positions]
     print("x count ovr fraction")
     for job, result in zip(jobs, simulate(blocks, jobs, options.folder)):
         print(f"{job.x:.6f} {result.count} {result.ovr} {result.fraction:.4f}")
