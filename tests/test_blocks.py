@@ -41,14 +41,14 @@ def test_timeline_spaces_groups_by_a_reset_cycle():
     groups = blocks.nominal_groups()
     starts, last = blocks.timeline(groups[1])
     assert starts == [2, 4, 6, 8]
-    assert last == 10
+    assert last == 11
     assert [group.name for group in groups[0]] == ["none", "x0", "x0.2", "x0.4", "half"]
     assert [group.name for group in groups[1]] == ["x0.6", "x0.65", "x0.7", "x0.75"]
 
 
 def test_group_steps_known_answer(tmp_path):
     groups = blocks.nominal_groups()[1]
-    wanted = {"x0.6": [0.11], "x0.65": [0.14], "x0.7": [0.18], "x0.75": [0.226, -0.024]}
+    wanted = {"x0.6": [0.11], "x0.65": [0.14], "x0.7": [0.18], "x0.75": [0.226, -0.024, -0.0235]}
     table = read_table(write_table(tmp_path / "path.dat", path_record(groups, wanted, tail=0.004)))
     found = blocks.group_steps(table, groups)
     for name, values in wanted.items():
@@ -57,7 +57,7 @@ def test_group_steps_known_answer(tmp_path):
 
 def test_group_steps_missing_cycle(tmp_path):
     groups = blocks.nominal_groups()[1]
-    wanted = {"x0.6": [0.11], "x0.65": [0.14], "x0.7": [0.18], "x0.75": [0.226, -0.024]}
+    wanted = {"x0.6": [0.11], "x0.65": [0.14], "x0.7": [0.18], "x0.75": [0.226, -0.024, -0.0235]}
     record = path_record(groups, wanted)
     keep = record["time"] < 8.4 * PERIOD
     table = read_table(write_table(tmp_path / "path.dat", {name: values[keep] for name, values in record.items()}))
@@ -89,6 +89,61 @@ def test_check_charges_catches_a_missed_decision():
     swapped = dict(good, q_a1=good["q_a1"][::-1])
     with pytest.raises(DataError):
         blocks.check_charges(swapped, 2.4012e-12, 1.2006e-12, 1.0)
+
+
+# =============================================================================
+# LIN decision
+# =============================================================================
+
+CALPHA = 1.0704e-12
+Q_A1 = [blocks.sensor(x) * 0.9996 for x in blocks.POSITIONS]
+
+
+def lin_steps(a_ch, q_d, first=(0.0198, 0.2259)):
+    """Held steps of the x = 0.2 and x = 0.75 groups, the LIN decision last in each."""
+    added = [-(1 - a_ch) * Q_A1[blocks.POSITIONS.index(x)] + CALPHA + q_d for x in blocks.LIN_POSITIONS]
+    return {"x0.2": [first[0], first[0] + added[0] / CI],
+            "x0.75": [first[1], first[1] - 0.25, first[1] + added[1] / CI]}
+
+
+def test_lin_charges_known_answer():
+    found = blocks.lin_charges(lin_steps(1 / 6, 4e-15), Q_A1, CI, CALPHA, 1.0)
+    assert found["a_ch"] == pytest.approx(1 / 6, abs=1e-9)
+    assert found["q_d"] == pytest.approx(4e-15, abs=1e-19)
+    assert found["q_lin"][0] == pytest.approx(-5 / 6 * Q_A1[1] + CALPHA + 4e-15)
+    blocks.check_lin(found, 0.8004e-12, 1.0)
+
+    # CHa of 3 units and a reference 20 fC short
+    found = blocks.lin_charges(lin_steps(0.25, -20e-15), Q_A1, CI, CALPHA, 1.0)
+    assert found["a_ch"] == pytest.approx(0.25, abs=1e-9)
+    assert found["q_d"] == pytest.approx(-20e-15, abs=1e-19)
+    with pytest.raises(DataError):
+        blocks.check_lin(found, 0.8004e-12, 1.0)
+
+
+def test_check_lin_catches_a_decision_of_0():
+    steps = lin_steps(1 / 6, 0.0)
+    steps["x0.75"][-1] = steps["x0.75"][0]
+    with pytest.raises(DataError):
+        blocks.check_lin(blocks.lin_charges(steps, Q_A1, CI, CALPHA, 1.0), 0.8004e-12, 1.0)
+    with pytest.raises(DataError):
+        blocks.check_lin(blocks.lin_charges(lin_steps(1 / 6, 0.1e-12), Q_A1, CI, CALPHA, 1.0), 0.8004e-12, 1.0)
+
+
+def test_lin_charges_missing_group():
+    steps = lin_steps(1 / 6, 0.0)
+    del steps["x0.2"]
+    with pytest.raises(DataError):
+        blocks.lin_charges(steps, Q_A1, CI, CALPHA, 1.0)
+
+
+def test_lin_enable_in_the_deck():
+    deck, _ = blocks.signal_path_deck("path1", "header", "netlist", blocks.nominal_groups()[0])
+    line = next(line for line in deck.splitlines() if line.startswith("VLIN"))
+    # x = 0.2 starts at cycle 6, so its second integration is the phi1 of cycle 7
+    assert line.endswith("PWL(0 0 7.25e-06 0 7.252e-06 {vdd} 8.25e-06 {vdd} 8.252e-06 0)")
+    deck, _ = blocks.signal_path_deck("zero", "header", "netlist", [blocks.Group("none", None)])
+    assert "VLIN    lin_s   0  PWL(0 0)" in deck
 
 
 def test_charges_missing_point():

@@ -24,6 +24,8 @@ COMMON = ROOT / "bench" / "common"
 
 C0, ALPHA = 2e-12, 0.64
 POSITIONS = [0.0, 0.2, 0.4, 0.6, 0.65, 0.7, 0.75]
+LIN_POSITIONS = [0.2, 0.75]
+CHA_SHARE = 2 / 12
 DRIFT_POINTS = [(2.7, -40.0), (2.7, 125.0), (3.6, -40.0), (3.6, 125.0), (3.3, 27.0)]
 SEEDS = [1, 2, 3, 4, 5]
 
@@ -39,21 +41,29 @@ def sensor(x):
 class Group:
     """Integrations after one reset, all with the same sensor (None: no sensor)."""
 
-    def __init__(self, name, capacitance, reference=(False,), half=(False,)):
+    def __init__(self, name, capacitance, reference=(False,), half=(False,), lin=None):
         self.name = name
         self.capacitance = capacitance
         self.reference = list(reference)
         self.half = list(half)
-        if len(self.reference) != len(self.half):
-            raise ValueError("one Cr and one Ch setting an integration")
+        self.lin = [False] * len(self.reference) if lin is None else list(lin)
+        if not len(self.reference) == len(self.half) == len(self.lin):
+            raise ValueError("one Cr, one Ch and one LIN setting an integration")
 
 
 def nominal_groups():
-    """Two runs of about equal length: no sensor, the seven positions, Cr after x = 0.75, Ch at x = 0."""
-    first = [Group("none", None)] + [Group(f"x{x:g}", sensor(x)) for x in POSITIONS[:3]]
-    first.append(Group("half", sensor(0.0), half=(True,)))
+    """Two runs of about equal length.
+
+    No sensor, the seven positions, Ch at x = 0, Cr after x = 0.75, and a LIN
+    decision of 1 after x = 0.2 and x = 0.75. The comparator decides 1 after
+    the first integration at both, since the charge there is 0.19 pC or more.
+    """
+    first = [Group("none", None), Group("x0", sensor(0.0)),
+             Group("x0.2", sensor(0.2), reference=(False, False), half=(False, False), lin=(False, True)),
+             Group("x0.4", sensor(0.4)), Group("half", sensor(0.0), half=(True,))]
     second = [Group(f"x{x:g}", sensor(x)) for x in POSITIONS[3:-1]]
-    second.append(Group(f"x{POSITIONS[-1]:g}", sensor(POSITIONS[-1]), reference=(False, True), half=(False, False)))
+    second.append(Group("x0.75", sensor(0.75), reference=(False, True, False), half=(False, False, False),
+                        lin=(False, False, True)))
     return [first, second]
 
 
@@ -94,13 +104,14 @@ def signal_path_deck(name, header, netlist, groups):
     """Deck for the signal path running the groups one after another, writing NAME.dat, and its stop time."""
     starts, last = timeline(groups)
     stop = (last + 0.6) * PERIOD
-    reset, reference, half = [], [], []
+    reset, reference, half, lin = [], [], [], []
     for group, start in zip(groups, starts):
         count = len(group.reference)
         reset += [(start + 0.1, 0), (start + count + 0.47, 1)]
         for index in range(count):
             reference += [((start + index + 0.25), group.reference[index]), ((start + index + 1.25), 0)]
             half += [((start + index + 0.25), group.half[index]), ((start + index + 1.25), 0)]
+            lin += [((start + index + 0.25), group.lin[index]), ((start + index + 1.25), 0)]
     lines = [
         f"* blocks {name}: held steps on the signal path",
         f".include {header}",
@@ -110,7 +121,7 @@ def signal_path_deck(name, header, netlist, groups):
         "",
         f"VRST    rst_s   0  {pwl(1, [(when * PERIOD, level) for when, level in reset])}",
         f"VCREN   cren_s  0  {pwl(0, merged(reference))}",
-        "VLIN    lin_s   0  0",
+        f"VLIN    lin_s   0  {pwl(0, merged(lin))}",
         f"VCHEN   chen_s  0  {pwl(0, merged(half))}",
         "",
     ]
@@ -182,6 +193,7 @@ def follower_deck(title, header, netlist, points, gain):
         ".csparam ctrim = {ctrim}",
         ".csparam chold = {chold}",
         ".csparam code = {code}",
+        ".csparam codea = {codea}",
         "",
         "VDDA    vdda    0       {vdd}",
         "VREF    vref_s  0       1.0",
@@ -207,6 +219,7 @@ def follower_deck(title, header, netlist, points, gain):
         "echo \"ctrim_1 = $&ctrim\"",
         "echo \"chold_1 = $&chold\"",
         "echo \"code_1 = $&code\"",
+        "echo \"codea_1 = $&codea\"",
     ]
     for index, (vdd, temp) in enumerate(points, 1):
         lines += [
@@ -416,6 +429,34 @@ def check_charges(found, cr, ch, vref, tolerance=0.05, gain_range=0.25):
             raise DataError(f"q_a1 at x = {x:g} is {gain:.4g} of its sensor charge, the other points {common:.4g}")
 
 
+def lin_charges(steps, q_a1, ci, calpha, vref):
+    """a_ch and the charge of a LIN decision of 1 less CHb's share, from the two LIN positions.
+
+    A LIN decision of 1 adds -(1 - a_ch) q_a1(x) + Calpha Vr + q_d to the
+    charge of the cycle, so its slope against A1's charge gives a_ch and its
+    rest Calpha Vr + q_d. calpha holds the applied trim.
+    """
+    missing = [f"x{x:g}" for x in LIN_POSITIONS if f"x{x:g}" not in steps]
+    if missing:
+        raise DataError(f"no held steps for {', '.join(missing)}")
+    delivered = [q_a1[POSITIONS.index(x)] for x in LIN_POSITIONS]
+
+    # the LIN integration is the last of its group
+    added = [ci * (steps[f"x{x:g}"][-1] - steps[f"x{x:g}"][0]) for x in LIN_POSITIONS]
+    slope = (added[1] - added[0]) / (delivered[1] - delivered[0])
+    a_ch = 1 + slope
+    rest = added[0] + (1 - a_ch) * delivered[0]
+    return {"a_ch": a_ch, "lin_x": list(LIN_POSITIONS), "q_lin": added, "q_d": rest - calpha * vref}
+
+
+def check_lin(found, calpha, vref, tolerance=0.1, rest=0.1):
+    """Raise if CHa/CH is far from two units of twelve or q_d from zero, as after a LIN decision of 0."""
+    if not abs(found["a_ch"] - CHA_SHARE) <= tolerance * CHA_SHARE:
+        raise DataError(f"a LIN decision keeps {found['a_ch']:.4g} of A1's charge on S, not about {CHA_SHARE:.4g}")
+    if not abs(found["q_d"]) <= rest * calpha * vref:
+        raise DataError(f"a LIN decision of 1 leaves q_d = {found['q_d']:.4g} C besides Calpha Vr")
+
+
 def zero_charge(step, ci, ccomp, vref):
     """Charge a cycle with no sensor, less the offset capacitor's: injection and A2's offset."""
     return ci * step + ccomp * vref
@@ -507,6 +548,8 @@ def measure(folder, environment, drift, drift_points=DRIFT_POINTS, seeds=SEEDS):
     ckit, cunit, ccunit, ctrim, chold = (logged_values(log, name)[0]
                                          for name in ("ckit", "cunit", "ccunit", "ctrim", "chold"))
     code = int(round(logged_values(log, "code")[0]))
+    codea = int(round(logged_values(log, "codea")[0]))
+    calpha, ctrima = 2 * cunit, ctrim
     ci, cr, cc, ch = 24 * cunit, 6 * cunit, 4 * ccunit, 3 * cunit
     ccomp = cc + code * ctrim
     ct = chold + ccomp + cr + ch
@@ -522,10 +565,13 @@ def measure(folder, environment, drift, drift_points=DRIFT_POINTS, seeds=SEEDS):
     result = {
         "corner": corner, "vdd": vdd, "temp": temp, "vref": vrefs[0],
         "ci": ci, "cr": cr, "cc": cc, "ctrim": ctrim, "ch": ch, "ct": ct, "code": code,
+        "calpha": calpha, "ctrima": ctrima, "codea": codea,
         "x": list(POSITIONS),
     }
     result.update(charges(steps, ci, ccomp, vrefs[0]))
     check_charges(result, cr, ch, vrefs[0])
+    result.update(lin_charges(steps, result["q_a1"], ci, calpha + codea * ctrima, vrefs[0]))
+    check_lin(result, calpha, vrefs[0])
     result["leak"] = leak(logged_values(log, "gain")[0], ct, ci)
 
     table = read_run(work / "comparator.dat", stops["comparator"])
@@ -559,11 +605,14 @@ def label(point):
 
 def report(result):
     """Print every figure as name = number."""
-    for key in ("vref", "ci", "cr", "cc", "ctrim", "ch", "ct", "code", "q_cr", "q_ch", "q_zero", "leak", "vos_cmp"):
+    for key in ("vref", "ci", "cr", "cc", "ctrim", "ch", "ct", "code", "q_cr", "q_ch", "q_zero", "leak", "vos_cmp",
+                "calpha", "ctrima", "codea", "a_ch", "q_d"):
         say(key, result[key])
     say("a2_gain", result["ct"] / (result["ci"] * result["leak"]))
     for x, charge in zip(result["x"], result["q_a1"]):
         say(f"q_a1_x{x:g}".replace(".", "p"), charge)
+    for x, charge in zip(result["lin_x"], result["q_lin"]):
+        say(f"q_lin_x{x:g}".replace(".", "p"), charge)
     for point in result.get("zero", []):
         say(f"q_zero_{label((point['vdd'], point['temp']))}", point["q_zero"])
     for point in result.get("offsets", []):
