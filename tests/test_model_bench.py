@@ -17,7 +17,7 @@ CASES = Path(__file__).parent / "cases"
 
 def made_up():
     """Block figures typed in by hand to look like a typical corner, not measured by any bench."""
-    return json.loads((CASES / "blocks_tt.json").read_text())
+    return json.loads((CASES / "blocks_lin_tt.json").read_text())
 
 
 def with_offset(blocks, seed, shift, temp=None):
@@ -57,6 +57,32 @@ def test_made_up_case(tmp_path):
     assert found["zero_least_count"] > 0
 
 
+def test_calibration_of_the_made_up_case(tmp_path):
+    found, _ = model_bench.figures(made_up(), tmp_path)
+    assert found["cal_trim_code"] == found["trim_code"] == 38
+    assert found["cal_zero_count"] == found["zero_count"] == 7
+    assert found["pressure_cal_x"] == 0.75
+    assert found["pressure_cal_count"] == 931
+    # 7 counts of 1024 against 2.4 pF are 16.4 fF, four times that in LIN counts less Ch's two
+    assert found["lin_zero_first"] == 27
+    assert found["lin_target"] == pytest.approx(921.6 + 27 / 4)
+    assert abs(found["lin_full_count"] - found["lin_target"]) <= 2
+    assert found["lin_trima_code"] == 26
+    assert 0.05 < found["lin_pressure_pct"] < 0.5
+    assert 0.05 < found["pressure_cal_pct"] < 0.5
+    assert found["a_ch"] == 0.1665
+
+
+def test_lin_zero_read_again(tmp_path):
+    # 60 fF less of Calpha moves the trim 6 codes away from the design's 27
+    blocks = made_up()
+    blocks["calpha"] -= 60e-15
+    found, _ = model_bench.figures(blocks, tmp_path)
+    assert found["lin_trima_code"] == 32
+    assert found["lin_zero_count"] != found["lin_zero_first"]
+    assert found["lin_pressure_zero_first_pct"] > found["lin_pressure_pct"]
+
+
 def test_gain_slip_moves_the_pressure_error(tmp_path):
     blocks = made_up()
     blocks["q_a1"] = [charge * 11 / 12 for charge in blocks["q_a1"]]
@@ -65,12 +91,21 @@ def test_gain_slip_moves_the_pressure_error(tmp_path):
 
 
 def test_over_range_inside_the_span(tmp_path):
+    # the array's units at 0.9 of their value, as at cap bcs
     blocks = made_up()
-    for key in ("cr", "q_cr"):
+    for key in ("cr", "q_cr", "calpha"):
         blocks[key] *= 0.9
     found, _ = model_bench.figures(blocks, tmp_path)
     assert 0.7 < found["ovr_x"] < 0.75
     assert found["inl_counts"] < 2
+
+    # The linear mode is calibrated at the highest point below over range,
+    # and LIN's Calpha trim makes up the 80 fF that its units lost.
+    assert found["ovr_x"] - 0.0025 <= found["pressure_cal_x"] < found["ovr_x"]
+    assert found["pressure_cal_pct"] < 0.5
+    assert found["pressure_error_pct"] > 3
+    assert found["lin_trima_code"] == pytest.approx(26 + 8, abs=1)
+    assert found["lin_pressure_pct"] < 0.5
 
 
 def test_each_seed_trimmed_from_its_own_zero(tmp_path):
@@ -127,6 +162,8 @@ def test_drift_worst_seed_in_either_order(tmp_path):
     lambda blocks: blocks.update(offsets=blocks["offsets"][:-3]),
     lambda blocks: blocks["zero"][0].update(q_zero=None),
     lambda blocks: blocks.pop("q_zero"),
+    lambda blocks: blocks.pop("q_d"),
+    lambda blocks: blocks.update(a_ch=None),
 ])
 def test_missing_figure_fails(tmp_path, change):
     blocks = made_up()
@@ -157,7 +194,8 @@ def run_main(tmp_path, monkeypatch, capsys, blocks, corner="tt"):
 def test_command_prints_figures(tmp_path, monkeypatch, capsys):
     code, lines = run_main(tmp_path, monkeypatch, capsys, made_up())
     assert code == 0
-    for name in ("inl_counts", "pressure_error_pct", "zero_drift_counts", "ovr_x", "zero_count"):
+    for name in ("inl_counts", "pressure_error_pct", "zero_drift_counts", "ovr_x", "zero_count",
+                 "lin_pressure_pct", "pressure_cal_pct", "lin_trima_code", "lin_zero_count", "lin_full_count"):
         assert float(lines[name]) >= 0
 
 

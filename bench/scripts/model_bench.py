@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "software"))
 
+import calibrate  # noqa: E402
 import linearize  # noqa: E402
 import model  # noqa: E402
 from wavedata import DataError, main_guard, run_folder, say  # noqa: E402
@@ -95,6 +96,84 @@ def first_over(results):
     return None
 
 
+# =============================================================================
+# Calibration of a part
+# =============================================================================
+
+class Part:
+    """Single model conversions at the corner's own supply and temperature, as a tester would run them."""
+
+    def __init__(self, blocks, folder, charge):
+        self.blocks = blocks
+        self.folder = folder
+        self.charge = charge
+        self.results = {}
+
+    def result(self, x, code, lin=0, trima=0):
+        key = (float(x), int(code), int(lin), int(trima))
+        if key not in self.results:
+            job = model.Job(float(x), CYCLES, int(code), *self.charge, int(lin), int(trima))
+            self.results[key] = model.simulate(self.blocks, [job], self.folder)[0]
+        return self.results[key]
+
+
+def calibration_figures(blocks, folder, charge, sweep, swept, code):
+    """LIN and two-point calibration of the linear mode, and the pressure error of each.
+
+    swept holds the linear counts of sweep with code, which are reused when
+    the calibration trims to the same code.
+    """
+    part = Part(blocks, folder / "trims", charge)
+    try:
+        trim, zero = calibrate.zero_trim(lambda candidate: part.result(0.0, candidate).count)
+        lin = calibrate.calibrate_lin(trim, lambda x, trima: part.result(x, trim, 1, trima).count, CYCLES)
+    except calibrate.CalibrationError as error:
+        raise DataError(f"calibration: {error}") from None
+
+    # LIN sweep with both trims, and the linear sweep with the calibrated code
+    span = sweep[sweep <= TOP]
+    jobs = [model.Job(float(x), CYCLES, trim, *charge, 1, lin.trima) for x in span]
+    if trim != code:
+        jobs += [model.Job(float(x), CYCLES, trim, *charge) for x in sweep]
+    results = model.simulate(blocks, jobs, folder / "sweeps")
+    lin_results = results[:len(span)]
+    linear = results[len(span):] if trim != code else swept
+
+    if first_over(lin_results) is not None:
+        raise DataError(f"a LIN count is over range at x = {span[first_over(lin_results)]:g}")
+    lin_counts = [result.count for result in lin_results]
+
+    # Full scale is over range at cap bcs, so the linear mode is calibrated at
+    # the highest point below the onset and judged up to there.
+    first = first_over(linear)
+    clear = [index for index in range(len(sweep) if first is None else first) if sweep[index] <= TOP]
+    if not clear or sweep[clear[0]] != 0:
+        raise DataError("the linear count is over range at x = 0")
+    point = clear[-1]
+    try:
+        points = calibrate.two_point(zero, linear[point].count, float(sweep[point]), bool(linear[point].ovr))
+        linear_counts = [linear[index].count for index in clear]
+        found = {
+            "cal_trim_code": trim,
+            "cal_zero_count": zero,
+            "pressure_cal_x": points.cal_x,
+            "pressure_cal_count": points.cal_count,
+            "pressure_cal_pct": linearize.pressure_error_two_point(sweep[clear], linear_counts, zero,
+                                                                   points.cal_count, points.cal_x),
+            "lin_trima_code": lin.trima,
+            "lin_target": lin.target,
+            "lin_zero_first": lin.zero_first,
+            "lin_zero_count": lin.zero_count,
+            "lin_full_count": lin.full_count,
+            "lin_pressure_pct": linearize.pressure_error_lin(span, lin_counts, lin.zero_count, lin.full_count),
+            "lin_pressure_zero_first_pct": linearize.pressure_error_lin(span, lin_counts, lin.zero_first,
+                                                                        lin.full_count),
+        }
+    except (calibrate.CalibrationError, linearize.CountError) as error:
+        raise DataError(f"calibration: {error}") from None
+    return found
+
+
 def figures(blocks, folder):
     """(figures, failures) of the model at the corner of the block figures."""
     values = model.check_blocks(blocks)
@@ -170,7 +249,10 @@ def figures(blocks, folder):
         "zero_least_count_nominal_code": least_plain,
         "zero_drift_counts": max(spreads),
         "pressure_error_pct": pressure,
+        "a_ch": values["a_ch"],
+        "q_d": values["q_d"],
     }
+    found.update(calibration_figures(blocks, folder, own, sweep, swept, code))
     failures = []
     if least == 0:
         failures.append("a zero count of 0 in the supply and temperature range")

@@ -19,12 +19,22 @@ as the retiming latches of the VDDA domain hold them through phi1. e_A1 and
 q_res are tables over x, interpolated linearly and extended past the last
 point with the end segment.
 
+In LIN mode the logic raises LIN_EN in place of CR_EN, so Cr is idle, and a
+decision of 1 changes the charge of the next integration by
+
+    q_lin[k] = d[k−1] · (−(1 − a_ch) · q_in + (Cα + codea · Ctrima) · Vr + q_d)
+
+where a_ch is CHa/CH as delivered (2/12 by design), Cα is the fixed part of
+the LIN reference capacitor, codea the TRIMA code and q_d the rest of the
+charge that comes only with such a decision (TB's injection and A2's offset
+on CHb). The first-cycle Ch step is the same as in the linear mode.
+
 The ports are listed in the table below. Every real is in SI units.
 
 | Port | Direction | Meaning |
 |---|---|---|
-| clk, int_rst, cr_en, ch_en | in | clock and the three enables of cdc_ctrl |
-| trim[5:0] | in | trim code |
+| clk, int_rst, cr_en, ch_en, lin_en | in | clock and the four enables of cdc_ctrl |
+| trim[5:0], trima[5:0] | in | Cc and Cα trim codes |
 | dec | out | comparator decision, held from one falling edge to the next |
 | v | out (real) | integrator output above VREF |
 | x | in (real) | sensor position |
@@ -33,23 +43,46 @@ The ports are listed in the table below. Every real is in SI units.
 | cc, ctrim, cr, ch, ci, ct | in (real) | capacitors, C_T being the capacitance on T |
 | q_inj, vos2 | in (real) | zero charge a cycle and A2's offset added on top of it |
 | leak, vos_cmp | in (real) | l_A2 and the comparator's offset |
+| a_ch, calpha, ctrima, q_d | in (real) | CHa/CH, Cα without its trim, one Cα trim step, and q_d |
 
 `model/conversions.sv` runs cdc_ctrl and the model together in Icarus. It
 reads a job file of the parameters and a list of conversions, starts each
 conversion with START, waits for DONE, and writes the count, OVR, d[N] and
-v[N] of each. `bench/scripts/model.py` writes the job file from the block
+v[N] of each. A conversion gives x, the number of cycles, the Cc code, the
+zero charge, A2's offset, LIN (0 or 1) and the TRIMA code. LIN drives
+cdc_ctrl's own LIN input, captured with START, and the model takes the
+logic's LIN_EN, so the model needs the control logic with its LIN port. `bench/scripts/model.py` writes the job file from the block
 figures of `bench/scripts/blocks.py`, runs Icarus once for the whole list and
 returns the count, OVR and fractional count
 
     N ΔC/Cr ≈ m − d[N] + 0.5 + v[N] Ci / (Cr Vr)
 
-of each conversion. The fractional count is not clamped at 0.
+of each conversion. The fractional count is not clamped at 0. In LIN the
+reference of a decision depends on x, so the fractional count is
+
+    N q_0 / q_ref(x) ≈ m − d[N] + (Ch Vr + v[N] Ci) / q_ref(x)
+
+with q_ref(x) = (1 − a_ch) q_in(x) − (Cα + codea · Ctrima) Vr − q_d and q_0
+the charge of a cycle whose decision is 0. For ideal parts it is g N x
+exactly, with g = 1.2.
 
 The block benches give A1's delivered charge a cycle at each x, which already
 holds CH/Cf. The model therefore takes CH/Cf as one, e_A1 as the relative
 shortfall at x = 0 (where the phi1 residue is least) at every x, and q_res as
 the rest of the measured charge at each x. Cr Vr and Ch Vr are the measured
 charges of one decision and of the first-cycle half step.
+
+The LIN figures come from two more integrations in the same signal-path
+runs, a LIN decision of 1 after the first integration at x = 0.2 and at
+x = 0.75 (the comparator decides 1 there, since the charge is 0.19 pC or
+more). Each adds q_lin(x) to its group's first step. Its slope against A1's
+charge at the two positions gives 1 − a_ch, and its rest gives
+(Cα + codea · Ctrima) Vr + q_d. Cα (2 units) and Ctrima come from the kit's
+capacitor parameters at the corner, like Cc and Ctrim, and codea is the
+code of values.sp for g Cα = α C0. q_d is what remains. The bench fails when
+a_ch is more than 10 % from 2/12 or q_d is more than a tenth of Cα Vr, as
+after a decision of 0 in the LIN integration. The two integrations add one
+cycle to each of the two runs.
 
 ## 2 Bench figures
 
@@ -69,6 +102,15 @@ below.
 | zero_least_count | least zero count over those points and seeds, each seed with its own trim code |
 | zero_least_count_nominal_code | the same with the nominal code on every seed |
 | pressure_error_pct | linearized pressure error with the corner's counts and m0 |
+| a_ch, q_d | LIN block figures, passed through |
+| cal_trim_code, cal_zero_count | Cc code and zero count that the calibration's search picks at the corner |
+| pressure_cal_x, pressure_cal_count | calibration point of the linear mode's two-point form and its count |
+| pressure_cal_pct | pressure error of the two-point form, over x = 0 to pressure_cal_x |
+| lin_trima_code, lin_target | Cα code that the calibration picks, and the count that it aims at |
+| lin_zero_first, lin_zero_count | LIN zero count before the Cα trim (code 27) and after it |
+| lin_full_count | LIN count at full scale with the chosen code (m_fs) |
+| lin_pressure_pct | LIN pressure error with the zero count read after the Cα trim |
+| lin_pressure_zero_first_pct | the same with the zero count read before it |
 
 The INL sweep holds 65 points from 0 to 0.75 and points every 0.0025 from
 0.6 to 0.75, where A1's residue bends. Points above 0.75 are run only to find
@@ -76,6 +118,14 @@ the onset of over range, because the A1 table stops there. A seed's A2 offset
 enters as C_T (Vos_seed − Vos_nominal) on top of the zero charge. The bench
 exits with an error when a zero count is 0 at any point and seed, and when a
 simulation or a figure is missing.
+
+The calibration figures are taken at the corner's own supply and
+temperature with the nominal device, as a tester would take them, by the
+product's search and formulas (the document "Calibration and
+linearization"). Each step of a search is one model conversion of its own,
+about 20 in all, and each sweep (LIN over the 65 and bend points to 0.75,
+and the linear mode again when the calibrated code differs from trim_code)
+is one Icarus run. A LIN count over range in the span fails the bench.
 
 Every part is trimmed from its own pins, so each seed gets the trim code of
 its own zero charge. With the nominal code, A2's offset mismatch of up to
@@ -124,9 +174,11 @@ shared machine).
 
 ## 4 Linearization
 
-`software/linearize.py` turns a count into a position with the stored zero
-count, r = 1.2 (m − m0)/2^n and x = r/(1 − α + r). The pressure error is the
-largest abs(x_est − x) over 64 or more points from 0 to 0.75, both ends
-included, in percent of the full scale of 0.75. The counts must be whole, so
+`software/linearize.py` turns a count into a position. The fixed form
+takes the stored zero count, r = 1.2 (m − m0)/2^n and x = r/(1 − α + r).
+The two-point form and LIN's x = 0.75 (m − m0)/(m_fs − m0) are given with
+their calibration in the document "Calibration and linearization". The
+pressure error is the largest abs(x_est − x) over 64 or more points from 0
+to 0.75, both ends included, in percent of the full scale of 0.75. The counts must be whole, so
 quantization is part of the figure. With quantization alone the error is
 0.204 %FS on 64 evenly spaced points, worst at x = 1/42.
