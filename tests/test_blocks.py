@@ -113,12 +113,15 @@ def test_lin_charges_known_answer():
     assert found["q_lin"][0] == pytest.approx(-5 / 6 * Q_A1[1] + CALPHA + 4e-15)
     blocks.check_lin(found, 0.8004e-12, 1.0)
 
-    # CHa of 3 units and a reference 20 fC short
+    # CHa of 3 units and a reference 20 fC short pass, to reach the model
     found = blocks.lin_charges(lin_steps(0.25, -20e-15), Q_A1, CI, CALPHA, 1.0)
     assert found["a_ch"] == pytest.approx(0.25, abs=1e-9)
     assert found["q_d"] == pytest.approx(-20e-15, abs=1e-19)
+    blocks.check_lin(found, 0.8004e-12, 1.0)
+
+    # the shares swapped
     with pytest.raises(DataError):
-        blocks.check_lin(found, 0.8004e-12, 1.0)
+        blocks.check_lin(blocks.lin_charges(lin_steps(5 / 6, 0.0), Q_A1, CI, CALPHA, 1.0), 0.8004e-12, 1.0)
 
 
 def test_check_lin_catches_a_decision_of_0():

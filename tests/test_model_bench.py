@@ -83,6 +83,19 @@ def test_lin_zero_read_again(tmp_path):
     assert found["lin_pressure_zero_first_pct"] > found["lin_pressure_pct"]
 
 
+def test_cha_of_three_units_fails_the_lin_calibration(tmp_path, monkeypatch, capsys):
+    # 9 units of 12 off S: code 0 already reads above 0.9 N, so no Calpha code reaches the target
+    blocks = made_up()
+    blocks["a_ch"] = 0.25
+    found, failures = model_bench.figures(blocks, tmp_path)
+    assert "lin_pressure_pct" not in found
+    assert found["pressure_cal_pct"] < 0.5
+    assert len(failures) == 1 and failures[0].startswith("LIN calibration")
+    code, lines = run_main(tmp_path, monkeypatch, capsys, blocks)
+    assert code == 1
+    assert "lin_pressure_pct" not in lines and "inl_counts" in lines
+
+
 def test_gain_slip_moves_the_pressure_error(tmp_path):
     blocks = made_up()
     blocks["q_a1"] = [charge * 11 / 12 for charge in blocks["q_a1"]]

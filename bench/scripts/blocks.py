@@ -449,9 +449,14 @@ def lin_charges(steps, q_a1, ci, calpha, vref):
     return {"a_ch": a_ch, "lin_x": list(LIN_POSITIONS), "q_lin": added, "q_d": rest - calpha * vref}
 
 
-def check_lin(found, calpha, vref, tolerance=0.1, rest=0.1):
-    """Raise if CHa/CH is far from two units of twelve or q_d from zero, as after a LIN decision of 0."""
-    if not abs(found["a_ch"] - CHA_SHARE) <= tolerance * CHA_SHARE:
+def check_lin(found, calpha, vref, share_range=(0.3, 3), rest=0.1):
+    """Raise if CHa/CH is far from two units of twelve or q_d from zero, as after a LIN decision of 0.
+
+    A unit of CH drawn on the wrong node moves CHa/CH by half its value, which
+    is measured and passed to the model, like the gain of A1's charges.
+    """
+    low, high = (CHA_SHARE * factor for factor in share_range)
+    if not low <= found["a_ch"] <= high:
         raise DataError(f"a LIN decision keeps {found['a_ch']:.4g} of A1's charge on S, not about {CHA_SHARE:.4g}")
     if not abs(found["q_d"]) <= rest * calpha * vref:
         raise DataError(f"a LIN decision of 1 leaves q_d = {found['q_d']:.4g} C besides Calpha Vr")

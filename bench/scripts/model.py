@@ -31,8 +31,10 @@ SCALARS = ["vdd", "temp", "vref", "ci", "cr", "cc", "ctrim", "ch", "ct", "q_cr",
 POSITIVE = ["vref", "ci", "cr", "cc", "ctrim", "ch", "ct", "q_cr", "q_ch", "calpha", "ctrima"]
 
 # LIN parts against their design values: CHa/CH = 2/12, Calpha = 2 units
-# against Cr's 6, one Calpha trim step against one Cc trim step
-A_CH_RANGE = (0.12, 0.22)
+# against Cr's 6, one Calpha trim step against one Cc trim step. CHa/CH may
+# be well off its value, as a drawing slip of a unit would make it, but a
+# LIN decision of 0 (1) or the shares swapped (5/6) are out.
+A_CH_RANGE = (0.05, 0.5)
 CALPHA_RANGE = (0.30, 0.37)
 CTRIMA_RANGE = (0.8, 1.25)
 Q_D_LIMIT = 0.1

@@ -117,61 +117,69 @@ class Part:
         return self.results[key]
 
 
-def calibration_figures(blocks, folder, charge, sweep, swept, code):
-    """LIN and two-point calibration of the linear mode, and the pressure error of each.
+def two_point_figures(blocks, folder, charge, sweep, swept, code, trim, zero):
+    """Two-point calibration of the linear mode with the calibrated Cc code, and its pressure error.
 
     swept holds the linear counts of sweep with code, which are reused when
     the calibration trims to the same code.
     """
-    part = Part(blocks, folder / "trims", charge)
-    try:
-        trim, zero = calibrate.zero_trim(lambda candidate: part.result(0.0, candidate).count)
-        lin = calibrate.calibrate_lin(trim, lambda x, trima: part.result(x, trim, 1, trima).count, CYCLES)
-    except calibrate.CalibrationError as error:
-        raise DataError(f"calibration: {error}") from None
-
-    # LIN sweep with both trims, and the linear sweep with the calibrated code
-    span = sweep[sweep <= TOP]
-    jobs = [model.Job(float(x), CYCLES, trim, *charge, 1, lin.trima) for x in span]
-    if trim != code:
-        jobs += [model.Job(float(x), CYCLES, trim, *charge) for x in sweep]
-    results = model.simulate(blocks, jobs, folder / "sweeps")
-    lin_results = results[:len(span)]
-    linear = results[len(span):] if trim != code else swept
-
-    if first_over(lin_results) is not None:
-        raise DataError(f"a LIN count is over range at x = {span[first_over(lin_results)]:g}")
-    lin_counts = [result.count for result in lin_results]
+    linear = swept if trim == code else model.simulate(
+        blocks, [model.Job(float(x), CYCLES, trim, *charge) for x in sweep], folder / "linear")
 
     # Full scale is over range at cap bcs, so the linear mode is calibrated at
     # the highest point below the onset and judged up to there.
     first = first_over(linear)
     clear = [index for index in range(len(sweep) if first is None else first) if sweep[index] <= TOP]
     if not clear or sweep[clear[0]] != 0:
-        raise DataError("the linear count is over range at x = 0")
+        raise calibrate.CalibrationError("the linear count is over range at x = 0")
     point = clear[-1]
+    points = calibrate.two_point(zero, linear[point].count, float(sweep[point]), bool(linear[point].ovr))
+    counts = [linear[index].count for index in clear]
+    return {
+        "pressure_cal_x": points.cal_x,
+        "pressure_cal_count": points.cal_count,
+        "pressure_cal_pct": linearize.pressure_error_two_point(sweep[clear], counts, zero, points.cal_count,
+                                                               points.cal_x),
+    }
+
+
+def lin_figures(blocks, folder, part, span, trim):
+    """LIN calibration after the Cc trim, and the pressure error with m0 read after and before the Calpha trim."""
+    charge = part.charge
+    lin = calibrate.calibrate_lin(trim, lambda x, trima: part.result(x, trim, 1, trima).count, CYCLES)
+    results = model.simulate(blocks, [model.Job(float(x), CYCLES, trim, *charge, 1, lin.trima) for x in span],
+                             folder / "lin")
+    if first_over(results) is not None:
+        raise calibrate.CalibrationError(f"a LIN count is over range at x = {span[first_over(results)]:g}")
+    counts = [result.count for result in results]
+    return {
+        "lin_trima_code": lin.trima,
+        "lin_target": lin.target,
+        "lin_zero_first": lin.zero_first,
+        "lin_zero_count": lin.zero_count,
+        "lin_full_count": lin.full_count,
+        "lin_pressure_pct": linearize.pressure_error_lin(span, counts, lin.zero_count, lin.full_count),
+        "lin_pressure_zero_first_pct": linearize.pressure_error_lin(span, counts, lin.zero_first, lin.full_count),
+    }
+
+
+def calibration_figures(blocks, folder, charge, sweep, swept, code):
+    """(figures, failures) of both calibrations. A part that one of them rejects is a failure of that mode."""
+    part = Part(blocks, folder / "trims", charge)
     try:
-        points = calibrate.two_point(zero, linear[point].count, float(sweep[point]), bool(linear[point].ovr))
-        linear_counts = [linear[index].count for index in clear]
-        found = {
-            "cal_trim_code": trim,
-            "cal_zero_count": zero,
-            "pressure_cal_x": points.cal_x,
-            "pressure_cal_count": points.cal_count,
-            "pressure_cal_pct": linearize.pressure_error_two_point(sweep[clear], linear_counts, zero,
-                                                                   points.cal_count, points.cal_x),
-            "lin_trima_code": lin.trima,
-            "lin_target": lin.target,
-            "lin_zero_first": lin.zero_first,
-            "lin_zero_count": lin.zero_count,
-            "lin_full_count": lin.full_count,
-            "lin_pressure_pct": linearize.pressure_error_lin(span, lin_counts, lin.zero_count, lin.full_count),
-            "lin_pressure_zero_first_pct": linearize.pressure_error_lin(span, lin_counts, lin.zero_first,
-                                                                        lin.full_count),
-        }
-    except (calibrate.CalibrationError, linearize.CountError) as error:
-        raise DataError(f"calibration: {error}") from None
-    return found
+        trim, zero = calibrate.zero_trim(lambda candidate: part.result(0.0, candidate).count)
+    except calibrate.CalibrationError as error:
+        return {}, [f"Cc trim: {error}"]
+    found, failures = {"cal_trim_code": trim, "cal_zero_count": zero}, []
+    steps = (("two-point calibration", lambda: two_point_figures(blocks, folder, charge, sweep, swept, code, trim,
+                                                                 zero)),
+             ("LIN calibration", lambda: lin_figures(blocks, folder, part, sweep[sweep <= TOP], trim)))
+    for name, step in steps:
+        try:
+            found.update(step())
+        except (calibrate.CalibrationError, linearize.CountError) as error:
+            failures.append(f"{name}: {error}")
+    return found, failures
 
 
 def figures(blocks, folder):
@@ -252,11 +260,12 @@ def figures(blocks, folder):
         "a_ch": values["a_ch"],
         "q_d": values["q_d"],
     }
-    found.update(calibration_figures(blocks, folder, own, sweep, swept, code))
+    calibrated, rejected = calibration_figures(blocks, folder, own, sweep, swept, code)
+    found.update(calibrated)
     failures = []
     if least == 0:
         failures.append("a zero count of 0 in the supply and temperature range")
-    return found, failures
+    return found, failures + rejected
 
 
 def main():
