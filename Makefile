@@ -8,7 +8,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/cdc.toml
 BUILD   := build
 
-.PHONY: all logic logic-bench tables layout layout-image extract flow flow-image test conversion conv64 overrange steps blocks model crossings datasheet-runs highest-clock datasheet-data plots signoff clean
+.PHONY: all logic logic-bench tables layout layout-image extract flow flow-image test conversion conv64 lin-counts overrange steps blocks model crossings datasheet-runs highest-clock datasheet-data plots signoff clean
 
 all: logic
 
@@ -79,6 +79,10 @@ conversion: logic extract
 
 conv64: logic extract
 	signoff sim $(CONFIG) conv64 --corner tt
+
+# LIN conversions at x = 0, 0.5 and 0.75, typical corner, each with its model
+lin-counts: logic extract
+	signoff sim $(CONFIG) conv64 --corner tt --at lin=1 --at xpos=0,0.5,0.75 -j 3
 
 CORNERS := tt ss_hot ss_cold ff_cold
 

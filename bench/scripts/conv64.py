@@ -40,6 +40,34 @@ def environment_file(name):
     return Path(value)
 
 
+def lin_mode():
+    """True where the row asks for a LIN conversion with at = {lin = 1}."""
+    text = os.environ.get("SIGNOFF_LIN", "").strip()
+    if not text:
+        return False
+    try:
+        value = float(text)
+    except ValueError:
+        raise DataError(f"SIGNOFF_LIN = {text} is not a number") from None
+    if value not in (0.0, 1.0):
+        raise DataError(f"SIGNOFF_LIN = {text} is neither 0 nor 1")
+    return value == 1.0
+
+
+def positions():
+    """The sensor positions of the run: one from at = {xpos = ...}, else POSITIONS."""
+    text = os.environ.get("SIGNOFF_XPOS", "").strip()
+    if not text:
+        return POSITIONS
+    try:
+        position = float(text)
+    except ValueError:
+        raise DataError(f"SIGNOFF_XPOS = {text} is not a number") from None
+    if not 0 <= position < 1:
+        raise DataError(f"SIGNOFF_XPOS = {text} is outside 0 to 1")
+    return (position,)
+
+
 def clock_frequency():
     """The clock that the row asks for with at = {fclk = ...}, else 1 MHz."""
     text = os.environ.get("SIGNOFF_FCLK", "").strip()
@@ -74,11 +102,11 @@ def write_logic(folder):
     (folder / "cdc_ctrl_cosim.sp").write_text(wrapper.replace("$ROOT/build/logic/cdc_ctrl.vvp", "./cdc_ctrl.vvp"))
 
 
-def deck(index, position, header, netlist, fclk):
-    # signoff's header sets fclk before the bench's own default in setup.sp,
-    # so the clock is set again after the body, where the last value holds.
+def deck(index, count, position, header, netlist, fclk, lin):
+    # signoff's header sets fclk and lin before the bench's own defaults in
+    # setup.sp, so both are set again after the body, where the last value holds.
     return "\n".join([
-        f"* conv64: conversion {index} of {len(POSITIONS)}, 64 cycles at x = {position}",
+        f"* conv64: conversion {index} of {count}, 64 cycles at x = {position}{' in LIN' if lin else ''}",
         f".include {header}",
         f".include {netlist}",
         ".include cdc_ctrl_cosim.sp",
@@ -87,6 +115,7 @@ def deck(index, position, header, netlist, fclk):
         f".param xpos = {position}",
         f".include {ROOT / 'bench' / 'common' / 'conv64.sp'}",
         f".param fclk = {fclk:.12g}",
+        f".param lin = {int(lin)}",
         ".end",
         "",
     ])
@@ -115,7 +144,10 @@ def check_run(folder, returncode):
 
 
 def outcome(folder, logic_high, analog_high):
-    """Count, over range, expected count and fractional count of the one conversion in folder."""
+    """Count, over range, expected count and fractional count of the one conversion in folder.
+
+    The fractional count holds for the linear mode only, so a LIN run gives None.
+    """
     log = folder / "run.log"
     table = read_table(folder / "conv.dat")
     found = results(table, logic_high)
@@ -123,6 +155,8 @@ def outcome(folder, logic_high, analog_high):
         raise DataError(f"{len(found)} conversions ended in {folder / 'conv.dat'}, and one was expected")
     count, over = found[0]
     expected = logged_values(log, "expected")[0]
+    if logged_value(log, "lin_mode") > 0.5:
+        return Outcome(count, over, expected, None)
     state = last_strobes(table, logic_high, analog_high)[0]
     fraction = fractional_count(count, state.decision, state.residue,
                                 logged_value(log, "ci_farad"), logged_value(log, "cr_farad"), state.reference)
@@ -132,16 +166,19 @@ def outcome(folder, logic_high, analog_high):
 class Conversion:
     """One conversion deck, run as its own ngspice process in its own folder."""
 
-    def __init__(self, folder, index, position):
+    def __init__(self, folder, index, count, position, lin):
         self.folder = folder / f"conversion_{index}"
         self.index = index
+        self.count = count
         self.position = position
+        self.lin = lin
         self.process = None
 
     def start(self, header, netlist, fclk):
         self.folder.mkdir(parents=True, exist_ok=True)
         write_logic(self.folder)
-        (self.folder / "conv.sp").write_text(deck(self.index, self.position, header, netlist, fclk))
+        (self.folder / "conv.sp").write_text(deck(self.index, self.count, self.position, header, netlist, fclk,
+                                                  self.lin))
         with open(self.folder / "run.log", "wb") as log:
             self.process = subprocess.Popen(["ngspice", "-b", "conv.sp"], cwd=self.folder, stdin=subprocess.DEVNULL,
                                             stdout=log, stderr=subprocess.STDOUT)
@@ -209,7 +246,8 @@ def main():
 
     # The model is judged at 1 MHz only, so the 2 MHz runs skip its benches.
     benches = BlockBenches(folder) if abs(fclk - MODEL_CLOCK) < 1 else None
-    runs = [Conversion(folder, index, position) for index, position in enumerate(POSITIONS, 1)]
+    lin, wanted = lin_mode(), positions()
+    runs = [Conversion(folder, index, len(wanted), position, lin) for index, position in enumerate(wanted, 1)]
     try:
         for run in runs:
             run.start(header, netlist, fclk)
