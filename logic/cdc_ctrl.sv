@@ -9,13 +9,15 @@ module cdc_ctrl (
     input  logic       rst_n,
     input  logic       start,
     input  logic       mode64,
+    input  logic       lin,
     input  logic       dec,
     output logic [9:0] count,
     output logic       done,
     output logic       ovr,
     output logic       int_rst,
     output logic       cr_en,
-    output logic       ch_en
+    output logic       ch_en,
+    output logic       lin_en
 );
 
     // -------------------------------------------------------------------------
@@ -50,6 +52,7 @@ module cdc_ctrl (
     logic        int_rst_q, ch_en_q, cr_en_q, done_q, ovr_q;
     logic [9:0]  count_q;
     logic        mode_short;
+    logic        mode_lin;
     logic [9:0]  cycle;
     logic [9:0]  ones;
     logic        zero_seen;
@@ -68,6 +71,7 @@ module cdc_ctrl (
             ovr_q      <= 1'b0;
             count_q    <= 10'd0;
             mode_short <= 1'b0;
+            mode_lin   <= 1'b0;
             cycle      <= 10'd0;
             ones       <= 10'd0;
             zero_seen  <= 1'b0;
@@ -78,6 +82,7 @@ module cdc_ctrl (
                 ch_en_q    <= 1'b1;
                 done_q     <= 1'b0;
                 mode_short <= mode64;
+                mode_lin   <= lin;
                 cycle      <= 10'd0;
                 ones       <= 10'd0;
                 zero_seen  <= 1'b0;
@@ -111,7 +116,8 @@ module cdc_ctrl (
     // gating keeps every output known until the first falling clock edge.
     assign int_rst = int_rst_q | ~rst_n;
     assign ch_en   = ch_en_q   & rst_n;
-    assign cr_en   = cr_en_q   & rst_n;
+    assign cr_en   = cr_en_q   & ~mode_lin & rst_n;
+    assign lin_en  = cr_en_q   &  mode_lin & rst_n;
     assign done    = done_q    & rst_n;
     assign ovr     = ovr_q     & rst_n;
     assign count   = count_q   & {10{rst_n}};
