@@ -16,9 +16,11 @@ module logic_tb;
     logic       rst_n = 1'b0;
     logic       start = 1'b0;
     logic       mode64 = 1'b1;
-    logic       dec, done, ovr, int_rst, cr_en, ch_en;
+    logic       lin = 1'b0;
+    logic       dec, done, ovr, int_rst, cr_en, ch_en, lin_en;
     logic [9:0] count;
     logic [5:0] trim = 6'd39;
+    logic [5:0] trima = 6'd27;
 
     // nominal analog path
     real x          = 0.0;
@@ -36,6 +38,12 @@ module logic_tb;
     real vos2       = 0.0;
     real v;
 
+    // LIN reference, CHa/CH = 2/12 and Calpha near alpha C0 / g
+    real a_ch       = 2.0 / 12.0;
+    real calpha     = 0.8e-12;
+    real ctrima     = 10e-15;
+    real q_d        = 0.0;
+
     real x_point [POINTS];
     real e_a1    [POINTS];
     real q_res   [POINTS];
@@ -50,14 +58,14 @@ module logic_tb;
         end
 
     cdc_ctrl logic_core (
-        .clk(clk), .rst_n(rst_n), .start(start), .mode64(mode64), .dec(dec),
+        .clk(clk), .rst_n(rst_n), .start(start), .mode64(mode64), .lin(lin), .dec(dec),
         .count(count), .done(done), .ovr(ovr),
-        .int_rst(int_rst), .cr_en(cr_en), .ch_en(ch_en)
+        .int_rst(int_rst), .cr_en(cr_en), .ch_en(ch_en), .lin_en(lin_en)
     );
 
     cdc_model #(.POINTS(POINTS)) analog (
-        .clk(clk), .int_rst(int_rst), .cr_en(cr_en), .ch_en(ch_en), .lin_en(1'b0), .trim(trim), .trima(6'd0), .dec(dec),
-        .a_ch(0.0), .calpha(0.0), .ctrima(0.0), .q_d(0.0),
+        .clk(clk), .int_rst(int_rst), .cr_en(cr_en), .ch_en(ch_en), .lin_en(lin_en), .trim(trim), .trima(trima), .dec(dec),
+        .a_ch(a_ch), .calpha(calpha), .ctrima(ctrima), .q_d(q_d),
         .x(x), .vref(vref), .ch_over_cf(ch_over_cf),
         .x_point(x_point), .e_a1(e_a1), .q_res(q_res),
         .cc(cc), .ctrim(ctrim), .cr(cr), .ch(ch), .ci(ci), .ct(ct),
@@ -98,7 +106,9 @@ module logic_tb;
     // Integration k is the k-th rising edge with INT_RST low, and d[k] is the
     // decision that the model takes on the falling edge after it. The count
     // must equal d[1] + ... + d[N], with N the length asked for with START.
+    // In LIN the decision selects the LIN reference in place of Cr.
     int cycles_expected = 64;
+    bit lin_expected    = 1'b0;
     int integrations    = 0;
     int decisions       = 0;
     int enable_slips    = 0;
@@ -115,7 +125,9 @@ module logic_tb;
                 enable_slips = 0;
             end
             integrations++;
-            if (ch_en !== (integrations == 1) || cr_en !== (integrations > 1))
+            if (ch_en !== (integrations == 1)
+                    || (lin_expected ? lin_en : cr_en) !== (integrations > 1)
+                    || (lin_expected ? cr_en : lin_en) !== 1'b0)
                 enable_slips++;
         end
     end
@@ -168,15 +180,34 @@ module logic_tb;
     end
 
     // -------------------------------------------------------------------------
+    // Reference enables over the whole run
+    // -------------------------------------------------------------------------
+
+    // CR_EN may be high only in a linear conversion and LIN_EN only in a LIN
+    // conversion, judged against the mode given with the last START.
+    int    mode_slips = 0;
+    string first_mode_slip = "";
+
+    always @(clk, cr_en, lin_en) begin
+        #(SETTLE);
+        if ((cr_en === 1'b1 && lin_expected) || (lin_en === 1'b1 && !lin_expected)) begin
+            if (mode_slips == 0)
+                first_mode_slip = $sformatf(", first CR_EN %b LIN_EN %b in a %s conversion at %0.3f us",
+                                            cr_en, lin_en, lin_expected ? "LIN" : "linear", $realtime / 1000.0);
+            mode_slips++;
+        end
+    end
+
+    // -------------------------------------------------------------------------
     // Unknown outputs
     // -------------------------------------------------------------------------
 
     // Sampled 1 ps after time zero, after every clock edge and after every
     // change of an output or RST_N, to the end of the run. Each output is
     // counted once, at its first unknown sample.
-    localparam int OUTPUTS = 6;
+    localparam int OUTPUTS = 7;
 
-    string output_names [OUTPUTS] = '{"COUNT", "DONE", "OVR", "INT_RST", "CR_EN", "CH_EN"};
+    string output_names [OUTPUTS] = '{"COUNT", "DONE", "OVR", "INT_RST", "CR_EN", "CH_EN", "LIN_EN"};
     bit    unknown_seen [OUTPUTS];
     string unknown_where = "";
     int    unknown_outputs = 0;
@@ -186,7 +217,7 @@ module logic_tb;
         string            phase;
 
         flags = {$isunknown(count), $isunknown(done), $isunknown(ovr),
-                 $isunknown(int_rst), $isunknown(cr_en), $isunknown(ch_en)};
+                 $isunknown(int_rst), $isunknown(cr_en), $isunknown(ch_en), $isunknown(lin_en)};
         phase = $realtime <= SETTLE ? "at time zero" : !rst_n ? "in reset" : "after release";
         for (int i = 0; i < OUTPUTS; i++)
             if (flags[i] && !unknown_seen[i]) begin
@@ -206,7 +237,7 @@ module logic_tb;
         sample_unknowns();
     end
 
-    always @(count, done, ovr, int_rst, cr_en, ch_en, rst_n) begin
+    always @(count, done, ovr, int_rst, cr_en, ch_en, lin_en, rst_n) begin
         #(SETTLE);
         sample_unknowns();
     end
@@ -219,33 +250,47 @@ module logic_tb;
         return cycles * (analog.c_x - cc - trim * ctrim) / cr;
     endfunction
 
+    // The first-cycle Ch step is two LIN references at x = 0, so it is kept
+    // in the expectation, and the half count centres the quantization.
+    function automatic real lin_balance(input int cycles);
+        real g, value;
+
+        g     = 1.0 / (1.0 - a_ch);
+        value = (g * cycles * (analog.c_x - cc - trim * ctrim) - g * ch)
+              / (analog.c_x - g * (calpha + trima * ctrima)) + 0.5;
+        return value > 0.0 ? value : 0.0;
+    endfunction
+
     function automatic bit reset_values();
         return count === 10'd0 && done === 1'b0 && ovr === 1'b0
-            && int_rst === 1'b1 && cr_en === 1'b0 && ch_en === 1'b0;
+            && int_rst === 1'b1 && cr_en === 1'b0 && ch_en === 1'b0 && lin_en === 1'b0;
     endfunction
 
     function automatic string outputs();
-        return $sformatf("COUNT %0d DONE %b OVR %b INT_RST %b CR_EN %b CH_EN %b",
-                         count, done, ovr, int_rst, cr_en, ch_en);
+        return $sformatf("COUNT %0d DONE %b OVR %b INT_RST %b CR_EN %b CH_EN %b LIN_EN %b",
+                         count, done, ovr, int_rst, cr_en, ch_en, lin_en);
     endfunction
 
     // START goes high 1 ps after a falling edge and is sampled on the next.
-    task automatic begin_conversion(input string label, input real position, input int cycles, input bit hold = 1'b0);
+    task automatic begin_conversion(input string label, input real position, input int cycles, input bit hold = 1'b0,
+                                    input bit lin_mode = 1'b0);
         logic [9:0] held_count;
         logic       held_ovr;
 
         x          = position;
         mode64     = cycles == 64;
+        lin        = lin_mode;
         start      = 1'b1;
         held_count = count;
         held_ovr   = ovr;
         @(negedge clk);
         cycles_expected = cycles;
+        lin_expected    = lin_mode;
         #(SETTLE);
         if (!hold)
             start = 1'b0;
         check({label, "_start"},
-              done === 1'b0 && int_rst === 1'b0 && ch_en === 1'b1 && cr_en === 1'b0
+              done === 1'b0 && int_rst === 1'b0 && ch_en === 1'b1 && cr_en === 1'b0 && lin_en === 1'b0
                   && count === held_count && ovr === held_ovr,
               $sformatf("after the START edge %s, COUNT and OVR were %0d and %b", outputs(), held_count, held_ovr));
     endtask
@@ -266,11 +311,13 @@ module logic_tb;
 
     // Judges a conversion at the falling edge where DONE rose.
     task automatic judge(input string label, input int cycles, input int waited, input bit over);
-        int  expected;
-        real ideal;
+        int    expected;
+        real   ideal;
+        string reference;
 
-        expected = decisions > 1023 ? 1023 : decisions;
-        ideal    = balance(cycles);
+        expected  = decisions > 1023 ? 1023 : decisions;
+        ideal     = lin_expected ? lin_balance(cycles) : balance(cycles);
+        reference = lin_expected ? "the LIN balance" : "N dC/Cr";
 
         check({label, "_count"}, count === expected,
               $sformatf("COUNT %0d, model decisions d[1..%0d] sum to %0d", count, cycles, decisions));
@@ -280,16 +327,16 @@ module logic_tb;
                   $sformatf("COUNT %0d over range, N %0d", count, cycles));
         else
             check({label, "_balance"}, !$isunknown(count) && ideal - 1.0 <= count && count <= ideal + 1.0,
-                  $sformatf("COUNT %0d against N dC/Cr %0.3f", count, ideal));
+                  $sformatf("COUNT %0d against %s %0.3f", count, reference, ideal));
 
         check({label, "_ovr"}, ovr === over && over == (decisions == cycles),
               $sformatf("OVR %b with %0d of %0d decisions at 1", ovr, decisions, cycles));
 
         check({label, "_sequence"},
               waited == cycles + 1 && integrations == cycles + 1 && enable_slips == 0
-                  && int_rst === 1'b1 && cr_en === 1'b0 && ch_en === 1'b0,
-              $sformatf("DONE %0d edges after START, %0d integrations, %0d enable slips, INT_RST %b CR_EN %b CH_EN %b",
-                        waited, integrations, enable_slips, int_rst, cr_en, ch_en));
+                  && int_rst === 1'b1 && cr_en === 1'b0 && ch_en === 1'b0 && lin_en === 1'b0,
+              $sformatf("DONE %0d edges after START, %0d integrations, %0d enable slips, INT_RST %b CR_EN %b CH_EN %b LIN_EN %b",
+                        waited, integrations, enable_slips, int_rst, cr_en, ch_en, lin_en));
     endtask
 
     // Brings the logic back after a conversion that never ended.
@@ -302,10 +349,11 @@ module logic_tb;
         #(SETTLE);
     endtask
 
-    task automatic convert(input string label, input real position, input int cycles, input bit over = 1'b0);
+    task automatic convert(input string label, input real position, input int cycles, input bit over = 1'b0,
+                           input bit lin_mode = 1'b0);
         int waited;
 
-        begin_conversion(label, position, cycles);
+        begin_conversion(label, position, cycles, 1'b0, lin_mode);
         wait_done(label, cycles, waited);
         if (done === 1'b1)
             judge(label, cycles, waited, over);
@@ -316,6 +364,46 @@ module logic_tb;
     task automatic idle(input int edges);
         repeat (edges) @(negedge clk);
         #(SETTLE);
+    endtask
+
+    task automatic reset_during(input string prefix, input bit lin_mode);
+        bit ok;
+
+        convert({prefix, "reset_before"}, 0.85, 64, 1'b1, lin_mode);
+        idle(3);
+        begin_conversion({prefix, "reset_mid"}, 0.5, 64, 1'b0, lin_mode);
+        idle(20);
+        @(posedge clk);
+        #(half_period / 5);
+        rst_n = 1'b0;
+        #(SETTLE);
+        check({prefix, "reset_mid_assert"}, reset_values(), $sformatf("1 ps after RST_N fell mid-phase %s", outputs()));
+
+        start = 1'b1;
+        ok    = 1'b1;
+        repeat (8) begin
+            @(clk);
+            #(SETTLE);
+            ok &= reset_values() && (!clk || v == 0.0);
+        end
+        check({prefix, "reset_mid_hold"}, ok,
+              $sformatf("four cycles in reset with START high %s, integrator %0.3g V", outputs(), v));
+        start = 1'b0;
+
+        @(posedge clk);
+        #(half_period / 2);
+        rst_n = 1'b1;
+        #(SETTLE);
+        ok = reset_values();
+        repeat (2) begin
+            @(clk);
+            #(SETTLE);
+            ok &= reset_values();
+        end
+        check({prefix, "reset_mid_release"}, ok, $sformatf("idle for a cycle after release %s", outputs()));
+        idle(3);
+        convert({prefix, "reset_after"}, 0.5, 64, 1'b0, lin_mode);
+        idle(3);
     endtask
 
     // -------------------------------------------------------------------------
@@ -430,41 +518,7 @@ module logic_tb;
         idle(3);
 
         // RST_N in the middle of a conversion, after an over-range result
-        convert("reset_before", 0.85, 64, 1'b1);
-        idle(3);
-        begin_conversion("reset_mid", 0.5, 64);
-        idle(20);
-        @(posedge clk);
-        #(half_period / 5);
-        rst_n = 1'b0;
-        #(SETTLE);
-        check("reset_mid_assert", reset_values(), $sformatf("1 ps after RST_N fell mid-phase %s", outputs()));
-
-        start = 1'b1;
-        ok    = 1'b1;
-        repeat (8) begin
-            @(clk);
-            #(SETTLE);
-            ok &= reset_values() && (!clk || v == 0.0);
-        end
-        check("reset_mid_hold", ok,
-              $sformatf("four cycles in reset with START high %s, integrator %0.3g V", outputs(), v));
-        start = 1'b0;
-
-        @(posedge clk);
-        #(half_period / 2);
-        rst_n = 1'b1;
-        #(SETTLE);
-        ok = reset_values();
-        repeat (2) begin
-            @(clk);
-            #(SETTLE);
-            ok &= reset_values();
-        end
-        check("reset_mid_release", ok, $sformatf("idle for a cycle after release %s", outputs()));
-        idle(3);
-        convert("reset_after", 0.5, 64);
-        idle(3);
+        reset_during("", 1'b0);
 
         // back-to-back, START at the first edge after DONE
         convert("back_to_back_1", 0.75, 64);
@@ -484,9 +538,64 @@ module logic_tb;
         half_period = 500.0;
         idle(3);
 
+        // LIN sweep of both lengths
+        foreach (lengths[i])
+            foreach (positions[j]) begin
+                convert($sformatf("lin%0d_x%03d", lengths[i], $rtoi(positions[j] * 100 + 0.5)), positions[j], lengths[i],
+                        1'b0, 1'b1);
+                idle(3);
+            end
+
+        vos_cmp = -1e-3;
+        idle(3);
+        convert("lin_masked_first_64", 0.5, 64, 1'b0, 1'b1);
+        idle(3);
+        vos_cmp = 0.0;
+        idle(3);
+
+        // LIN over range above x = 0.833, each followed by a conversion in range
+        convert("lin_overrange64", 0.9, 64, 1'b1, 1'b1);
+        idle(3);
+        convert("lin_after_overrange64", 0.5, 64, 1'b0, 1'b1);
+        idle(3);
+        convert("lin_overrange1024", 0.9, 1024, 1'b1, 1'b1);
+        idle(3);
+        convert("lin_after_overrange1024", 0.3, 1024, 1'b0, 1'b1);
+        idle(3);
+
+        // LIN changed during a conversion, both ways
+        begin_conversion("lin_to_linear", 0.5, 64, 1'b0, 1'b1);
+        idle(10);
+        lin = 1'b0;
+        wait_done("lin_to_linear", 64, waited);
+        if (done === 1'b1) judge("lin_to_linear", 64, waited + 10, 1'b0);
+        else               recover();
+        idle(3);
+
+        begin_conversion("linear_to_lin", 0.5, 1024, 1'b0, 1'b0);
+        idle(10);
+        lin = 1'b1;
+        wait_done("linear_to_lin", 1024, waited);
+        if (done === 1'b1) judge("linear_to_lin", 1024, waited + 10, 1'b0);
+        else               recover();
+        lin = 1'b0;
+        idle(3);
+
+        // RST_N in the middle of a LIN conversion
+        reset_during("lin_", 1'b1);
+
+        // back-to-back with the mode changed at each START
+        convert("lin_back_to_back_1", 0.5, 64, 1'b0, 1'b1);
+        convert("lin_back_to_back_2", 0.5, 64, 1'b0, 1'b0);
+        convert("lin_back_to_back_3", 0.75, 1024, 1'b0, 1'b1);
+        convert("lin_back_to_back_4", 0.3, 64, 1'b0, 1'b0);
+        idle(3);
+
         // whole-run checks
         check("port_rules", port_slips == 0,
               $sformatf("%0d slips of COUNT, OVR or DONE%s", port_slips, first_port_slip));
+        check("reference_enables", mode_slips == 0,
+              $sformatf("%0d samples with CR_EN or LIN_EN outside its own mode%s", mode_slips, first_mode_slip));
         check("reset_outputs_known", unknown_outputs == 0,
               $sformatf("%0d outputs unknown at time zero, in reset or after release%s", unknown_outputs, unknown_where));
 
