@@ -37,8 +37,8 @@ set_timing_derate -late  1.05
 # Drive and load
 # -----------------------------------------------------------------------------
 
-set inputs    [get_ports {rst_n start mode64 dec}]
-set to_analog [get_ports {int_rst cr_en ch_en}]
+set inputs    [get_ports {rst_n start mode64 lin dec}]
+set to_analog [get_ports {int_rst cr_en ch_en lin_en}]
 set to_host   [get_ports {count[*] done ovr}]
 
 set_input_transition 2.0 $inputs
@@ -53,7 +53,7 @@ set_load 0.050 $to_host
 # Enables to the analog core
 # -----------------------------------------------------------------------------
 
-# INT_RST, CR_EN and CH_EN change as CLK falls and pass the up shifters to
+# INT_RST, CR_EN, CH_EN and LIN_EN change as CLK falls and pass the up shifters to
 # latches that are transparent in phi2 and close as CLK rises. 20 ns is left
 # for the shifter and the latch set-up (the shifter alone took 1.6 ns at
 # ss_cold in levelshift_tb). The latch opens again only as CLK falls.
@@ -75,11 +75,11 @@ set_input_delay -clock CLK -clock_fall -min  0.0 [get_ports dec]
 # Microcontroller
 # -----------------------------------------------------------------------------
 
-# The microcontroller changes START and MODE64 within 150 ns after CLK
+# The microcontroller changes START, MODE64 and LIN within 150 ns after CLK
 # rises (its output delay, pads and bond wires), so they are stable for the
 # falling edge that samples them.
-set_input_delay -clock CLK -max 150.0 [get_ports {start mode64}]
-set_input_delay -clock CLK -min   0.0 [get_ports {start mode64}]
+set_input_delay -clock CLK -max 150.0 [get_ports {start mode64 lin}]
+set_input_delay -clock CLK -min   0.0 [get_ports {start mode64 lin}]
 
 # COUNT, DONE and OVR change as CLK falls and are read on the rising edge,
 # with 150 ns for pads, bond wires and the microcontroller's set-up.
