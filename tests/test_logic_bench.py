@@ -125,3 +125,23 @@ def test_compile_error_fails(tmp_path):
 def test_fatal_stop_fails(tmp_path):
     with pytest.raises(DataError, match="vvp ended with exit code"):
         logic_bench.simulate(tmp_path, [CASES / "logic_fatal.sv"])
+
+
+# =============================================================================
+# LIN cases of the bench
+# =============================================================================
+
+def test_lin_read_live_is_caught(tmp_path):
+    captured = "assign cr_en   = cr_en_q   & ~mode_lin & rst_n;\n    assign lin_en  = cr_en_q   &  mode_lin & rst_n;"
+    live = "assign cr_en   = cr_en_q   & ~lin & rst_n;\n    assign lin_en  = cr_en_q   &  lin & rst_n;"
+    text = logic_bench.SOURCES[0].read_text()
+    assert captured in text
+    faulty = tmp_path / "cdc_ctrl.sv"
+    faulty.write_text(text.replace(captured, live))
+
+    log_text = logic_bench.simulate(tmp_path / "run", [faulty] + logic_bench.SOURCES[1:])
+    failures, unknown = logic_bench.parse_log(log_text)
+    names = {line.split(":")[0].split()[1] for line in logic_bench.failed_checks(log_text)}
+    assert unknown == 0
+    assert failures == len(names)
+    assert {"lin_to_linear_sequence", "linear_to_lin_sequence", "reference_enables"} <= names
