@@ -34,15 +34,16 @@ Rclk    clk_src    CLK    50
 Rrst_n  rst_n_src  RST_N  50
 Rstart  start_src  START  50
 Rmode64 mode64_src MODE64 50
+Vlin    lin        0 0
 Rdec    dec_src    DEC    50
 
 * -----------------------------------------------------------------------------
 * Logic and its loads
 * -----------------------------------------------------------------------------
 
-Xlogic CLK RST_N START MODE64 DEC
+Xlogic CLK RST_N START MODE64 lin DEC
 + COUNT9 COUNT8 COUNT7 COUNT6 COUNT5 COUNT4 COUNT3 COUNT2 COUNT1 COUNT0
-+ DONE OVR INT_RST CR_EN CH_EN VDDD 0 cdc_logic
++ DONE OVR INT_RST CR_EN CH_EN LIN_EN VDDD 0 cdc_logic
 
 Xload_count9  load_count9  COUNT9  VDDD 0 sg13g2_buf_1
 Xload_count8  load_count8  COUNT8  VDDD 0 sg13g2_buf_1

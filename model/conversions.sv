@@ -27,9 +27,9 @@ module conversions;
     real q_res   [POINTS];
 
     cdc_ctrl logic_core (
-        .clk(clk), .rst_n(rst_n), .start(start), .mode64(mode64), .dec(dec),
+        .clk(clk), .rst_n(rst_n), .start(start), .mode64(mode64), .lin(1'b0), .dec(dec),
         .count(count), .done(done), .ovr(ovr),
-        .int_rst(int_rst), .cr_en(cr_en), .ch_en(ch_en)
+        .int_rst(int_rst), .cr_en(cr_en), .ch_en(ch_en), .lin_en()
     );
 
     cdc_model #(.POINTS(POINTS)) analog (

@@ -9,7 +9,7 @@ import conv64
 from helpers import ANALOG, LAST, LOGIC, TIME, residue_record, write_table
 from wavedata import DataError
 
-LOG = "expected_1 = 1.29e+01\nci_farad = 9.6e-12\ncr_farad = 2.4e-12\nstop_time = 2.39e-05\n"
+LOG = "expected_1 = 1.29e+01\nlin_mode = 0\nci_farad = 9.6e-12\ncr_farad = 2.4e-12\nstop_time = 2.39e-05\n"
 
 
 def conversion_folder(tmp_path, count=13, log=LOG, end=None):
@@ -68,6 +68,37 @@ def test_missing_capacitance_fails(tmp_path):
         conv64.outcome(conversion_folder(tmp_path, log=LOG.replace("9.6e-12", "garbled")), LOGIC, ANALOG)
 
 
+def test_lin_run_has_no_fraction(tmp_path):
+    found = conv64.outcome(conversion_folder(tmp_path, count=52, log=LOG.replace("lin_mode = 0", "lin_mode = 1")),
+                           LOGIC, ANALOG)
+    assert (found.count, found.expected, found.fraction) == (52, pytest.approx(12.9), None)
+
+
+def test_missing_or_garbled_mode_fails(tmp_path):
+    with pytest.raises(DataError):
+        conv64.outcome(conversion_folder(tmp_path, log=LOG.replace("lin_mode = 0\n", "")), LOGIC, ANALOG)
+    with pytest.raises(DataError):
+        conv64.outcome(conversion_folder(tmp_path, log=LOG.replace("lin_mode = 0", "lin_mode = on")), LOGIC, ANALOG)
+
+
+def test_mode_and_position_from_row(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_LIN", raising=False)
+    monkeypatch.delenv("SIGNOFF_XPOS", raising=False)
+    assert not conv64.lin_mode() and conv64.positions() == (0, 0.5, 0.75)
+    monkeypatch.setenv("SIGNOFF_LIN", "1.0")
+    monkeypatch.setenv("SIGNOFF_XPOS", "0.75")
+    assert conv64.lin_mode() and conv64.positions() == (0.75,)
+    monkeypatch.setenv("SIGNOFF_LIN", "0")
+    assert not conv64.lin_mode()
+    for name, text in (("SIGNOFF_LIN", "2"), ("SIGNOFF_LIN", "yes"), ("SIGNOFF_XPOS", "1.5"), ("SIGNOFF_XPOS", "top")):
+        monkeypatch.setenv("SIGNOFF_LIN", "1")
+        monkeypatch.setenv("SIGNOFF_XPOS", "0.5")
+        monkeypatch.setenv(name, text)
+        with pytest.raises(DataError):
+            conv64.lin_mode()
+            conv64.positions()
+
+
 def test_clock_from_row(monkeypatch):
     monkeypatch.delenv("SIGNOFF_FCLK", raising=False)
     assert conv64.clock_frequency() == 1e6
@@ -79,12 +110,14 @@ def test_clock_from_row(monkeypatch):
 
 
 def test_deck_sets_clock_after_body():
-    text = conv64.deck(2, 0.5, "/run/header.spice", "/run/cells.spice", 2e6)
+    text = conv64.deck(2, 3, 0.5, "/run/header.spice", "/run/cells.spice", 2e6, True)
     lines = text.splitlines()
-    assert lines[0].startswith("* conv64")
+    assert lines[0].startswith("* conv64") and lines[0].endswith("in LIN")
     assert lines[1] == ".include /run/header.spice" and lines[2] == ".include /run/cells.spice"
     body = next(n for n, line in enumerate(lines) if line.endswith("bench/common/conv64.sp"))
     assert lines.index(".param xpos = 0.5") < body < lines.index(".param fclk = 2000000")
+    assert body < lines.index(".param lin = 1")
+    assert ".param lin = 0" in conv64.deck(1, 3, 0, "/h", "/n", 1e6, False).splitlines()
 
 
 # -----------------------------------------------------------------------------
