@@ -82,7 +82,7 @@ conv64: logic extract
 
 # LIN conversions at x = 0, 0.5 and 0.75, typical corner, each with its model
 lin-counts: logic extract
-	signoff sim $(CONFIG) conv64 --corner tt --at lin=1 --at xpos=0,0.5,0.75 -j 3
+	signoff sim $(CONFIG) conv64 --corner tt --at fclk=1e6 --at lin=1 --at xpos=0,0.5,0.75 -j 3
 
 CORNERS := tt ss_hot ss_cold ff_cold
 

@@ -28,9 +28,14 @@ CDDD    vddd    0       1n
 VREF    vref_s  0       PWL(0 0 {tramp} 1.0)
 RREF    vref_s  vref    100
 
-* The clock starts once the supplies are up, on the same phase as before. Its
-* edges during the ramp stopped the 2 MHz runs with a timestep too small.
-VCLK    clk_s   0       PULSE(0 {vddd} {tclk/2 + ceil(tramp/tclk)*tclk} 2n 2n {tclk/2-2n} {tclk})
+* The clock gives one cycle once the supplies are up, which clears the
+* logic's flops while RST_N is low, and then rests low until three cycles
+* before the conversion. Each clock edge costs about 300 time points, and the
+* bias and gate rail settle without it. Edges during the ramp stopped the
+* 2 MHz runs with a timestep too small.
+.param twake  = {tclk/2 + ceil(tramp/tclk)*tclk}
+VCLKW   clk_s   clk_r   PWL(0 0 {twake} 0 {twake+2n} {vddd} {twake+tclk/2} {vddd} {twake+tclk/2+2n} 0)
+VCLK    clk_r   0       PULSE(0 {vddd} {(first - 3.5)*tclk} 2n 2n {tclk/2-2n} {tclk})
 RCLK    clk_s   clk     50
 
 VRST    rst_s   0       PWL(0 0 {trst} 0 {trst+2n} {vddd})
