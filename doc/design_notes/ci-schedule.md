@@ -96,3 +96,25 @@ processes ran at once in the first minutes and memory use stayed under 3 GB.
 The single-process benches ended within about 15 minutes, the over-range
 bench within about 25, and the 24 conversions of conv64 near 46 minutes,
 after which the faults check took about a minute.
+
+## 6 Clock at rest during power-up
+
+A converter bench ran its clock from the end of the supply ramp, so a
+2 MHz conversion spent 13 of its 66 cycles before START and a 1 MHz one 6,
+at about 300 time points an edge. The clock now gives one cycle once the
+supplies are up, which clears the logic's flops while RST_N is low, and
+rests low (phi2) until three cycles before START. Those three cycles release
+the logic's reset synchroniser and sample START, as before. The bias and the
+gate rail settle without clock edges.
+
+The state at the start of a conversion was compared with probe decks of
+`bench/common/setup.sp` before and after the change, at ss_cold and ff_cold
+with a 2 MHz clock, x = 0.75 and the integrator as its schematic, up to two
+cycles after START. A2's output after the first and second integration
+agreed within 2 uV (1.082385 against 1.082387 V at ss_cold) and the gate
+rail at START within 0.7 mV, while the time points of that window fell from
+19,218 to 10,335 at ss_cold and from 20,495 to 10,816 at ff_cold. The probe
+decks were scratch files and were not kept. Over a whole 2 MHz conversion
+the rest removes about 15 % of the time points and about 2 % at 1 MHz, about
+27 core-minutes of CI over the 24 conversions of conv64, which pays for the
+LIN conversion of count64_lin and its block benches (about 16).
