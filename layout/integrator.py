@@ -46,6 +46,10 @@ DEVICES = {
     "XMTVD":     ("n", "T GTVB T VSS",           4.5,  0.45, 1, 1),
     "XMTS":      ("n", "T GTS S VSS",           9.0,  0.45, 1, 1),
     "XMTSD":     ("n", "S GTSB S VSS",           4.5,  0.45, 1, 1),
+    "XMBV":      ("n", "TB GBV VREF VSS",        4.0,  0.45, 1, 1),
+    "XMBVD":     ("n", "TB GBVB TB VSS",         2.0,  0.45, 1, 1),
+    "XMBS":      ("n", "TB GBS S VSS",           4.0,  0.45, 1, 1),
+    "XMBSD":     ("n", "S GBSB S VSS",           2.0,  0.45, 1, 1),
     "XMRST":     ("n", "S RST CIO VSS",          2.0,  0.45, 1, 1),
     # bottom-plate switches
     "XMCR":      ("n", "CCB P1 VREF VSS",        4.0,  0.45, 1, 1),
@@ -54,9 +58,11 @@ DEVICES = {
     "XMRG":      ("n", "CRB GGR VSS VSS",        3.0,  0.45, 1, 1),
     "XMHR":      ("n", "CHB GRH VREF VSS",       2.0,  0.45, 1, 1),
     "XMHG":      ("n", "CHB GGH VSS VSS",        1.5,  0.45, 1, 1),
+    "XMAR":      ("n", "CAB GAR VREF VSS",       2.0,  0.45, 1, 1),
+    "XMAG":      ("n", "CAB GAG VSS VSS",        1.5,  0.45, 1, 1),
 }
 
-# trim switches, bit: (W of the pass switch, W of the ground switch)
+# trim switches of Cc and Calpha, bit: (W of the pass switch, W of the ground switch)
 TRIM_SWITCHES = {0: (0.5, 0.5), 1: (0.5, 0.5), 2: (0.5, 0.5), 3: (0.5, 0.5), 4: (1.0, 0.5), 5: (1.0, 0.5)}
 TRIM_L = 0.45
 
@@ -106,14 +112,31 @@ for bit in range(6):
     DEVICES[f"XMTG{bit}"] = ("n", f"TB{bit} TN{bit} VSS VSS", TRIM_SWITCHES[bit][1], TRIM_L, 1, 1)
     inverter(f"XTI{bit}", f"TR{bit}", f"TN{bit}", "VDDA")
 
+# LIN gating, TB drivers and the Calpha select
+nand("XLG", "D", "LIN_EN", "DLB")
+inverter("XLI", "DLB", "DL", "VDDA")
+nand("XLS", "P1E", "DLB", "NBS")
+inverter("XLSI", "NBS", "ABS", "VDDA")
+nand("XLV", "P2EB", "DLB", "NBV")
+inverter("XLVI", "NBV", "ABV", "VDDA")
+inverter("XDBS", "NBS", "GBS", "RAIL", RAILINV)
+inverter("XDBSD", "ABS", "GBSB", "RAIL", RAILINV)
+inverter("XDBV", "ABV", "GBV", "RAIL", RAILINV)
+inverter("XDBVD", "NBV", "GBVB", "RAIL", RAILINV)
+select("XCAS", "DL", "GAG", "GAR", "P1", "P2B")
+for bit in range(6):
+    DEVICES[f"XMAP{bit}"] = ("n", f"AB{bit} TA{bit} CAB VSS", TRIM_SWITCHES[bit][0], TRIM_L, 1, 1)
+    DEVICES[f"XMAN{bit}"] = ("n", f"AB{bit} TAN{bit} VSS VSS", TRIM_SWITCHES[bit][1], TRIM_L, 1, 1)
+    inverter(f"XTAI{bit}", f"TA{bit}", f"TAN{bit}", "VDDA")
+
 # Dummy ends of the input-pair row, two fingers each, every terminal on the
 # tail so that LVS drops them as shorted devices
 _, _, PAIR_W, PAIR_L, PAIR_NG, _ = DEVICES["XA2.XMI1"]
 for side in ("L", "R"):
     DEVICES[f"XA2.DUMMY{side}"] = ("p", "tail tail tail tail", 2 * PAIR_W / PAIR_NG, PAIR_L, 2, 1)
 
-PORTS = ("T OUT CIO VREF RAIL TR5 TR4 TR3 TR2 TR1 TR0 D CR_EN CH_EN RST "
-         "P1 P1B P2 P2B P1E P1EB P2E P2EB IB VDDA VSS").split()
+PORTS = ("T TB OUT CIO VREF RAIL TR5 TR4 TR3 TR2 TR1 TR0 TA5 TA4 TA3 TA2 TA1 TA0 "
+         "D CR_EN CH_EN LIN_EN RST P1 P1B P2 P2B P1E P1EB P2E P2EB IB VDDA VSS").split()
 
 # -----------------------------------------------------------------------------
 # Floorplan
@@ -130,10 +153,15 @@ def gate_devices(prefix, kind):
     return [name for name in DEVICES if name.startswith(prefix) and DEVICES[name][0] == kind and "XA2" not in name]
 
 
-SWITCH_ROW = (["XMRST", "XMTSD", "XMTS", "XMTV", "XMTVD", "XMCR", "XMCG", "XMRR", "XMRG", "XMHR", "XMHG"]
-              + [f"XMT{kind}{bit}" for bit in range(6) for kind in "PG"])
-LOGIC_N_ROW = gate_devices("XD", "n") + gate_devices("XCR", "n") + gate_devices("XCH", "n") + gate_devices("XTI", "n")
-LOGIC_P_ROW = gate_devices("XCR", "p") + gate_devices("XCH", "p") + gate_devices("XTI", "p") + gate_devices("XD", "p")
+# The TB switches sit together left of the T switches, which keeps the TB
+# tracks short.
+SWITCH_ROW = (["XMRST", "XMBSD", "XMBS", "XMBVD", "XMBV", "XMTSD", "XMTS", "XMTV", "XMTVD",
+               "XMCR", "XMCG", "XMRR", "XMRG", "XMHR", "XMHG", "XMAR", "XMAG"]
+              + [f"XMT{kind}{bit}" for bit in range(6) for kind in "PG"]
+              + [f"XMA{kind}{bit}" for bit in range(6) for kind in "PN"])
+LOGIC_GROUPS = ("XD", "XL", "XCR", "XCH", "XCA", "XTI", "XTA")
+LOGIC_N_ROW = [name for group in LOGIC_GROUPS for name in gate_devices(group, "n")]
+LOGIC_P_ROW = [name for group in LOGIC_GROUPS[1:] + LOGIC_GROUPS[:1] for name in gate_devices(group, "p")]
 OTA_N_ROW = ["XA2.XMNK", "XA2.XMNR", "XA2.XMNP", "XA2.XMNC1", "XA2.XMS1", "XA2.XMS2", "XA2.XMNC2"]
 OTA_P_ROW = ["XA2.XMPK2", "XA2.XMPK", "XA2.XMPN", "XA2.XMPB", "XA2.XMT",
              "XA2.XMPC1", "XA2.XMP1", "XA2.XMP2", "XA2.XMPC2"]
@@ -143,15 +171,16 @@ ROWS = [(OTA_P_ROW + LOGIC_P_ROW, None), (PAIR, None), (OTA_N_ROW + LOGIC_N_ROW,
 # drawn with the source on the upper bar
 FLIPPED = {"XA2.XMS1", "XA2.XMS2"}
 
-# Unit capacitor array, top row first: I Ci, r Cr, c Cc, D ring dummy,
-# d inner dummy. Every plate of a dummy is on VSS.
+# Unit capacitor array, top row first: I Ci, r Cr, c Cc, a Calpha, D ring
+# dummy. Every plate of a dummy is on VSS. Cr, Cc and Calpha share the centre
+# of the two middle columns, Calpha on one diagonal.
 ARRAY = ["DDDDDDDD",
-         "DIIdrIID",
+         "DIIarIID",
          "DIIrrIID",
          "DIIccIID",
          "DIIccIID",
          "DIIrrIID",
-         "DIIrdIID",
+         "DIIraIID",
          "DDDDDDDD"]
 
 # trim units, top row first, digit = bit, '.' = empty
@@ -428,14 +457,19 @@ class Channel:
 m4_used = []            # (x, y1, y2, net) of every vertical Metal4 line
 
 # A switching net beside S couples its edges into the charge on Ci, so S's
-# Metal4 lines keep S_CLEAR from every line but those of static nets.
+# Metal4 lines keep S_CLEAR from every line but those of static nets. TB
+# carries charge that is integrated only in some cycles, so its lines keep
+# the same clearance from S and T.
 STATIC = {"S", "VREF", "VSS", "VDDA", "T", "CIO", "OUT", "IB"}
 S_CLEAR = 6.0
 
 
 def m4_free(x, y1, y2, net):
     def space(other):
-        return S_CLEAR if "S" in (net, other) and not {net, other} <= STATIC else TRUNK_PITCH
+        pair = {net, other}
+        if "S" in pair and not pair <= STATIC or pair == {"TB", "T"}:
+            return S_CLEAR
+        return TRUNK_PITCH
 
     return all(abs(x - ux) >= space(unet) or y2 < uy1 - 0.6 or y1 > uy2 + 0.6 for ux, uy1, uy2, unet in m4_used)
 
@@ -450,11 +484,17 @@ def place_stubs(channel, bottom_y):
 
     channel.nets.sort(key=side)
     # T keeps to the channel edge on its own side with VSS beside it, so that
-    # it runs beside no bottom-plate net, which would add to Cr or Cc
-    if "T" in channel.nets:
-        edge = ["VSS", "T"] if "VSS" in channel.nets else ["T"]
+    # it runs beside no bottom-plate net, which would add to Cr or Cc. TB
+    # comes next, between VSS and a quiet net, so that it runs beside neither
+    # S nor T.
+    anchor = "T" if "T" in channel.nets else "TB" if "TB" in channel.nets else None
+    if anchor:
+        guard = None
+        if "TB" in channel.nets:
+            guard = next((net for net in ("VREF", "VDDA", "OUT", "CIO", "IB") if net in channel.nets), None)
+        edge = [net for net in (guard, "TB", "VSS", "T") if net and net in channel.nets]
         rest = [net for net in channel.nets if net not in edge]
-        channel.nets[:] = rest + edge if side("T") >= 0 else edge[::-1] + rest
+        channel.nets[:] = rest + edge if side(anchor) >= 0 else edge[::-1] + rest
     tracks = {net: bottom_y + CHANNEL_MARGIN + i * TRACK_PITCH for i, net in enumerate(channel.nets)}
     used, spans = [], {net: [] for net in channel.nets}
     # narrow bars choose first
@@ -517,7 +557,7 @@ def draw_unit_array(ax, ay):
             rect(layer, x - width / 2, min(y1, y2) + half, x + width / 2, max(y1, y2) + half)
 
     kind = {(r, c): rows[r][c] for r in range(n) for c in range(n)}
-    plate_nets = {"I": ("S", "CIO"), "r": ("T", "CRB"), "c": ("T", "CCB"), "D": ("VSS", "VSS"), "d": ("VSS", "VSS")}
+    plate_nets = {"I": ("S", "CIO"), "r": ("T", "CRB"), "c": ("T", "CCB"), "a": ("T", "CAB"), "D": ("VSS", "VSS")}
 
     # plates of like neighbours joined, top plates left of centre, bottoms right
     for r in range(n):
@@ -528,10 +568,7 @@ def draw_unit_array(ax, ay):
                 pair = {kind[r, c], kind[r2, c2]}
                 if pair == {"D"}:
                     strap("Metal5", r, c, r2, c2, 0.0)
-                elif pair == {"d", "D"}:
-                    strap("TopMetal1", r, c, r2, c2, -3.0)
-                    strap("Metal5", r, c, r2, c2, 3.0)
-                elif not pair & {"d", "D"}:
+                elif "D" not in pair:
                     here, there = plate_nets[kind[r, c]], plate_nets[kind[r2, c2]]
                     if here[0] == there[0]:
                         strap("TopMetal1", r, c, r2, c2, -3.0)
@@ -580,6 +617,22 @@ def draw_unit_array(ax, ay):
             rect("Metal4", xb - 0.35, y_exit - 0.5, xb + 0.35, max(crossings) + 1.3)
             exits.append((net, xb, y_exit))
 
+    # Calpha's two units have no neighbour of their own. Each gets a Metal5
+    # tab into the centre gap and its own Metal4 line outside the CRB and CCB
+    # lines, which keeps CAB no nearer to T than they are.
+    xg = ax + 3 * pitch + s + CAP_GAP / 2
+    for (r, c), unit in kind.items():
+        if unit != "a":
+            continue
+        x, y = origin(r, c)
+        side = -1 if c == 3 else 1
+        xb = xg + side * 2.6
+        yv = y + half + 3.0
+        rect("Metal5", xg + 2.0 * side, yv - 1.5, x + s if side < 0 else x, yv + 1.5)
+        via_array("Via4", xb - 0.35, yv - 1.3, xb + 0.35, yv + 1.3, 0.19, 0.22, 0.06)
+        rect("Metal4", xb - 0.35, y_exit - 0.5, xb + 0.35, yv + 1.3)
+        exits.append(("CAB", xb, y_exit))
+
     # ring to VSS
     x, y = origin(0, 0)
     stack(x + half, y - 1.6, 4, 5, 1.6)
@@ -603,8 +656,8 @@ def draw_half_step(x0, y0):
     return [("T", x0 + 3.0, y_exit), ("CHB", x0 + CAP_UNIT - 3.0, y_exit)], x0 + CAP_UNIT
 
 
-def draw_trim(x0, y0):
-    """The 63 trim units; bottom plates of a bit joined, every top plate on T."""
+def draw_trim(x0, y0, bottom):
+    """63 trim units; bottom plates of a bit joined, every top plate on T."""
     rows = list(reversed(TRIM))
     s = CAP_TRIM
     places = {}
@@ -640,7 +693,7 @@ def draw_trim(x0, y0):
         yv = y0 + rmin * TRIM_PITCH + s / 2
         via_array("Via4", xl - 0.35, yv - 0.6, xl + 0.35, yv + 0.6, 0.19, 0.22, 0.06)
         rect("Metal4", xl - 0.35, y_exit - 0.5, xl + 0.35, yv + 0.6)
-        exits.append((f"TB{bit}", xl, y_exit))
+        exits.append((f"{bottom}{bit}", xl, y_exit))
     assert column >= max(line_column.values()) + 1
     return exits, x0 + n * TRIM_PITCH
 
@@ -675,7 +728,8 @@ def build():
             channels[index + 1].add(unit.nets["gate"])
         for net in dict.fromkeys(well_net(unit) for unit in units):
             channels[index].add(net)
-    array_nets = ["OUT", "VSS", "S", "CIO", "T", "CRB", "CCB", "CHB"] + [f"TB{bit}" for bit in range(6)]
+    array_nets = (["OUT", "VSS", "S", "CIO", "T", "CRB", "CCB", "CHB", "CAB"]
+                  + [f"TB{bit}" for bit in range(6)] + [f"AB{bit}" for bit in range(6)])
     for net in array_nets:
         channels[-1].add(net)
         channels[-1].drops.append(net)
@@ -706,7 +760,9 @@ def build():
     exits += array_exits
     more, x_end = draw_half_step(x_end + 4.0, ay)
     exits += more
-    more, x_end = draw_trim(x_end + 10.0, ay)
+    more, x_end = draw_trim(x_end + 10.0, ay, "TB")
+    exits += more
+    more, x_end = draw_trim(x_end, ay, "AB")
     exits += more
 
     for index, channel in enumerate(channels):
