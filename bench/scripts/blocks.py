@@ -26,6 +26,7 @@ C0, ALPHA = 2e-12, 0.64
 POSITIONS = [0.0, 0.2, 0.4, 0.6, 0.65, 0.7, 0.75]
 LIN_POSITIONS = [0.2, 0.75]
 CHA_SHARE = 2 / 12
+TRIM_STEPS = 64
 DRIFT_POINTS = [(2.7, -40.0), (2.7, 125.0), (3.6, -40.0), (3.6, 125.0), (3.3, 27.0)]
 SEEDS = [1, 2, 3, 4, 5]
 
@@ -557,7 +558,10 @@ def measure(folder, environment, drift, drift_points=DRIFT_POINTS, seeds=SEEDS):
     calpha, ctrima = 2 * cunit, ctrim
     ci, cr, cc, ch = 24 * cunit, 6 * cunit, 4 * ccunit, 3 * cunit
     ccomp = cc + code * ctrim
-    ct = chold + ccomp + cr + ch
+
+    # Calpha and all 63 units of its trim have their top plates on T whatever
+    # the code, so each takes A2's offset charge every cycle.
+    ct = chold + ccomp + cr + ch + calpha + (TRIM_STEPS - 1) * ctrima
     offsets = logged_values(log, "vos")
     vrefs = logged_values(log, "vref")
     if len(offsets) != len(points) or len(vrefs) != len(points):

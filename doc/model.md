@@ -115,7 +115,9 @@ below.
 The INL sweep holds 65 points from 0 to 0.75 and points every 0.0025 from
 0.6 to 0.75, where A1's residue bends. Points above 0.75 are run only to find
 the onset of over range, because the A1 table stops there. A seed's A2 offset
-enters as C_T (Vos_seed − Vos_nominal) on top of the zero charge. The bench
+enters as C_T (Vos_seed − Vos_nominal) on top of the zero charge. C_T
+holds CH, Cc with its selected trim units, Cr, Ch, and Cα with every unit of
+its trim array, since all of them have their top plates on T. The bench
 exits with an error when a zero count is 0 at any point and seed, and when a
 simulation or a figure is missing.
 
@@ -123,7 +125,7 @@ The calibration figures are taken at the corner's own supply and
 temperature with the nominal device, as a tester would take them, by the
 product's search and formulas (the document "Calibration and
 linearization"). Each step of a search is one model conversion of its own,
-about 20 in all, and each sweep (LIN over the 65 and bend points to 0.75,
+15 at tt, and each sweep (LIN over the 65 and bend points to 0.75,
 and the linear mode again when the calibrated code differs from trim_code)
 is one Icarus run. A LIN count over range in the span fails the bench.
 
