@@ -125,7 +125,7 @@ The calibration figures are taken at the corner's own supply and
 temperature with the nominal device, as a tester would take them, by the
 product's search and formulas (the document "Calibration and
 linearization"). Each step of a search is one model conversion of its own,
-15 at tt, and each sweep (LIN over the 65 and bend points to 0.75,
+about 15 at tt, and each sweep (LIN over the 125 line and bend points to 0.75,
 and the linear mode again when the calibrated code differs from trim_code)
 is one Icarus run. A LIN count over range in the span fails the bench.
 
@@ -137,26 +137,45 @@ its own zero charge. With the nominal code, A2's offset mismatch of up to
 ## 3 Results
 
 The figures below were printed by `signoff sim signoff/cdc.toml model
---corner C` on the extracted integrator. The pressure row is judged at tt
-only. At ss the linearization's fixed 1.2 meets a Cr of 1.1 times its value,
-which sets the 3.3 %FS there.
+--corner C` at commit 8cd9fcd, on the extracted integrator with TB and Cα.
+At ss and ff the fixed gain of 1.2 meets a Cr of 1.1 and 0.9 times its
+value, which sets pressure_error_pct there, and the two-point form takes
+that out. At ff_cold the linear mode is calibrated at x = 0.7475, the
+highest sweep point below the onset of over range.
 
-| Figure | tt | ss_hot | ss_cold |
-|---|---|---|---|
-| trim_code | 36 | 19 | 19 |
-| zero_count | 5 | 5 | 6 |
-| zero_least_count | 4 | 3 | 3 |
-| zero_least_count_nominal_code | 0 | 0 | 0 |
-| zero_drift_counts | 1.206 | 0.864 | 0.863 |
-| inl_counts | 0.564 | 0.562 | 0.809 |
-| ovr_x | 0.7686 | 0.7852 | 0.7853 |
-| pressure_error_pct | 0.278 | 3.255 | 3.255 |
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| trim_code | 35 | 19 | 19 | 55 |
+| zero_count | 6 | 3 | 3 | 6 |
+| zero_least_count | 2 | 2 | 3 | 2 |
+| zero_drift_counts | 2.301 | 2.051 | 2.052 | 2.621 |
+| inl_counts | 0.526 | 0.524 | 0.514 | 0.497 |
+| ovr_x | 0.7682 | 0.7852 | 0.7849 | 0.7490 |
+| pressure_error_pct | 0.200 | 3.255 | 3.100 | 3.605 |
+| a_ch | 0.16658 | 0.16656 | 0.16660 | 0.16660 |
+| q_d (fC) | 2.56 | 2.53 | 2.07 | 2.49 |
+| cal_trim_code, cal_zero_count | 35, 6 | 18, 7 | 19, 4 | 55, 7 |
+| pressure_cal_x | 0.75 | 0.75 | 0.75 | 0.7475 |
+| pressure_cal_count | 927 | 845 | 842 | 1016 |
+| pressure_cal_pct | 0.207 | 0.169 | 0.321 | 0.153 |
+| lin_trima_code | 25 | 16 | 16 | 35 |
+| lin_zero_first, lin_zero_count | 24, 23 | 37, 30 | 18, 15 | 21, 24 |
+| lin_full_count | 928 | 930 | 925 | 926 |
+| lin_pressure_pct | 0.090 | 0.104 | 0.096 | 0.263 |
+| lin_pressure_zero_first_pct | 0.166 | 0.784 | 0.388 | 0.331 |
 
-At ff_cold, after the follower decks were made to start A2's loop at VREF
-(design note on the follower's operating point), the same command printed
-trim_code 56, zero_count 6, zero_least_count 3, zero_drift_counts 1.425,
-inl_counts 0.609 and ovr_x 0.7492, the onset of over range that the cap bcs
-corner sets.
+zero_drift_counts is above the row's limit of 2 at every corner. The design
+note on the capacitance on T gives its source. With the planted slips
+applied to the tt block figures in a Python session, CH drawn with 11 units
+(A1's charges at 11/12 and a_ch = 2/11) gave pressure_error_pct 2.985,
+pressure_cal_pct 0.330 and lin_pressure_pct 1.019, and CHa drawn with 3
+units (a_ch = 0.25) left no Cα code that reaches the LIN target (code 0
+already reads 961 against 929.85), so the bench lists that failure and
+prints no lin_pressure_pct.
+
+The run at tt took 210 s of wall time and 412 s of CPU on two cores of a
+shared machine, about 2.6 s of it in the model. The paragraphs below were
+written for the integrator before LIN.
 
 A2's leak is taken from its gain with the output near VREF. At the hot
 crossings the gain falls to 70 dB with the output at 0.75 V (the crossings
@@ -181,6 +200,6 @@ takes the stored zero count, r = 1.2 (m − m0)/2^n and x = r/(1 − α + r).
 The two-point form and LIN's x = 0.75 (m − m0)/(m_fs − m0) are given with
 their calibration in the document "Calibration and linearization". The
 pressure error is the largest abs(x_est − x) over 64 or more points from 0
-to 0.75, both ends included, in percent of the full scale of 0.75. The counts must be whole, so
-quantization is part of the figure. With quantization alone the error is
+to 0.75, both ends included, in percent of the full scale of 0.75. The
+counts must be whole, so quantization is part of the figure. With quantization alone the error is
 0.204 %FS on 64 evenly spaced points, worst at x = 1/42.
