@@ -125,9 +125,12 @@ The calibration figures are taken at the corner's own supply and
 temperature with the nominal device, as a tester would take them, by the
 product's search and formulas (the document "Calibration and
 linearization"). Each step of a search is one model conversion of its own,
-about 15 at tt, and each sweep (LIN over the 125 line and bend points to 0.75,
-and the linear mode again when the calibrated code differs from trim_code)
-is one Icarus run. A LIN count over range in the span fails the bench.
+about 15 at tt, and each sweep (LIN over the 125 line and bend points to
+0.75, and the linear mode again when the calibrated code differs from
+trim_code) is one Icarus run. When a calibration rejects the part (a trim
+that cannot reach its target, or a LIN count over range in the span), that
+mode's figures are left out, the others are printed, and the bench exits
+with the reason.
 
 Every part is trimmed from its own pins, so each seed gets the trim code of
 its own zero charge. With the nominal code, A2's offset mismatch of up to
