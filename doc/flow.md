@@ -41,9 +41,9 @@ them. The ports are constrained as the table below gives.
 | Port | Edge | Budget | Reason |
 |---|---|---|---|
 | CLK | | 500 ns, uncertainty 2.0 ns setup and 0.1 ns hold, 2 ns edges | stretch clock; jitter of the outside source; the edges of the testbenches |
-| INT_RST, CR_EN, CH_EN | launched as CLK falls | output delay 20 ns before CLK rises, 0 ns min | up shifter and the set-up of the retiming latch, which closes as CLK rises; the shifter took 1.6 ns at ss_cold in levelshift_tb |
+| INT_RST, CR_EN, CH_EN, LIN_EN | launched as CLK falls | output delay 20 ns before CLK rises, 0 ns min | up shifter and the set-up of the retiming latch, which closes as CLK rises; the shifter took 1.6 ns at ss_cold in levelshift_tb |
 | DEC | valid 80 ns after CLK falls, read as CLK rises | input delay 80 ns max, 0 ns min from the falling edge | clock generator 10 ns, comparator decision 50 ns, down shifter 20 ns; DEC holds until the next strobe |
-| START, MODE64 | valid 150 ns after CLK rises, sampled as CLK falls | input delay 150 ns max, 0 ns min from the rising edge | the microcontroller's output delay, pads and bond wires |
+| START, MODE64, LIN | valid 150 ns after CLK rises, sampled as CLK falls | input delay 150 ns max, 0 ns min from the rising edge | the microcontroller's output delay, pads and bond wires |
 | COUNT[9:0], DONE, OVR | launched as CLK falls, read as CLK rises | output delay 150 ns, 0 ns min | pads, bond wires and the microcontroller's set-up |
 | RST_N | asynchronous | 20 ns max delay to the registers and to the gated outputs, no hold check | asserts at any time and is released through the logic's own two-stage synchroniser |
 
@@ -84,36 +84,45 @@ tile, and the block cannot meet them alone.
 
 ## 5 Results
 
-The figures below come from `signoff sim signoff/cdc.toml flow --corner tt`
-on commit caee501, on two cores. The bench runs the whole flow before it
-times the design.
+The figures below come from `make logic` and `signoff sim signoff/cdc.toml
+flow --corner tt` on commit 541114c, on two cores. The bench runs the whole
+flow before it times the design. The cell counts are taken from the flow's
+own reports of that run (`synth_stat.txt` and the cell type report in
+`6_report.log`), and the areas from its floorplan.
 
 | Figure | Value |
 |---|---|
-| standard cells (fill and taps aside) | 359 |
-| flip-flops | 40 |
-| buffers added by timing repair | 100 |
-| clock buffers and inverters | 16 and 39 |
-| cell area | 5,293 µm² |
-| core area, die area | 12,207 µm², 21,528 µm² (146.7 µm square) |
-| setup slack, slow | 16.38 ns |
-| setup slack, fast | 17.28 ns |
-| hold slack, slow | 0.62 ns |
+| standard cells (fill aside) | 375 |
+| flip-flops | 41 |
+| buffers added by timing repair | 97 |
+| clock buffers and inverters | 9 and 47 |
+| cell area | 5,441 µm² |
+| core area, die area | 12,523 µm², 22,392 µm² (149.6 µm square) |
+| setup slack, slow | 16.59 ns |
+| setup slack, fast | 17.36 ns |
+| hold slack, slow | 0.63 ns |
 | hold slack, fast | 0.20 ns |
 | violations (router, antenna, DRC) | 0 (0, 0, 0) |
 | density markers | 15 |
-| flow wall time | 87 s |
-| flow CPU time | 105 s |
+| flow wall time | 102 s |
+| flow CPU time | 126 s |
 
 The worst setup path at both corners is the 20 ns bound from RST_N to
-COUNT. In a session of the same kind run by hand on the same build, with
-RST_N made a false path, the least clocked setup slack was 96.3 ns (slow)
-and 97.3 ns (fast), from START to the ones counter. The worst hold path is
-a register that feeds itself (ch_en_q) at the fast corner.
+COUNT. The worst hold path is a step of the ones counter (ones[3] to ones[4])
+at the fast corner. check_setup found no unconstrained endpoint in either
+session, so LIN and LIN_EN are covered by the budgets of section 2. Of the
+41 flip-flops, one (mode_lin) holds the LIN captured with START, against 40
+flip-flops at commit caee501.
+
+In a session of the same kind run by hand on the build of commit caee501,
+before LIN was added, with RST_N made a false path, the least clocked setup
+slack was 96.3 ns (slow) and 97.3 ns (fast), from START to the ones counter.
+That session was not repeated for this run.
 
 ## 6 Layout
 
 The routed block is shown below with its routing layers only. The image is
-drawn from `6_final.gds` of the run in section 5 by `make flow-image`.
+drawn by `make flow-image` from `6_final.gds` of the run in section 5, at
+commit 541114c.
 
 ![Routed cdc_ctrl](flow_layout.png)
