@@ -12,12 +12,13 @@
 
 * array units from the kit's area and perimeter terms at this corner, plus
 * the capacitance that the drawn array adds between the plates of each unit
-* (extracted integrator: 2.0 fF a Cr unit, 2.5 fF a Cc unit, 1.9 fF a Ci unit,
-* 0.6 fF a trim unit)
+* (extracted integrator: 2.1 fF a Cr unit, 2.6 fF a Cc unit, 2.0 fF a Ci unit,
+* 1.7 fF a Calpha unit, 0.6 fF a trim unit)
 .param ckit   = {cap_carea*16.24*16.24 + 40e-18*4*16.24}
-.param cunit  = {ckit + 2.0f}
-.param ccunit = {ckit + 2.5f}
-.param ciunit = {ckit + 1.9f}
+.param cunit  = {ckit + 2.1f}
+.param ccunit = {ckit + 2.6f}
+.param ciunit = {ckit + 2.0f}
+.param caunit = {ckit + 1.7f}
 .param ctrim  = {cap_carea*2.53*2.53 + 40e-18*4*2.53 + 0.6f}
 .param cref   = {6*cunit}
 .param cint   = {24*ciunit}
@@ -33,8 +34,8 @@
 .param bit5   = {floor(code/32) - 2*floor(code/64)}
 
 * Calpha trim code that sets g Calpha = alpha C0 with g = CH/CHb = 1.2
-.param codea  = {max(0, min(63, floor((alpha*c0/1.2 - 2*cunit)/ctrim + 0.5)))}
-.param calpha = {2*cunit + codea*ctrim}
+.param codea  = {max(0, min(63, floor((alpha*c0/1.2 - 2*caunit)/ctrim + 0.5)))}
+.param calpha = {2*caunit + codea*ctrim}
 .param abit0  = {codea - 2*floor(codea/2)}
 .param abit1  = {floor(codea/2) - 2*floor(codea/4)}
 .param abit2  = {floor(codea/4) - 2*floor(codea/8)}
