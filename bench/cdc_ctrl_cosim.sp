@@ -10,18 +10,18 @@
 * Input cells
 * -----------------------------------------------------------------------------
 
+* RST_N, START, MODE64 and LIN come from the host and load nothing inside the
+* IP, so the bridge reads those pins directly. Only CLK and DEC, which are
+* shared with the analog core, pass a real input cell. This keeps 16 idle
+* transistors out of every converter bench.
 Xin_clk    clk_cell    CLK    VDDD VSS sg13g2_buf_1
-Xin_rst_n  rst_n_cell  RST_N  VDDD VSS sg13g2_buf_1
-Xin_start  start_cell  START  VDDD VSS sg13g2_buf_1
-Xin_mode64 mode64_cell MODE64 VDDD VSS sg13g2_buf_1
-Xin_lin    lin_cell    LIN    VDDD VSS sg13g2_buf_1
 Xin_dec    dec_cell    DEC    VDDD VSS sg13g2_buf_1
 
 * -----------------------------------------------------------------------------
 * Analog to digital
 * -----------------------------------------------------------------------------
 
-Ain_bridge [clk_cell rst_n_cell start_cell mode64_cell lin_cell dec_cell]
+Ain_bridge [clk_cell RST_N START MODE64 LIN dec_cell]
 + [clk_d rst_n_d start_d mode64_d lin_d dec_d] cosim_in
 .model cosim_in adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=100p fall_delay=100p)
 

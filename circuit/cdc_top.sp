@@ -32,22 +32,22 @@ XLSCK   CLK   CLKA  VDDD  VDDA  VSS   levelshift_up
 XCLK    CLKA  P1    P1B   P2    P2B   P1E   P1EB  P2E   P2EB  VDDA  VSS   clockgen
 
 * -----------------------------------------------------------------------------
-* Logic inputs, shifted up and retimed into phi2
+* Logic inputs, shifted up and retimed into phi2; the trims are static
 * -----------------------------------------------------------------------------
 
-XLST0   TRIM0 TR0   VDDD  VDDA  VSS   levelshift_up
-XLST1   TRIM1 TR1   VDDD  VDDA  VSS   levelshift_up
-XLST2   TRIM2 TR2   VDDD  VDDA  VSS   levelshift_up
-XLST3   TRIM3 TR3   VDDD  VDDA  VSS   levelshift_up
-XLST4   TRIM4 TR4   VDDD  VDDA  VSS   levelshift_up
-XLST5   TRIM5 TR5   VDDD  VDDA  VSS   levelshift_up
+XLST0   TRIM0 TR0   TRN0  VDDD  VDDA  VSS   levelshift_static
+XLST1   TRIM1 TR1   TRN1  VDDD  VDDA  VSS   levelshift_static
+XLST2   TRIM2 TR2   TRN2  VDDD  VDDA  VSS   levelshift_static
+XLST3   TRIM3 TR3   TRN3  VDDD  VDDA  VSS   levelshift_static
+XLST4   TRIM4 TR4   TRN4  VDDD  VDDA  VSS   levelshift_static
+XLST5   TRIM5 TR5   TRN5  VDDD  VDDA  VSS   levelshift_static
 
-XLSA0   TRIMA0 TA0  VDDD  VDDA  VSS   levelshift_up
-XLSA1   TRIMA1 TA1  VDDD  VDDA  VSS   levelshift_up
-XLSA2   TRIMA2 TA2  VDDD  VDDA  VSS   levelshift_up
-XLSA3   TRIMA3 TA3  VDDD  VDDA  VSS   levelshift_up
-XLSA4   TRIMA4 TA4  VDDD  VDDA  VSS   levelshift_up
-XLSA5   TRIMA5 TA5  VDDD  VDDA  VSS   levelshift_up
+XLSA0   TRIMA0 TA0  TAN0  VDDD  VDDA  VSS   levelshift_static
+XLSA1   TRIMA1 TA1  TAN1  VDDD  VDDA  VSS   levelshift_static
+XLSA2   TRIMA2 TA2  TAN2  VDDD  VDDA  VSS   levelshift_static
+XLSA3   TRIMA3 TA3  TAN3  VDDD  VDDA  VSS   levelshift_static
+XLSA4   TRIMA4 TA4  TAN4  VDDD  VDDA  VSS   levelshift_static
+XLSA5   TRIMA5 TA5  TAN5  VDDD  VDDA  VSS   levelshift_static
 
 XLSRS   INT_RST RSTL VDDD VDDA  VSS   levelshift_up
 XLSCR   CR_EN CRL   VDDD  VDDA  VSS   levelshift_up
@@ -65,7 +65,8 @@ XRTLN   LNL   LNR   P2    P2B   VDDA  VSS   retime
 
 XSH     EXC   SNS   T     TB    OUT1  OUT1  VREF  RAIL  P1    P1B   P2    P2B   IBSH  VDDA  VSS   sample_hold
 XINT    T     TB    AOUT  AOUT  VREF  RAIL  TR5   TR4   TR3   TR2   TR1   TR0
-+       TA5   TA4   TA3   TA2   TA1   TA0   D     CRR   CHR   LNR   RSTR
++       TRN5  TRN4  TRN3  TRN2  TRN1  TRN0  TA5   TA4   TA3   TA2   TA1   TA0
++       TAN5  TAN4  TAN3  TAN2  TAN1  TAN0  D     CRR   CHR   LNR   RSTR
 +       P1    P1B   P2    P2B   P1E   P1EB  P2E   P2EB  IBINT VDDA  VSS   integrator
 XCMP    AOUT  VREF  P2    D     IBCMP VDDA  VSS   comparator
 

@@ -2,7 +2,8 @@
 * integrator.sp    Charge-balancing integrator with offset and reference arrays
 * =============================================================================
 
-.subckt integrator T TB OUT CIO VREF RAIL TR5 TR4 TR3 TR2 TR1 TR0 TA5 TA4 TA3 TA2 TA1 TA0
+.subckt integrator T TB OUT CIO VREF RAIL TR5 TR4 TR3 TR2 TR1 TR0 TRN5 TRN4 TRN3 TRN2 TRN1 TRN0
++ TA5 TA4 TA3 TA2 TA1 TA0 TAN5 TAN4 TAN3 TAN2 TAN1 TAN0
 + D CR_EN CH_EN LIN_EN RST P1 P1B P2 P2B P1E P1EB P2E P2EB IB VDDA VSS
 
 * -----------------------------------------------------------------------------
@@ -144,30 +145,25 @@ XCT5_31 T     TB5   cap_cmim w=2.53u l=2.53u
 XCT5_32 T     TB5   cap_cmim w=2.53u l=2.53u
 
 * Trim bits are static during a conversion, so a set bit ties its bottom plates
-* to Cc's and a cleared bit holds them at VSS. No trim gate switches per cycle.
+* to Cc's and a cleared bit holds them at VSS. No trim gate switches per cycle,
+* and each bit comes with its complement from its level shifter.
 XMTP0   TB0   TR0   CCB   VSS   sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMTG0   TB0   TN0   VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XTI0    TR0   TN0   VDDA  VSS   integrator_inv
+XMTG0   TB0   TRN0  VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 XMTP1   TB1   TR1   CCB   VSS   sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMTG1   TB1   TN1   VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XTI1    TR1   TN1   VDDA  VSS   integrator_inv
+XMTG1   TB1   TRN1  VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 XMTP2   TB2   TR2   CCB   VSS   sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMTG2   TB2   TN2   VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XTI2    TR2   TN2   VDDA  VSS   integrator_inv
+XMTG2   TB2   TRN2  VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 XMTP3   TB3   TR3   CCB   VSS   sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMTG3   TB3   TN3   VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XTI3    TR3   TN3   VDDA  VSS   integrator_inv
+XMTG3   TB3   TRN3  VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 XMTP4   TB4   TR4   CCB   VSS   sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMTG4   TB4   TN4   VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XTI4    TR4   TN4   VDDA  VSS   integrator_inv
+XMTG4   TB4   TRN4  VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 XMTP5   TB5   TR5   CCB   VSS   sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ passes 0 to 1 V with at least 1.7 V of overdrive
-XMTG5   TB5   TN5   VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ holds a cleared bit at VSS
-XTI5    TR5   TN5   VDDA  VSS   integrator_inv
+XMTG5   TB5   TRN5  VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ holds a cleared bit at VSS
 
 * -----------------------------------------------------------------------------
 * Reference capacitor Cr, switched by the held decision
@@ -314,27 +310,21 @@ XCA5_32 T     AB5   cap_cmim w=2.53u l=2.53u
 * Static like the Cc trim
 XMAP0   AB0   TA0   CAB   VSS   sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMAN0   AB0   TAN0  VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XTAI0   TA0   TAN0  VDDA  VSS   integrator_inv
 
 XMAP1   AB1   TA1   CAB   VSS   sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMAN1   AB1   TAN1  VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XTAI1   TA1   TAN1  VDDA  VSS   integrator_inv
 
 XMAP2   AB2   TA2   CAB   VSS   sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMAN2   AB2   TAN2  VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XTAI2   TA2   TAN2  VDDA  VSS   integrator_inv
 
 XMAP3   AB3   TA3   CAB   VSS   sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMAN3   AB3   TAN3  VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XTAI3   TA3   TAN3  VDDA  VSS   integrator_inv
 
 XMAP4   AB4   TA4   CAB   VSS   sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMAN4   AB4   TAN4  VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XTAI4   TA4   TAN4  VDDA  VSS   integrator_inv
 
 XMAP5   AB5   TA5   CAB   VSS   sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMAN5   AB5   TAN5  VSS   VSS   sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XTAI5   TA5   TAN5  VDDA  VSS   integrator_inv
 .ends integrator
 
 * -----------------------------------------------------------------------------

@@ -37,12 +37,14 @@ CPSNS   sns     0       1p
 
 * In LIN the first-cycle Ch step is worth two LIN references at x = 0, so
 * the count is held against the balance with Ch, rounded and floored at 0.
-.func  lincount(c) {max(0, (1.2*64*(c - ccomp) - 1.2*3*cunit)/(c - 1.2*calpha) + 0.5)}
+.param linear = {64*(csense(xpos) - ccomp)/cref}
+.param linbal = {max(0, (1.2*64*(csense(xpos) - ccomp) - 1.2*3*cunit)/(csense(xpos) - 1.2*calpha) + 0.5)}
+.param wanted = {lin > 0.5 ? linbal : linear}
 
 .meas tran trim_code  param='code'
 .meas tran trima_code param='codea'
 .meas tran lin_mode   param='lin'
-.meas tran expected_1 param='lin > 0.5 ? lincount(csense(xpos)) : 64*(csense(xpos) - ccomp)/cref'
+.meas tran expected_1 param='wanted'
 .meas tran ci_farad   param='cint'
 .meas tran cr_farad   param='cref'
 .meas tran stop_time  param='tstop'

@@ -30,7 +30,8 @@ XSH     EXC     SNS     T       TB      A1OUT   A1FB    vref    rail    PH1     
 +       PH2B    ibsh    VDDA    0       sample_hold
 * trim code 40 (101000), Calpha trim 27 (011011), Cr enabled, Ch off, LIN off
 XINT    T       TB      A2OUT   A2FB    vref    rail    VDDA    0       VDDA    0       0       0
-+       0       VDDA    VDDA    0       VDDA    VDDA
++       0       VDDA    0       VDDA    VDDA    VDDA    0       VDDA    VDDA    0       VDDA    VDDA
++       VDDA    0       0       VDDA    0       0
 +       decision VDDA   0       0       RST     PH1     PH1B    PH2     PH2B    PH1     PH1B    PH2
 +       PH2B    ibint   VDDA    0       integrator
 XCMP    A2OUT   vref    PH2     decision ibcmp  VDDA    0       comparator

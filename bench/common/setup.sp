@@ -19,6 +19,10 @@
 * power-up, once the gate rail has settled.
 .param first  = {ceil(trst/tclk - 1e-6) + ceil(3u/tclk - 1e-6)}
 
+* KLU takes a quarter off each Newton iteration of the converter against the
+* default solver, at the same time points.
+.options klu
+
 VDDA    vdda_s  0       PWL(0 0 {tramp} {vdd})
 RDDA    vdda_s  vdda    0.5
 CDDA    vdda    0       1n

@@ -164,7 +164,8 @@ def merged(changes):
 # then P1 P1B P2 P2B P1E P1EB P2E P2EB.
 HELD_PINS = "0 0 0 0 vdda 0 vdda vdda 0 0 vdda vdda 0"
 
-TRIM_SOURCES = "\n".join(f"ETR{bit}  tr{bit}  0  vdda  0  {{bit{bit}}}\nETA{bit}  ta{bit}  0  vdda  0  {{abit{bit}}}"
+TRIM_SOURCES = "\n".join(f"ETR{bit}  tr{bit}  0  vdda  0  {{bit{bit}}}\nETRN{bit} trn{bit} 0  vdda  0  {{1-bit{bit}}}\n"
+                         f"ETA{bit}  ta{bit}  0  vdda  0  {{abit{bit}}}\nETAN{bit} tan{bit} 0  vdda  0  {{1-abit{bit}}}"
                          for bit in range(6))
 
 
@@ -189,7 +190,8 @@ def follower_deck(title, header, netlist, points, gain):
         TRIM_SOURCES,
         "XBIAS   vdda  0     ibsh  ibint ibcmp ibgr  bias",
         "XRAIL   vref  rail  ibgr  vdda  0     gaterail",
-        f"XINT    t     tb    aout  cio   vref  rail  tr5   tr4   tr3   tr2   tr1   tr0   ta5   ta4   ta3   ta2   ta1   ta0"
+        f"XINT    t     tb    aout  cio   vref  rail  tr5   tr4   tr3   tr2   tr1   tr0   trn5  trn4  trn3  trn2  trn1  trn0"
+        f"  ta5   ta4   ta3   ta2   ta1   ta0   tan5  tan4  tan3  tan2  tan1  tan0"
         f"  {HELD_PINS}  ibint vdda  0  integrator",
         "XCMP    aout  vref  0     dcmp  ibcmp vdda  0     comparator",
         "VPROBE  cio   aout  dc 0 ac 1",
@@ -261,7 +263,8 @@ def comparator_deck(title, header, netlist):
         TRIM_SOURCES,
         "XBIAS   vdda  0     ibsh  ibint ibcmp ibgr  bias",
         "XRAIL   vref  rail  ibgr  vdda  0     gaterail",
-        f"XINT    t     tb    aout  aout  vin   rail  tr5   tr4   tr3   tr2   tr1   tr0   ta5   ta4   ta3   ta2   ta1   ta0"
+        f"XINT    t     tb    aout  aout  vin   rail  tr5   tr4   tr3   tr2   tr1   tr0   trn5  trn4  trn3  trn2  trn1  trn0"
+        f"  ta5   ta4   ta3   ta2   ta1   ta0   tan5  tan4  tan3  tan2  tan1  tan0"
         f"  {HELD_PINS}  ibint vdda  0  integrator",
         "XCMP    aout  vref  strobe d     ibcmp vdda  0     comparator",
         "",

@@ -1,5 +1,5 @@
 # =============================================================================
-# merge_fingers.py    Parallel MOS fingers of an extraction as one device
+# merge_fingers.py    Extraction for simulation: fingers merged, weak couplings grounded
 # =============================================================================
 
 import re
@@ -9,6 +9,12 @@ from pathlib import Path
 MOS_MODELS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
 SUMMED = {"w", "ng", "ad", "as", "pd", "ps"}
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+GROUND = "VSS"
+# Nets whose charge is integrated or amplified keep every coupling.
+SENSITIVE = {"s", "t", "tb", "out", "cio"}
+SENSITIVE_PREFIX = "xa2_"
+# A coupling below this between two other nets is moved to ground on both sides.
+COUPLING_KEPT = 0.5e-15
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", re.IGNORECASE)
 
 
@@ -161,6 +167,75 @@ def merge(text):
     return "\n".join(item.line() if isinstance(item, Device) else item for item in out) + "\n"
 
 
+# -----------------------------------------------------------------------------
+# Couplings
+# -----------------------------------------------------------------------------
+
+def sensitive(net):
+    return net.lower() in SENSITIVE or net.lower().startswith(SENSITIVE_PREFIX)
+
+
+def ground_couplings(text, kept=COUPLING_KEPT):
+    """The netlist with weak couplings between other nets moved to ground, one capacitor to ground a net.
+
+    Magic couples nearly every pair of the integrator's channel tracks, and the
+    near-dense matrix costs time in every Newton iteration. A coupling of at
+    least `kept`, or one that touches a net in SENSITIVE, stays as drawn. Every
+    other coupling adds its value to the capacitance to ground of both of its
+    nets, so no net loses capacitance.
+    """
+    lines = text.splitlines()
+    grounded, out, inside, names = {}, [], False, set()
+    end = None
+    for line in lines:
+        words = line.split()
+        first = words[0].lower() if words else ""
+        if first == ".subckt":
+            inside = True
+        elif first == ".ends":
+            if not inside:
+                raise NetlistError(".ends without .subckt")
+            inside, end = False, len(out)
+        if inside and first.startswith("c") and first != ".subckt":
+            if len(words) != 4:
+                raise NetlistError(f"a capacitor needs two nets and a value: {line}")
+            names.add(words[0])
+            a, b, farads = words[1], words[2], value(words[3])
+            if farads < 0:
+                raise NetlistError(f"a negative capacitance: {line}")
+            if GROUND in (a, b):
+                net = b if a == GROUND else a
+                if net != GROUND:
+                    grounded[net] = grounded.get(net, 0.0) + farads
+                continue
+            if farads >= kept or sensitive(a) or sensitive(b):
+                out.append(line)
+                continue
+            grounded[a] = grounded.get(a, 0.0) + farads
+            grounded[b] = grounded.get(b, 0.0) + farads
+            continue
+        out.append(line)
+    if end is None:
+        raise NetlistError("the netlist has no .subckt")
+    added = []
+    for index, net in enumerate(sorted(grounded)):
+        name = f"Cg{index}"
+        while name in names:
+            name += "g"
+        added.append(f"{name} {net} {GROUND} {grounded[net] * 1e15:.6g}f")
+    return "\n".join(out[:end] + added + out[end:]) + "\n"
+
+
+def capacitance(text):
+    """Sum of every capacitor's value in a netlist."""
+    total = 0.0
+    for line in logical_lines(text):
+        words = line.split()
+        if words and words[0].lower().startswith("c"):
+            total += value(words[3])
+    return total
+
+
 def main(argv):
     if len(argv) != 3:
         print("usage: merge_fingers.py EXTRACTED MERGED", file=sys.stderr)
@@ -169,13 +244,14 @@ def main(argv):
     try:
         if not source.is_file():
             raise NetlistError(f"{source} is missing")
-        merged = merge(source.read_text())
+        merged = ground_couplings(merge(source.read_text()))
     except NetlistError as error:
         print(f"error: {source}: {error}", file=sys.stderr)
         return 1
     target.write_text(merged)
     count = sum(1 for line in merged.splitlines() if len(line.split()) > 5 and line.split()[5].lower() in MOS_MODELS)
-    print(f"wrote {target} with {count} MOS instances")
+    couplings = sum(1 for line in merged.splitlines() if line[:1].lower() == "c")
+    print(f"wrote {target} with {count} MOS instances and {couplings} capacitors")
     return 0
 
 

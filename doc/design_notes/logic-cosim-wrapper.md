@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The subcircuit cdc_logic (bench/cdc_ctrl_cosim.sp) runs the compiled cdc_ctrl in Icarus through the d_cosim code model. Its pins are CLK, RST_N, START, MODE64, LIN, DEC, COUNT9 to COUNT0, DONE, OVR, INT_RST, CR_EN, CH_EN, LIN_EN, VDDD and VSS, in that order. Every input pin is a real sg13g2_buf_1 on VDDD and VSS, and each input cell drives an adc_bridge into d_cosim. The d_cosim outputs pass a dac_bridge. INT_RST, CR_EN, CH_EN and LIN_EN, which drive the analog core, go through an output cell each. COUNT, DONE and OVR leave the block for the host and load nothing inside it, so the bridge drives those pins directly. The logic is built by `make logic`, which runs `iverilog -g2012 -o build/logic/cdc_ctrl.vvp logic/cdc_ctrl.sv`.
+The subcircuit cdc_logic (bench/cdc_ctrl_cosim.sp) runs the compiled cdc_ctrl in Icarus through the d_cosim code model. Its pins are CLK, RST_N, START, MODE64, LIN, DEC, COUNT9 to COUNT0, DONE, OVR, INT_RST, CR_EN, CH_EN, LIN_EN, VDDD and VSS, in that order. CLK and DEC, which the analog core shares, each pass a real sg13g2_buf_1 on VDDD and VSS into an adc_bridge. RST_N, START, MODE64 and LIN come from the host and load nothing inside the IP, so the adc_bridge reads those pins directly, which keeps 16 idle transistors out of every converter bench. The d_cosim outputs pass a dac_bridge. INT_RST, CR_EN, CH_EN and LIN_EN, which drive the analog core, go through an output cell each. COUNT, DONE and OVR leave the block for the host and load nothing inside it, so the bridge drives those pins directly. The logic is built by `make logic`, which runs `iverilog -g2012 -o build/logic/cdc_ctrl.vvp logic/cdc_ctrl.sv`.
 
 Icarus orders the d_cosim vectors as the module declares its ports, and a bus is placed most significant bit first. This was checked in a plain ngspice run by decoding a known count of 21 (0000010101).
 
