@@ -83,3 +83,49 @@ def test_garbled_and_missing_input_fail(tmp_path):
         merge_fingers.merge("* no devices\n.subckt empty a b\nCw0 a b 1f\n.ends empty\n")
     with pytest.raises(NetlistError):
         merge_fingers.merge(".subckt one a g b\nX0 a g b b sg13_hv_nmos ad=1p pd=4u as=1p ps=4u w=1.0.0u l=1u\n.ends one\n")
+
+
+# -----------------------------------------------------------------------------
+# Couplings
+# -----------------------------------------------------------------------------
+
+def capacitors(text):
+    """{(net, net): farads} of every capacitor, nets in sorted order."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith("C"):
+            found[tuple(sorted(words[1:3]))] = value(words[3])
+    return found
+
+
+def test_weak_couplings_grounded_on_both_sides():
+    found = capacitors(merge_fingers.ground_couplings((CASES / "couplings.spice").read_text()))
+    assert found[("P1", "P2")] == pytest.approx(0.7e-15)
+    assert found[("gtv", "s")] == pytest.approx(0.05e-15)
+    assert found[("P1", "xa2_fl")] == pytest.approx(0.03e-15)
+    assert found[("P1", "VSS")] == pytest.approx(1.2e-15)
+    assert found[("P2", "VSS")] == pytest.approx(0.4e-15)
+    assert found[("VSS", "dl")] == pytest.approx(0.3e-15)
+    assert found[("VSS", "gtv")] == pytest.approx(0.7e-15)
+    assert ("P1", "gtv") not in found and ("P2", "gtv") not in found
+    assert len(found) == 7
+
+
+def test_grounding_keeps_devices_and_capacitance():
+    text = (CASES / "couplings.spice").read_text()
+    grounded = merge_fingers.ground_couplings(text)
+    assert "X0 P1 gtv s VSS sg13_hv_nmos" in grounded
+    assert grounded.index("Cg") < grounded.index(".ends cell")
+    assert merge_fingers.capacitance(grounded) >= merge_fingers.capacitance(text)
+
+
+def test_garbled_coupling_fails():
+    with pytest.raises(NetlistError):
+        merge_fingers.ground_couplings(".subckt c a b VSS\nCw0 a b\n.ends c\n")
+    with pytest.raises(NetlistError):
+        merge_fingers.ground_couplings(".subckt c a b VSS\nCw0 a b -1f\n.ends c\n")
+    with pytest.raises(NetlistError):
+        merge_fingers.ground_couplings(".subckt c a b VSS\nCw0 a b many\n.ends c\n")
+    with pytest.raises(NetlistError):
+        merge_fingers.ground_couplings("Cw0 a b 1f\n")
