@@ -109,8 +109,7 @@ select("XCRS", "CRSEL", "GRR", "GGR", "P1", "P2B")
 select("XCHS", "CH_EN", "GRH", "GGH", "P1", "P2B")
 for bit in range(6):
     DEVICES[f"XMTP{bit}"] = ("n", f"TB{bit} TR{bit} CCB VSS", TRIM_SWITCHES[bit][0], TRIM_L, 1, 1)
-    DEVICES[f"XMTG{bit}"] = ("n", f"TB{bit} TN{bit} VSS VSS", TRIM_SWITCHES[bit][1], TRIM_L, 1, 1)
-    inverter(f"XTI{bit}", f"TR{bit}", f"TN{bit}", "VDDA")
+    DEVICES[f"XMTG{bit}"] = ("n", f"TB{bit} TRN{bit} VSS VSS", TRIM_SWITCHES[bit][1], TRIM_L, 1, 1)
 
 # LIN gating, TB drivers and the Calpha select
 nand("XLG", "D", "LIN_EN", "DLB")
@@ -127,7 +126,6 @@ select("XCAS", "DL", "GAG", "GAR", "P1", "P2B")
 for bit in range(6):
     DEVICES[f"XMAP{bit}"] = ("n", f"AB{bit} TA{bit} CAB VSS", TRIM_SWITCHES[bit][0], TRIM_L, 1, 1)
     DEVICES[f"XMAN{bit}"] = ("n", f"AB{bit} TAN{bit} VSS VSS", TRIM_SWITCHES[bit][1], TRIM_L, 1, 1)
-    inverter(f"XTAI{bit}", f"TA{bit}", f"TAN{bit}", "VDDA")
 
 # Dummy ends of the input-pair row, two fingers each, every terminal on the
 # tail so that LVS drops them as shorted devices
@@ -135,7 +133,8 @@ _, _, PAIR_W, PAIR_L, PAIR_NG, _ = DEVICES["XA2.XMI1"]
 for side in ("L", "R"):
     DEVICES[f"XA2.DUMMY{side}"] = ("p", "tail tail tail tail", 2 * PAIR_W / PAIR_NG, PAIR_L, 2, 1)
 
-PORTS = ("T TB OUT CIO VREF RAIL TR5 TR4 TR3 TR2 TR1 TR0 TA5 TA4 TA3 TA2 TA1 TA0 "
+PORTS = ("T TB OUT CIO VREF RAIL TR5 TR4 TR3 TR2 TR1 TR0 TRN5 TRN4 TRN3 TRN2 TRN1 TRN0 "
+         "TA5 TA4 TA3 TA2 TA1 TA0 TAN5 TAN4 TAN3 TAN2 TAN1 TAN0 "
          "D CR_EN CH_EN LIN_EN RST P1 P1B P2 P2B P1E P1EB P2E P2EB IB VDDA VSS").split()
 
 # -----------------------------------------------------------------------------
@@ -159,7 +158,7 @@ SWITCH_ROW = (["XMRST", "XMBSD", "XMBS", "XMBVD", "XMBV", "XMTSD", "XMTS", "XMTV
                "XMCR", "XMCG", "XMRR", "XMRG", "XMHR", "XMHG", "XMAR", "XMAG"]
               + [f"XMT{kind}{bit}" for bit in range(6) for kind in "PG"]
               + [f"XMA{kind}{bit}" for bit in range(6) for kind in "PN"])
-LOGIC_GROUPS = ("XD", "XL", "XCR", "XCH", "XCA", "XTI", "XTA")
+LOGIC_GROUPS = ("XD", "XL", "XCR", "XCH", "XCA")
 LOGIC_N_ROW = [name for group in LOGIC_GROUPS for name in gate_devices(group, "n")]
 LOGIC_P_ROW = [name for group in LOGIC_GROUPS[1:] + LOGIC_GROUPS[:1] for name in gate_devices(group, "p")]
 OTA_N_ROW = ["XA2.XMNK", "XA2.XMNR", "XA2.XMNP", "XA2.XMNC1", "XA2.XMS1", "XA2.XMS2", "XA2.XMNC2"]
