@@ -118,3 +118,28 @@ decks were scratch files and were not kept. Over a whole 2 MHz conversion
 the rest removes about 15 % of the time points and about 2 % at 1 MHz, about
 27 core-minutes of CI over the 24 conversions of conv64, which pays for the
 LIN conversion of count64_lin and its block benches (about 16).
+
+## 7 Cost of the LIN circuits
+
+The LIN mode adds TB's switches, Calpha with its trim, the gating of the
+decision and one more enable path to every converter run. In a first cut the
+merged extraction of the integrator held 154 MOS (88 before) and 2,573
+capacitors (1,068 before), because Magic couples nearly every pair of the
+channel tracks, and a 20 us window of a conversion at tt (power-up, START
+and six cycles at x = 0.75) cost 4.4 ms a Newton iteration against 2.6 ms
+for the circuit of commit bff23f6, run side by side. Each MOS is evaluated in
+every iteration whether it switches or not, so the cost follows the device
+count. Four changes brought it back:
+
+| Change | Devices | Effect |
+|---|---|---|
+| KLU in place of Sparse in the converter benches (setup.sp) | none | 4.4 to 3.4 ms an iteration on the first cut, 2.6 to 2.3 ms on bff23f6 |
+| trim bits through a six-transistor static shifter that gives the bit and its complement (levelshift_static) | 120 in the twelve shifters become 72, and the integrator's twelve trim inverters (24) go | about 3.4 to 3.1 ms with the next change |
+| couplings below 0.5 fF between nets other than S, T, TB, OUT, CIO and A2's inner nodes moved to ground on both sides (merge_fingers.py) | 2,573 capacitors become 613 | |
+| RST_N, START, MODE64 and LIN read by the logic's bridge directly, without input cells | 16 | |
+
+The last pair of runs of that window, side by side on the same loaded
+machine, took 2.87 ms an iteration for the final circuit (130 MOS in the
+integrator) against 2.85 ms for bff23f6, with 49,551 against 55,061
+iterations, the difference being the clock's rest during power-up. The
+probe decks were scratch files and were not kept.
