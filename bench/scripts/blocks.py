@@ -192,6 +192,7 @@ def follower_deck(title, header, netlist, points, gain):
         ".csparam ckit = {ckit}",
         ".csparam cunit = {cunit}",
         ".csparam ccunit = {ccunit}",
+        ".csparam caunit = {caunit}",
         ".csparam ctrim = {ctrim}",
         ".csparam chold = {chold}",
         ".csparam code = {code}",
@@ -219,6 +220,7 @@ def follower_deck(title, header, netlist, points, gain):
         "echo \"ckit_1 = $&ckit\"",
         "echo \"cunit_1 = $&cunit\"",
         "echo \"ccunit_1 = $&ccunit\"",
+        "echo \"caunit_1 = $&caunit\"",
         "echo \"ctrim_1 = $&ctrim\"",
         "echo \"chold_1 = $&chold\"",
         "echo \"code_1 = $&code\"",
@@ -554,11 +556,11 @@ def measure(folder, environment, drift, drift_points=DRIFT_POINTS, seeds=SEEDS):
 
     # array values at the corner
     log = work / "follower.log"
-    ckit, cunit, ccunit, ctrim, chold = (logged_values(log, name)[0]
-                                         for name in ("ckit", "cunit", "ccunit", "ctrim", "chold"))
+    ckit, cunit, ccunit, caunit, ctrim, chold = (logged_values(log, name)[0]
+                                                 for name in ("ckit", "cunit", "ccunit", "caunit", "ctrim", "chold"))
     code = int(round(logged_values(log, "code")[0]))
     codea = int(round(logged_values(log, "codea")[0]))
-    calpha, ctrima = 2 * cunit, ctrim
+    calpha, ctrima = 2 * caunit, ctrim
     ci, cr, cc, ch = 24 * cunit, 6 * cunit, 4 * ccunit, 3 * cunit
     ccomp = cc + code * ctrim
 
