@@ -113,7 +113,7 @@ The host stores the values below for each part.
 ## 6 Errors after calibration
 
 The figures below were printed by the model bench (`signoff sim
-signoff/cdc.toml model --corner C`, commit 8cd9fcd, extracted integrator),
+signoff/cdc.toml model --corner C`, commit f8da169, extracted integrator),
 which calibrates the model of each corner with the procedures above at the
 corner's own supply and temperature and then converts 125 points from
 x = 0 to 0.75 in each mode. The error is the largest abs(x_est − x) in
@@ -124,16 +124,16 @@ given for comparison.
 |---|---|---|---|---|
 | TRIM, linear m0 | 35, 6 | 18, 7 | 19, 4 | 55, 7 |
 | x_cal, m_cal | 0.75, 927 | 0.75, 845 | 0.75, 842 | 0.7475, 1016 |
-| linear mode, fixed gain (%FS) | 0.200 | 3.255 | 3.100 | 3.605 |
-| linear mode, two points (%FS) | 0.207 | 0.169 | 0.321 | 0.153 |
+| linear mode, fixed gain (%FS) | 0.200 | 3.255 | 3.100 | 3.487 |
+| linear mode, two points (%FS) | 0.207 | 0.259 | 0.186 | 0.153 |
 | TRIMA | 25 | 16 | 16 | 35 |
-| LIN m0′, m0, m_fs | 24, 23, 928 | 37, 30, 930 | 18, 15, 925 | 21, 24, 926 |
-| LIN, m0 read again (%FS) | 0.090 | 0.104 | 0.096 | 0.263 |
-| LIN, first m0 kept (%FS) | 0.166 | 0.784 | 0.388 | 0.331 |
+| LIN m0′, m0, m_fs | 24, 23, 929 | 38, 30, 930 | 19, 15, 926 | 21, 24, 926 |
+| LIN, m0 read again (%FS) | 0.103 | 0.111 | 0.074 | 0.201 |
+| LIN, first m0 kept (%FS) | 0.142 | 0.897 | 0.460 | 0.331 |
 
 Reading m0 again lowers the LIN error at every corner, most at ss_hot,
 where TRIMA moved 11 codes from the design's 27 and the first zero count
-was 7 counts high. At ff_cold the linear mode's range ends at x = 0.7475.
+was 8 counts high. At ff_cold the linear mode's range ends at x = 0.7475.
 
 ## 7 Software
 

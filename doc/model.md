@@ -140,7 +140,7 @@ its own zero charge. With the nominal code, A2's offset mismatch of up to
 ## 3 Results
 
 The figures below were printed by `signoff sim signoff/cdc.toml model
---corner C` at commit 8cd9fcd, on the extracted integrator with TB and Cα.
+--corner C` at commit f8da169, on the extracted integrator with TB and Cα.
 At ss and ff the fixed gain of 1.2 meets a Cr of 1.1 and 0.9 times its
 value, which sets pressure_error_pct there, and the two-point form takes
 that out. At ff_cold the linear mode is calibrated at x = 0.7475, the
@@ -149,34 +149,32 @@ highest sweep point below the onset of over range.
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | trim_code | 35 | 19 | 19 | 55 |
-| zero_count | 6 | 3 | 3 | 6 |
-| zero_least_count | 2 | 2 | 3 | 2 |
-| zero_drift_counts | 2.301 | 2.051 | 2.052 | 2.621 |
-| inl_counts | 0.526 | 0.524 | 0.514 | 0.497 |
-| ovr_x | 0.7682 | 0.7852 | 0.7849 | 0.7490 |
-| pressure_error_pct | 0.200 | 3.255 | 3.100 | 3.605 |
-| a_ch | 0.16658 | 0.16656 | 0.16660 | 0.16660 |
-| q_d (fC) | 2.56 | 2.53 | 2.07 | 2.49 |
+| zero_count | 6 | 3 | 3 | 7 |
+| zero_least_count | 3 | 2 | 3 | 3 |
+| zero_drift_counts | 1.564 | 1.405 | 1.400 | 1.780 |
+| inl_counts | 0.543 | 0.520 | 0.503 | 0.508 |
+| ovr_x | 0.7683 | 0.7852 | 0.7850 | 0.7490 |
+| pressure_error_pct | 0.200 | 3.255 | 3.100 | 3.487 |
+| a_ch | 0.16658 | 0.16658 | 0.16661 | 0.16659 |
+| q_d (fC) | 4.57 | 4.39 | 3.90 | 4.54 |
 | cal_trim_code, cal_zero_count | 35, 6 | 18, 7 | 19, 4 | 55, 7 |
 | pressure_cal_x | 0.75 | 0.75 | 0.75 | 0.7475 |
 | pressure_cal_count | 927 | 845 | 842 | 1016 |
-| pressure_cal_pct | 0.207 | 0.169 | 0.321 | 0.153 |
+| pressure_cal_pct | 0.207 | 0.259 | 0.186 | 0.153 |
 | lin_trima_code | 25 | 16 | 16 | 35 |
-| lin_zero_first, lin_zero_count | 24, 23 | 37, 30 | 18, 15 | 21, 24 |
-| lin_full_count | 928 | 930 | 925 | 926 |
-| lin_pressure_pct | 0.090 | 0.104 | 0.096 | 0.263 |
-| lin_pressure_zero_first_pct | 0.166 | 0.784 | 0.388 | 0.331 |
+| lin_zero_first, lin_zero_count | 24, 23 | 38, 30 | 19, 15 | 21, 24 |
+| lin_full_count | 929 | 930 | 926 | 926 |
+| lin_pressure_pct | 0.103 | 0.111 | 0.074 | 0.201 |
+| lin_pressure_zero_first_pct | 0.142 | 0.897 | 0.460 | 0.331 |
 
-zero_drift_counts is above the row's limit of 2 at every corner. The design
-note on the capacitance on T gives its source. With the planted slips
-applied to the tt block figures in a Python session, CH drawn with 11 units
-(A1's charges at 11/12 and a_ch = 2/11) gave pressure_error_pct 2.985,
-pressure_cal_pct 0.330 and lin_pressure_pct 1.019, and CHa drawn with 3
-units (a_ch = 0.25) left no Cα code that reaches the LIN target (code 0
-already reads 961 against 929.85), so the bench lists that failure and
-prints no lin_pressure_pct.
+With the planted slips applied to the tt block figures of commit 8cd9fcd in
+a Python session, CH drawn with 11 units (A1's charges at 11/12 and
+a_ch = 2/11) gave pressure_error_pct 2.985, pressure_cal_pct 0.330 and
+lin_pressure_pct 1.019. CHa drawn with 3 units (a_ch = 0.25) left no Cα
+code that reaches the LIN target (code 0 already read 961 against 929.85),
+so the bench lists that failure and prints no lin_pressure_pct.
 
-The run at tt took 210 s of wall time and 412 s of CPU on two cores of a
+The run at tt took 186 s of wall time and 362 s of CPU on two cores of a
 shared machine, about 2.6 s of it in the model. The paragraphs below were
 written for the integrator before LIN.
 

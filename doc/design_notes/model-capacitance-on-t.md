@@ -19,13 +19,11 @@ leak were 12 % low.
 
 C_T now counts Cα and every unit of its trim array. On the same block
 figures the tt model gives zero_drift_counts 2.301 in place of 2.138 and
-pressure_error_pct 0.200 in place of 0.165. The drift row still misses at
-every corner (2.05 to 2.62 counts at commit 8cd9fcd). The worst part is
-mismatch seed 2 at each of them, whose A2 offset runs from −1.40 to
-−1.71 mV over supply and temperature at tt, and the other five devices stay
-at or below 1.75 counts. The seed draws of A2 changed when LIN added devices
-to the integrator, while the nominal device's offset did not. This miss is
-open.
+pressure_error_pct 0.200 in place of 0.165. The worst device there was
+mismatch seed 2, whose A2 offset ran from −1.40 to −1.71 mV over supply
+and temperature. Once the integrator's trim inverters gave way to static
+shifters (commit f8da169), the seed draws of A2 changed again and the drift
+row was met at every corner, 1.40 to 1.78 counts with Cα in C_T.
 
 The unselected units of the Cc trim are on T as well and are still left out
 of C_T, to keep the linear mode's figures comparable with earlier runs.
