@@ -151,3 +151,9 @@ def test_agreement_needs_every_result():
 def test_model_code_must_match_the_conversions():
     with pytest.raises(DataError):
         conv64.model_outcomes({"code": 12}, 13, "unused")
+
+
+def test_lin_agreement_has_counts_only():
+    transistors = [conv64.Outcome(58, 0, 57.96, None)]
+    assert conv64.agreement(transistors, [conv64.model.Result(57, 0, 57.4)]) == (1, None)
+    assert conv64.agreement(transistors, [conv64.model.Result(60, 0, 59.9)]) == (2, None)

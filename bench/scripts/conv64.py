@@ -216,20 +216,25 @@ class BlockBenches(threading.Thread):
             self.error = error
 
 
-def model_outcomes(blocks, code, folder):
-    """Model results (count, OVR, fractional count) at POSITIONS with the trim code that the transistors used."""
+def model_outcomes(blocks, code, folder, positions=POSITIONS, lin=False, trima=0):
+    """Model results (count, OVR, fractional count) at the positions with the trim codes that the transistors used."""
     if int(blocks["code"]) != int(code):
         raise DataError(f"the block benches applied trim code {blocks['code']}, the conversions {code}")
     charge = model.zero_charge(blocks)
-    jobs = [model.Job(float(x), CYCLES, int(code), *charge) for x in POSITIONS]
+    jobs = [model.Job(float(x), CYCLES, int(code), *charge, int(lin), int(trima)) for x in positions]
     return model.simulate(blocks, jobs, folder)
 
 
 def agreement(transistors, models):
-    """(largest count difference, largest fractional-count difference in counts of 1024)."""
+    """(largest count difference, largest fractional-count difference in counts of 1024).
+
+    A LIN run has no fractional count, and gives None for the second figure.
+    """
     if len(transistors) != len(models) or not transistors:
         raise DataError(f"{len(transistors)} conversions against {len(models)} model results")
     counts = max(abs(model_result.count - one.count) for one, model_result in zip(transistors, models))
+    if any(one.fraction is None for one in transistors):
+        return counts, None
     residues = max(abs(model_result.fraction - one.fraction) for one, model_result in zip(transistors, models))
     return counts, residues * 1024 / CYCLES
 
@@ -271,26 +276,31 @@ def main():
 
     report([(one.count, one.over) if one else None for one in outcomes],
            [one.expected if one else float("nan") for one in outcomes])
-    for index, one in enumerate(outcomes, 1):
-        say(f"frac_{index}", one.fraction if one else None)
+    if not lin:
+        for index, one in enumerate(outcomes, 1):
+            say(f"frac_{index}", one.fraction if one else None)
 
     if benches:
         try:
             if benches.error:
                 raise DataError(f"block benches: {benches.error}")
-            code = logged_value(runs[0].folder / "run.log", "trim_code")
-            models = model_outcomes(benches.result, code, folder / "model")
+            log = runs[0].folder / "run.log"
+            models = model_outcomes(benches.result, logged_value(log, "trim_code"), folder / "model",
+                                    wanted, lin, logged_value(log, "trima_code"))
             for index, result in enumerate(models, 1):
                 say(f"model_count_{index}", result.count)
-                say(f"model_frac_{index}", result.fraction)
+                if not lin:
+                    say(f"model_frac_{index}", result.fraction)
             if None in outcomes:
                 raise DataError("a conversion gave no result to compare")
             counts, residues = agreement(outcomes, models)
             say("model_diff_counts", counts)
-            say("model_residue_diff", residues)
+            if not lin:
+                say("model_residue_diff", residues)
         except DataError as error:
             say("model_diff_counts", None)
-            say("model_residue_diff", None)
+            if not lin:
+                say("model_residue_diff", None)
             faults.append(str(error))
     if faults:
         raise DataError("; ".join(faults))
