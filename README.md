@@ -7,6 +7,9 @@ sensor charge C(x) Vr onto a hold capacitor every clock cycle, and an
 integrator takes that charge less the offset charge Cc Vr, so only
 dC = C(x) - Cc accumulates. Each comparator decision of 1 removes Cr Vr, and
 after N cycles the count is m = round(N dC / Cr). Vr is 1.0 V and Cr is 2.4 pF.
+In LIN mode a decision of 1 applies a reference that follows the sensor in
+place of Cr, so the count is the pressure itself, m = 1.2 N x, after a
+two-point calibration.
 The converter runs from VDDA = 2.7 to 3.6 V and -40 to 125 C with a 1 MHz
 clock, and N is 64 or 1024. The 64-cycle count also holds with a 2 MHz clock
 at every corner, because the charge amplifier A1 is a class-AB stage.
@@ -17,30 +20,32 @@ The figure below shows the signal path. Every block is one SPICE subcircuit
 in `circuit/`, and the control logic is `logic/cdc_ctrl.sv`.
 
 ```
-             VREF                          CR_EN, CH_EN, INT_RST (retimed)
+             VREF                   CR_EN, CH_EN, LIN_EN, INT_RST (retimed)
               |                                      |
- EXC <--[EXC switches]   CH        T    +------------v-------------+
-              |        +-||--+----o----| integrator: A2, Ci, Cc+trim,|--AOUT--+
- sensor C(x)  |        |     |    |     | Cr, Ch, T and plate switches|       |
-              |    +---+ Cf  |    +-----+----------------------------+       |
- SNS ---------+----| A1 |----+ OUT1                   ^ D                    |
-                   +----+  (sample_hold)              |                      |
-                                              +-------+-------+   INP  <----+
- CLK -->[levelshift_up]-->[clockgen]--> phases | comparator   |   INN = VREF
- TRIM[5:0] -->[levelshift_up] --> TR[5:0]      +-------+-------+
-                                                       | D
- bias (beta multiplier), gaterail (VREF + Vgs)          v
-                                              [levelshift_down] --> DEC
- cdc_ctrl (SystemVerilog, VDDD): RST_N, START, MODE64, DEC --> COUNT, DONE, OVR,
-                                 INT_RST, CR_EN, CH_EN
+ EXC <--[EXC switches]  CHa       T     +------------v-----------------+
+              |        +-||--+----o-----| integrator: A2, Ci, Cc+trim, |--AOUT--+
+ sensor C(x)  |        |     |          | Cr, Ch, Calpha+trim, T and   |        |
+              |        +-||--+----o-----| TB switches, plate switches  |        |
+              |        CHb   |    TB    +------------------------------+        |
+              |    +---+ Cf  |                           ^ D                    |
+ SNS ---------+----| A1 |----+ OUT1                      |                      |
+                   +----+  (sample_hold)         +-------+-------+   INP  <-----+
+ CLK -->[levelshift_up]-->[clockgen]--> phases   | comparator    |   INN = VREF
+ TRIM[5:0], TRIMA[5:0] -->[levelshift_static]    +-------+-------+
+                                                         | D
+ bias (beta multiplier), gaterail (VREF + Vgs)           v
+                                                 [levelshift_down] --> DEC
+ cdc_ctrl (SystemVerilog, VDDD): RST_N, START, MODE64, LIN, DEC --> COUNT, DONE,
+                                 OVR, INT_RST, CR_EN, CH_EN, LIN_EN
 ```
 
 The integrator is drawn as one leaf cell by `layout/integrator.py` (`make
 layout` writes `build/gds/integrator.gds`). It holds A2 with an
-interdigitated input pair, the T, reset and bottom-plate switches with their
-gate drivers, and an 8 by 8 array of 400 fF units in which Cr, Cc and Ci
-share one centroid inside a ring of dummy units, with Ch and the 63 trim
-units beside it. A2's output (OUT) and the Ci bottom plates with the reset
+interdigitated input pair, the T, TB, reset and bottom-plate switches with
+their gate drivers and the LIN gating, and an 8 by 8 array of 400 fF units
+in which Cr, Cc, Cα and Ci share one centroid inside a ring of dummy units,
+with Ch and the 126 trim units of Cc and Cα beside it. The cell measures
+332.6 by 389.0 µm. A2's output (OUT) and the Ci bottom plates with the reset
 switch (CIO) are separate pins, joined in cdc_top, and the sample/hold cell
 likewise brings out A1's output and its feedback plates (CFO), so that the
 loop benches can break each amplifier's loop. `signoff/integrator.toml`
@@ -151,7 +156,9 @@ The IP has the following ports. Digital pins are at VDDD levels.
 | CLK | input | 1 MHz clock (2 MHz met by the 64-cycle count), high is phi1 (integrate), low is phi2 (sample, compare) |
 | START | input | starts a conversion on a falling edge of CLK, obeyed only when idle |
 | MODE64 | input | 1 selects 64 cycles, 0 selects 1024, captured with START |
+| LIN | input | 1 selects the linear pressure code (LIN mode), captured with START |
 | TRIM[5:0] | input | Cc trim, 10 fF a step |
+| TRIMA[5:0] | input | Cα trim of the LIN reference, 10 fF a step on top of 0.8 pF |
 | COUNT[9:0] | output | result, held until the next conversion ends |
 | DONE | output | high from the end of a conversion to the next accepted START |
 | OVR | output | every counted decision was 1; COUNT then reads N, or 1023 for N = 1024 |
@@ -266,7 +273,7 @@ one another from their own folder.
 |---|---|
 | `circuit/`, `logic/` | SPICE subcircuits of the IP and its control logic |
 | `layout/`, `flow/` | Drawn integrator core and the OpenROAD flow of the control logic |
-| `software/` | Product software, the linearization x = r/(1 − α + r) from the count and the stored zero count (`linearize.py`) |
+| `software/` | Product software: the trim searches and calibration procedures of both modes (`calibrate.py`) and the formulas that turn a count into x (`linearize.py`) |
 | `bench/` | Testbench decks, with their shared parts in `bench/common/` |
 | `bench/scripts/` | Command scripts and post-processors of the benches, and the runner of the real-number model |
 | `model/` | Real-number model of the analog path in SystemVerilog |

@@ -6,11 +6,17 @@
   only ΔC = C(x) − Cc is converted
 - 64-cycle (6-bit) and 1024-cycle (10-bit) conversions, selected by a pin
 - Ratiometric count m = round(N·ΔC/Cr), Cr = 2.4 pF, Vr = VREF = 1.0 V
+- LIN mode, selected by a pin: the count is the pressure itself,
+  m = 1.2·N·x, made by a reference that follows the sensor, with a
+  pressure error of at most @LINWORST@ % of full scale at every corner after a
+  two-point calibration (model, @RUN@)
 - Linearized pressure error 0.17 % of full scale at typical (limit 1.5 %;
   model, R1)
 - Count INL at most 0.75 of 1024 and zero-count drift at most 1.57 of 1024
   over 2.7 to 3.6 V and −40 to 125 C (model, R1)
-- 6-bit offset trim, 10 fF a step, and a stored zero count
+- 6-bit offset trim and 6-bit LIN reference trim, 10 fF a step
+- Two-point calibration of the linear mode, at most @CALWORST@ % of full scale at
+  every corner (model, @RUN@)
 - Over-range flag in both modes
 - VDDA 2.7 to 3.6 V at 325 µA typical (extracted integrator, R1), VDDD
   1.08 to 1.32 V
@@ -35,6 +41,12 @@ and the number of ones over N cycles is m = round(N·ΔC/Cr). Ch subtracts
 half a Cr step in the first cycle, so the count rounds instead of
 truncating.
 
+In LIN mode (pin LIN high) a decision of 1 no longer applies Cr. It keeps
+the charge of CHb, 10 of CH's 12 units, off the integrator and adds the
+charge of a reference capacitor Cα instead, so the reference of each
+decision follows the sensor and the count becomes m = g·N·x with
+g = CH/CHb = 1.2 (section 10).
+
 VREF is both the excitation level and the analog ground. Every capacitor
 bottom plate switches between VSS and VREF, so the count is a ratio of
 capacitors with a single reference voltage. The switches whose charge is
@@ -47,22 +59,23 @@ The signal path is shown below. Every block is one SPICE subcircuit in
 `circuit/`, and the control logic is `logic/cdc_ctrl.sv`.
 
 ```
-             VREF                          CR_EN, CH_EN, INT_RST (retimed)
+             VREF                   CR_EN, CH_EN, LIN_EN, INT_RST (retimed)
               |                                      |
- EXC <--[EXC switches]   CH        T    +------------v-------------+
-              |        +-||--+----o----| integrator: A2, Ci, Cc+trim,|--AOUT--+
- sensor C(x)  |        |     |    |     | Cr, Ch, T and plate switches|       |
-              |    +---+ Cf  |    +-----+----------------------------+       |
- SNS ---------+----| A1 |----+ OUT1                   ^ D                    |
-                   +----+  (sample_hold)              |                      |
-                                              +-------+-------+   INP  <----+
- CLK -->[levelshift_up]-->[clockgen]--> phases | comparator   |   INN = VREF
- TRIM[5:0] -->[levelshift_up] --> TR[5:0]      +-------+-------+
-                                                       | D
- bias (beta multiplier), gaterail (VREF + Vgs)          v
-                                              [levelshift_down] --> DEC
- cdc_ctrl (SystemVerilog, VDDD): RST_N, START, MODE64, DEC --> COUNT, DONE, OVR,
-                                 INT_RST, CR_EN, CH_EN
+ EXC <--[EXC switches]  CHa       T     +------------v-----------------+
+              |        +-||--+----o-----| integrator: A2, Ci, Cc+trim, |--AOUT--+
+ sensor C(x)  |        |     |          | Cr, Ch, Calpha+trim, T and   |        |
+              |        +-||--+----o-----| TB switches, plate switches  |        |
+              |        CHb   |    TB    +------------------------------+        |
+              |    +---+ Cf  |                           ^ D                    |
+ SNS ---------+----| A1 |----+ OUT1                      |                      |
+                   +----+  (sample_hold)         +-------+-------+   INP  <-----+
+ CLK -->[levelshift_up]-->[clockgen]--> phases   | comparator    |   INN = VREF
+ TRIM[5:0], TRIMA[5:0] -->[levelshift_static]    +-------+-------+
+                                                         | D
+ bias (beta multiplier), gaterail (VREF + Vgs)           v
+                                                 [levelshift_down] --> DEC
+ cdc_ctrl (SystemVerilog, VDDD): RST_N, START, MODE64, LIN, DEC --> COUNT, DONE,
+                                 OVR, INT_RST, CR_EN, CH_EN, LIN_EN
 ```
 
 The blocks are listed in the table below.
@@ -72,12 +85,13 @@ The blocks are listed in the table below.
 | bias | beta multiplier with an rppd resistor and its own start-up, mirrors for every block |
 | gaterail | gate high level of the integrated-charge switches, VREF plus a replica Vgs |
 | ota_sh (A1) | folded-cascode OTA with PMOS input, 150 µA budget |
-| sample_hold | A1, Cf and CH (4.8 pF each), reset switch, sensor excitation switches |
+| sample_hold | A1, Cf and CH (4.8 pF each, CH split into CHa of 2 units on T and CHb of 10 units on TB), reset switch, sensor excitation switches |
 | ota_int (A2) | folded-cascode OTA with PMOS input, 100 µA budget |
-| integrator | A2, Ci (9.6 pF), Cc with trim, Cr, Ch, T switches, bottom-plate switches, reset; drawn |
+| integrator | A2, Ci (9.6 pF), Cc with trim, Cr, Ch, Cα with trim, T and TB switches, bottom-plate switches, reset; drawn |
 | comparator | PMOS-input preamplifier, regenerative latch and SR output |
 | clockgen | non-overlapping φ1 and φ2 with early copies for the top-plate switches |
 | levelshift_up, levelshift_down | VDDD to VDDA and back |
+| levelshift_static | VDDD to VDDA for the trim pins, giving each bit and its complement |
 | retime | VDDA-domain latches that pass each logic enable in φ2 and hold it through φ1 |
 | cdc_ctrl | sequencer and 10-bit counter, asynchronous reset, on sg13g2_stdcell |
 
@@ -97,7 +111,9 @@ The IP has the pins below. Digital pins are at VDDD levels.
 | RST_N | input | asynchronous reset, active low, released on CLK |
 | START | input | starts a conversion on a falling edge of CLK, obeyed only when idle |
 | MODE64 | input | 1 selects 64 cycles, 0 selects 1024, captured with START |
+| LIN | input | 1 selects the linear pressure code (LIN mode), captured with START |
 | TRIM[5:0] | input | Cc trim, 10 fF a step |
+| TRIMA[5:0] | input | Cα trim, 10 fF a step on top of 0.8 pF; used in LIN mode |
 | COUNT[9:0] | output | result, held until the next conversion ends |
 | DONE | output | high from the end of a conversion to the next accepted START |
 | OVR | output | every counted decision was 1; COUNT then reads N, or 1023 for N = 1024 |
@@ -116,7 +132,7 @@ case with fast MOS.
 | ff_cold | fast | 3.6 V | 1.32 V | −40 C | bcs |
 
 Four crossings (slow and cold at 3.6 V, fast and hot at 2.7 V, and passives
-against MOS) were run block by block outside CI (section 14).
+against MOS) were run block by block outside CI (section 15).
 
 ## 6 Electrical characteristics
 
@@ -125,7 +141,7 @@ deck simulated the drawn integrator as extracted by Magic (each device's
 fingers merged), with every other block as its schematic netlist.
 *Schematic* means schematic netlists throughout. *Model* means the
 real-number model whose parameters came from block benches on the extracted
-integrator at the same corner. The runs are listed in section 15.
+integrator at the same corner. The runs are listed in section 16.
 
 | Parameter | Conditions | Typ | Worst | Limit | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
@@ -171,12 +187,12 @@ events of a conversion of N cycles are listed in the table below.
 
 | Edge | Event |
 |---|---|
-| 0 | START sampled high; MODE64 captured; INT_RST falls; CH_EN rises; DONE falls |
+| 0 | START sampled high; MODE64 and LIN captured; INT_RST falls; CH_EN rises; DONE falls |
 | φ1 after edge 0 | integration 1: sensor charge, −Cc·Vr and −Ch·Vr; Cr off |
-| 1 | comparator strobes the state after integration 1 (d[1]); CH_EN falls; CR_EN rises |
-| φ1 after edge k | integration k + 1, with −Cr·Vr when d[k] = 1 |
+| 1 | comparator strobes the state after integration 1 (d[1]); CH_EN falls; CR_EN rises (LIN_EN in LIN mode) |
+| φ1 after edge k | integration k + 1, with −Cr·Vr when d[k] = 1 (in LIN mode, CHb's charge kept off S and +Cα·Vr) |
 | k + 1, k = 1 to N | d[k] counted |
-| N + 1 | DONE rises; COUNT and OVR take their new values; INT_RST rises; CR_EN falls |
+| N + 1 | DONE rises; COUNT and OVR take their new values; INT_RST rises; CR_EN or LIN_EN falls |
 
 A conversion therefore takes N + 1 clock periods from the START edge to
 DONE: 65 µs in the 64-cycle mode and 1025 µs in the 1024-cycle mode at
@@ -188,10 +204,10 @@ figure below shows both modes.
 edge            0     1     2             N-1    N    N+1   N+2
 CLK         ‾‾‾‾\__/‾‾\__/‾‾\__/‾‾  ...  \__/‾‾\__/‾‾\__/‾‾\__/‾‾
 START       __/‾‾‾‾‾\____________________________________________
-MODE64      ==X= captured at edge 0, free afterwards ============
+MODE64, LIN ==X= captured at edge 0, free afterwards ============
 INT_RST     ‾‾‾‾\______________________  ...  _________/‾‾‾‾‾‾‾‾‾
 CH_EN       ____/‾‾‾‾\_________________  ...  ___________________
-CR_EN       _________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾  ...  ‾‾‾‾‾‾‾‾‾\_________
+CR_EN       _________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾  ...  ‾‾‾‾‾‾‾‾‾\_________   (LIN_EN in LIN mode)
 DONE        ‾‾‾‾\______________________  ...  _________/‾‾‾‾‾‾‾‾‾
 COUNT, OVR  ==== previous result ======  ...  =========X= new ===
 
@@ -205,17 +221,17 @@ margin on every path.
 
 | Signal | Budget |
 |---|---|
-| START, MODE64 | change after CLK rises and are valid within 150 ns |
+| START, MODE64, LIN | change after CLK rises and are valid within 150 ns |
 | COUNT, DONE, OVR | change as CLK falls and are valid 150 ns before the next rising edge |
 | DEC (internal) | valid 80 ns after CLK falls (comparator decision and down shifter) |
-| INT_RST, CR_EN, CH_EN (internal) | valid 20 ns before CLK rises, at the retiming latches |
+| INT_RST, CR_EN, CH_EN, LIN_EN (internal) | valid 20 ns before CLK rises, at the retiming latches |
 | RST_N | asserts at any time; reaches every register and output within 20 ns |
 
 START may stay high through a conversion. It is ignored until DONE rises,
 and if it is still high at the next falling edge a new conversion starts
-there, so DONE is high for one clock period. MODE64 may change at any time
-after the START edge. RST_N clears every output at once when it falls (DONE,
-OVR and COUNT to 0, INT_RST to 1, CR_EN and CH_EN to 0) and is released
+there, so DONE is high for one clock period. MODE64 and LIN may change at
+any time after the START edge. RST_N clears every output at once when it falls (DONE,
+OVR and COUNT to 0, INT_RST to 1, CR_EN, CH_EN and LIN_EN to 0) and is released
 through a two-stage synchronizer on falling edges of CLK. Each of these
 sequences is a case of the logic bench (`doc/logic_bench.md`).
 
@@ -223,7 +239,7 @@ sequences is a case of the logic bench (`doc/logic_bench.md`).
 
 Each curve below was drawn by `doc/tools/plots.py` from
 `doc/data/datasheet.json`, which `doc/tools/datasheet_data.py` wrote from the
-recorded runs named on each plot (section 15).
+recorded runs named on each plot (section 16).
 
 The 64-cycle count of the transistors follows the model and 64·ΔC/Cr at
 every corner.
@@ -249,38 +265,138 @@ The supply current rises by 13.5 µA (4.3 %) from 2.7 to 3.6 V.
 
 ![Supply current](plots/supply_current.png)
 
-## 9 Trim and zero count
+## 9 Trim, zero count and linearization
 
 Each part is trimmed once at 27 C and 3.3 V with the sensor at zero
 pressure (x = 0). The trim code is set from the pins so that the 1024-cycle
-zero count lies between 3 and 7, nearest 5, and that count is stored as m0.
-At cap typical the code is about 36, at cap wcs about 19 and at cap bcs
-about 56 (model, R1). The trim code must be chosen from the part's own zero
-count, because A2's offset mismatch of up to 1.5 mV moves the zero count by
-about 6 counts: with one nominal code on every mismatch sample, some samples
-read 0 (`doc/design_notes/model-trim-each-part.md`).
+zero count of the linear mode lies between 3 and 7, nearest 5, and that
+count is stored as m0. The code is about @TRIMTT@ at cap typical, @TRIMWCS@ at cap wcs and
+@TRIMBCS@ at cap bcs (model, @RUN@). The trim code must be chosen from the part's own
+zero count, because A2's offset mismatch of up to 1.5 mV moves the zero
+count by about 6 counts: with one nominal code on every mismatch sample,
+some samples read 0 (`doc/design_notes/model-trim-each-part.md`).
 
-The pressure is then found from a 1024-cycle count m as
+With the fixed gain of the design, the pressure is found from a 1024-cycle
+count m as
 
     r = 1.2·(m − m0)/1024,    x = r/(1 − α + r),   α = 0.64
 
+The gain 1.2 holds only where Cr has its typical value, so at ss and ff the
+error reaches 3.1 to 3.5 % of full scale (table below). A second
+calibration point removes it. With the count m_cal at a known position
+x_cal, full scale where it is not over range,
+
+    r = r_cal·(m − m0)/(m_cal − m0),    r_cal = x_cal·(1 − α)/(1 − x_cal)
+
+and x follows as above, with r_cal = 1.08 at x_cal = 0.75. At cap bcs full
+scale is over range (section 11), and the calibration point is the highest
+position below the onset of over range. The searches, the stored values and
+their software are described in `doc/calibration.md`. The errors of both
+forms at every corner are listed below (model, @RUN@, 1024 cycles, x = 0 to
+0.75, quantization included).
+
+@LINEARTABLE@
+
 The least zero count over supply, temperature and five mismatch samples,
-each with its own trim, is 3 counts at every corner (model, R1), so drift
-never reaches the dead zone at 0.
+each with its own trim, is @LEASTZERO@ counts (model, @RUN@), so drift never
+reaches the dead zone at 0.
 
-## 10 Input range
+## 10 LIN mode
 
-The range is x = 0 to 0.75 (ΔC up to 2.16 pF). At cap bcs every unit is 0.9
-of its typical value, so Cr is 2.162 pF while the sensor span stays
-2.16 pF, and with the zero residue ΔC/Cr reaches 1.003 to 1.007 at x = 0.75.
-The 1024-cycle count is then over range above x = 0.7496 (ff_cold, model,
-R1), and COUNT reads 1023 with OVR set between there and full scale. No
-trim code avoids this, since the window between the dead zone and over
-range (1.5 fF) is narrower than a trim step. The INL figure is taken over
-the codes below the onset of over range. At typical and slow the onset lies
-at x = 0.7688 and 0.7850.
+### 10.1 Transfer
 
-## 11 Over range and sensor faults
+With LIN high at START, every decision of 1 of the conversion applies the
+LIN reference in place of Cr. The hold capacitor CH is split into CHa
+(2 units) on T and CHb (10 units) on TB. TB joins S in φ1 like T, except in
+the φ1 of a decision of 1, where it stays on VREF, so only CHa/CH = 1/6 of
+the sensor charge reaches the integrator, and the reference capacitor Cα
+(two units and TRIMA) moves its bottom plate from VREF to VSS, adding
+Cα·Vr. The charge of a cycle is then
+
+    d = 0:  q = (C(x) − Cc)·Vr
+    d = 1:  q = (C(x) − Cc)·Vr − (C(x)/g − Cα)·Vr,      g = CH/CHb = 1.2
+
+and over N cycles the balance gives
+
+    m = g·N·(C − Cc)/(C − g·Cα)
+
+which is g·N·x when Cc = C0 and g·Cα = α·C0 (Cα = 1.067 pF). Full scale
+(x = 0.75) reads 0.9·N, 922 of 1024 or 57.6 of 64. The reference removed by
+a decision runs from 0.60 pC at x = 0 to 2.40 pC at x = 0.75, so the
+integrator's steps stay within those of the linear mode. Because g is a
+ratio of units in one array, full scale reads 0.9·N at every cap corner once
+the two trims are set. The counter, OVR and the timing are those of the
+linear mode.
+
+In the first cycle Ch subtracts 1.2 pC, which is two LIN references at
+x = 0. The 64-cycle LIN count is therefore (g·64·(C − Cc) − g·Ch)/(C − g·Cα)
++ 1/2, floored at 0, and reads 0 at x = 0 for a zero count of 5. The
+1024-cycle count absorbs this shift in its calibration, so the zero point
+is read with 1024 cycles.
+
+### 10.2 Calibration
+
+The LIN calibration follows the trim of section 9 and uses 1024-cycle
+conversions at zero pressure and at full scale, as listed below.
+
+| Step | Sensor | Pins | Action |
+|---|---|---|---|
+| 1 | x = 0 | LIN = 0 | set TRIM for a zero count of 3 to 7 (section 9) |
+| 2 | x = 0 | LIN = 1, TRIMA = 27 | read the first LIN zero count m0′ |
+| 3 | x = 0.75 | LIN = 1 | search TRIMA for the count nearest 0.9·N + m0′/4, and store that count as m_fs |
+| 4 | x = 0 | LIN = 1, TRIMA from step 3 | read the LIN zero count again and store it as m0 |
+
+The host then computes
+
+    x = 0.75·(m − m0)/(m_fs − m0)
+
+The target holds a quarter of the zero count because every fixed charge a
+cycle (the zero residue C0 − Cc and the first cycle's Ch step) converts to
+counts through the reference of a decision, which grows as 1/(1 − x), so
+its counts fall to a quarter of m0 at full scale. Aiming at 0.9·N + m0
+instead would move Cα by about 40 fF and bend the transfer by 1.4 % of full
+scale at a zero count of 5. The zero count depends on Cα, so step 4 reads it
+again with the chosen code. A count rises by about 3.8 a TRIMA code at full
+scale, and the search takes at most 10 conversions. `doc/calibration.md`
+gives the searches, the checks that reject a part, and the software.
+
+### 10.3 Pressure error
+
+The model of each corner was calibrated with the steps above at the
+corner's own supply and temperature, and then converted x = 0 to 0.75
+(model, @RUN@, 1024 cycles, quantization included). The results are
+listed below.
+
+@LINTABLE@
+
+### 10.4 Counts on transistors
+
+The 64-cycle LIN counts of the whole circuit at tt, with the trims that the
+benches compute from the kit's capacitor values (TRIM @TRIMTTB@, TRIMA @TRIMATTB@), are
+listed below against the balance of section 10.1.
+
+@LINCOUNTS@
+
+## 11 Input range
+
+The input range of each mode is listed below.
+
+| Mode | Range | Limit |
+|---|---|---|
+| linear, tt and ss | x = 0 to 0.75 | over range above x = @OVRTT@ (tt) and @OVRSS@ (ss) |
+| linear, cap bcs (ff_cold) | x = 0 to @OVRFF@ | over range above that point |
+| LIN, every corner | x = 0 to 0.75 | full scale reads 0.9·N; the count reaches N at x = 1/g = 0.83 with ideal parts |
+
+In the linear mode at cap bcs every unit is 0.9 of its typical value, so Cr
+is 2.162 pF while the sensor span stays 2.16 pF, and with the zero residue
+ΔC/Cr exceeds 1 just below full scale. The 1024-cycle count is then over
+range above x = @OVRFF@ (ff_cold, model, @RUN@), and COUNT reads 1023 with OVR set
+between there and full scale. No trim code avoids this, since the window
+between the dead zone and over range (1.5 fF) is narrower than a trim step.
+The INL figure is taken over the codes below the onset of over range. The
+LIN mode has no such limit, because its full scale is set by the Cα trim.
+
+## 12 Over range and sensor faults
 
 OVR is set when every counted decision of a conversion was 1, in either
 mode. COUNT then reads N in the 64-cycle mode and 1023 in the 1024-cycle
@@ -301,7 +417,7 @@ and the logic bench's over-range case, and was not run on transistors. A
 trimmed part reads a zero count of 3 to 7 at zero pressure, so a 1024-cycle
 COUNT of 0 marks a fault and not a pressure.
 
-## 12 Operation at 2 MHz
+## 13 Operation at 2 MHz
 
 The 64-cycle count holds ±1 with a 2 MHz clock at every corner (R1). The
 counts at x = 0, 0.5 and 0.75 are the same as at 1 MHz at every corner,
@@ -347,14 +463,17 @@ shows only that the loop still runs. No other x was run at 2.5 MHz.
 | ss_cold | 50 | 52.58 | 2.58 | 2 to 2.5 MHz |
 | ff_cold | 64, OVR | 64.34 | 0.34 | at least 2 MHz |
 
-## 13 Layout
+## 14 Layout
 
-The integrator is drawn as one leaf cell by `layout/integrator.py`: A2 with
-an interdigitated input pair, the T, reset and bottom-plate switches with
-their gate drivers, and an 8 by 8 array of 400 fF units in which Cr, Cc and
-Ci share one centroid inside a ring of dummy units, with Ch and the 63 trim
-units beside it. It passes DRC and LVS, and its extraction is the netlist
-that every converter bench simulates.
+The integrator is drawn as one leaf cell of 332.6 by 389.0 µm by
+`layout/integrator.py`: A2 with an interdigitated input pair, the T, TB,
+reset and bottom-plate switches with their gate drivers and the LIN gating,
+and an 8 by 8 array of 400 fF units in which Cr, Cc, Cα and Ci share one
+centroid inside a ring of dummy units, with Ch and the 126 trim units of Cc
+and Cα beside it. It passes DRC and LVS, and its extraction is the netlist
+that every converter bench simulates, with each device's fingers merged and
+couplings below 0.5 fF between nets other than S, T, TB, OUT, CIO and A2's
+inner nodes moved to ground.
 
 ![Integrator layout](integrator_layout.png)
 
@@ -367,7 +486,7 @@ violations and must be met by the fill of the chip that holds the block.
 
 ![Routed control logic](flow_layout.png)
 
-## 14 Verification status
+## 15 Verification status
 
 Every row of the specification is judged by `signoff run` in CI on a clean
 clone (R1). Items that are not met are listed in `signoff/pending` with
@@ -383,7 +502,7 @@ ran in R4; CI was not run again after that change. The open items are CI's
 time, which is inside an hour on 8 cores but not inside the 30 minutes that
 the specification aims at, and the LIN mode, which is not built yet.
 
-## 15 Runs
+## 16 Runs
 
 The runs that made the figures of this datasheet are listed below.
 
