@@ -26,5 +26,8 @@ and −3.83 fC.
 layout/integrator.py keeps every Metal4 line of S 6 um clear of the lines of
 switching nets, while static nets (VREF, VSS, VDDA, T, CIO, OUT, IB) keep the
 usual 0.8 um pitch. The D trunk moved away, and the extraction now holds no
-capacitance from D to S. The other couplings of S to logic nets stay below
-0.3 fF each.
+capacitance from D to S. The largest couplings of S to logic nets that
+remain are to the gate lines of the switches on S and their dummies, which
+switch in opposite directions (in the layout with the LIN switches, 2.09 fF
+from GBSB and 0.77 fF from GBS, 1.14 fF from GTSB; extraction of commit
+939be82).
