@@ -45,7 +45,7 @@ converter benches add 2.0 fF to each Cr unit, 2.5 fF to each Cc unit and
 0.6 fF to each trim unit when they compute the expected count and the trim
 code. The extracted steps ratio at tt moved from 0.89349 to 0.89906.
 
-The layout with Cα (commit 939be82) put Cα's top-plate straps over Cr's
+The layout with Cα (commit 9e0e74b) put Cα's top-plate straps over Cr's
 plates where inner dummies tied to VSS had been. Its extraction gives 2.1 fF
 a Cr unit, 2.6 fF a Cc unit, 2.0 fF a Ci unit, 1.7 fF a Cα unit and 0.6 fF a
 trim unit, and bench/common/values.sp holds these figures.
