@@ -28,7 +28,11 @@ The table below lists the figures of blocks.json, all in SI units.
 | ci, cr, cc, ch | 24, 6, 4 and 3 array units | kit's cap_carea at the corner, rule of bench/common/values.sp |
 | ctrim | one 10 fF trim unit | as above |
 | code | trim code that the converter benches apply | as above |
-| ct | T node capacitance: CH, Cc with the trim, Cr and Ch | as above, CH from its 16.28 um units |
+| ct | T node capacitance: CH, Cc with the trim, Cr, Ch, Cα and its whole trim array | as above, CH from its 16.28 um units |
+| calpha, ctrima, codea | Cα's two units, one Cα trim unit, and the Cα trim code that the converter benches apply | as for cc and ctrim |
+| lin_x, q_lin | charge that a LIN decision of 1 adds at x = 0.2 and 0.75 | Ci (step with LIN_EN and the decision set less the step before it at the same x) |
+| a_ch | share of A1's charge that still reaches S in a LIN decision of 1 (CHa/CH as delivered) | one plus the slope of q_lin against q_a1 |
+| q_d | charge of a LIN decision of 1 besides −(1 − a_ch) q_a1 and Cα Vr (TB's injection, A2's offset on CHb) | q_lin less those two |
 | x, q_a1 | A1's delivered charge at x = 0, 0.2, 0.4, 0.6, 0.65, 0.7, 0.75 | Ci (step at x less step with no sensor), Cr and Ch off |
 | q_cr | charge that one Cr decision removes | Ci (step at x = 0.75 less the next step at x = 0.75 with the decision set) |
 | q_ch | charge that the first-cycle Ch removes | Ci (step at x = 0 less the step at x = 0 with CH_EN set) |
@@ -49,8 +53,8 @@ drift set and the five seed decks are added when drift is set.
 
 | Deck | Circuit | Content |
 |---|---|---|
-| path1 | signal path | no sensor, x = 0, 0.2 and 0.4, x = 0 with Ch, 12.6 us |
-| path2 | signal path | x = 0.6, 0.65 and 0.7, x = 0.75 then x = 0.75 with Cr, 11.6 us |
+| path1 | signal path | no sensor, x = 0, x = 0.2 then x = 0.2 with a LIN decision of 1, x = 0.4, x = 0 with Ch |
+| path2 | signal path | x = 0.6, 0.65 and 0.7, x = 0.75 then x = 0.75 with Cr, then x = 0.75 with a LIN decision of 1 |
 | follower | bias, gate rail, integrator in phi2 with its reset closed, comparator input | operating point at each point, AC at 10 Hz, array values |
 | comparator | bias, gate rail, integrator as above with its VREF pin ramped, comparator | 4 MHz strobe, ramp of ±3 mV each way in 0.5 mV steps |
 | zero_V_T | signal path at VDDA V and temperature T | no sensor |
@@ -75,6 +79,12 @@ not close, shows as a charge more than 5 % from its capacitor's, which also
 fails the run.
 
 ## 3 Results
+
+The table below predates the LIN mode (CH split, TB switches and Cα in
+the integrator) and the grounding of weak couplings in the extraction. The
+block figures of the current circuits are printed by the model bench at
+every corner in CI, and the LIN figures at the four corners are given in
+`doc/calibration.md` and the datasheet.
 
 The figures below were made with `signoff sim signoff/cdc.toml blocks
 --corner C` on the extracted integrator, with drift set. The rows A and leak
