@@ -9,15 +9,17 @@
 * -----------------------------------------------------------------------------
 
 XMPD  IB    IB    VDDA VDDA sg13_hv_pmos w=20u  l=2u  ng=2 as=6.8p   ad=3.8p   ps=41.36u pd=20.76u  $ diode on IB, gm/ID 9
-XMPR  RAIL  IB    VDDA VDDA sg13_hv_pmos w=10u  l=2u       as=3.4p   ad=3.4p   ps=20.68u pd=20.68u  $ half of IB, 2.5 uA at tt
+XMPR  RAIL  IB    VDDA VDDA sg13_hv_pmos w=20u  l=2u  ng=2 as=6.8p   ad=3.8p   ps=41.36u pd=20.76u  $ equal to IB, 5 uA at tt, so the rail holds its level under the gate drivers at 2 MHz
 
 * -----------------------------------------------------------------------------
 * Replica switch
 * -----------------------------------------------------------------------------
 
 * The replica is three minimum devices in series, not one 2.5u/0.45u switch.
-* At 2.5 uA a single switch-sized device sits at threshold, and the stack gives
-* the switches 0.3 to 0.5 V of overdrive for the same current.
+* At a few uA a single switch-sized device sits at threshold, and the stack
+* gives the switches 0.3 to 0.5 V of overdrive for the same current. The gate
+* drivers draw part of the rail current at 2 MHz, more with the LIN switches
+* and their drawn tracks, so the rail gets IB in full.
 XMR1  RAIL  RAIL  r1   VSS  sg13_hv_nmos w=0.3u l=0.45u    as=0.102p ad=0.102p ps=1.28u  pd=1.28u   $ switch length, body on VSS as in the switches
 XMR2  r1    RAIL  r2   VSS  sg13_hv_nmos w=0.3u l=0.45u    as=0.102p ad=0.102p ps=1.28u  pd=1.28u   $ as XMR1
 XMR3  r2    RAIL  VREF VSS  sg13_hv_nmos w=0.3u l=0.45u    as=0.102p ad=0.102p ps=1.28u  pd=1.28u   $ source on VREF like the switches
