@@ -27,10 +27,26 @@ gave the same rail to 0.5 mV.
 
 ## 3 Fix
 
-XMPR is doubled to 20 µm (IB in full, 5 µA at tt). The rail then averaged
-2.224 V (minimum 2.182 V) at ss_cold and 2 MHz, A1's output ended φ2 at
-790.5 mV, T settled to 2 µV in φ2 and 16 µV in φ1, and the mean net charge
-error was −10.7 fC a cycle. A 30 µm device gave −13.1 fC and was not kept.
-The supply rises by about 2.5 µA. These runs used scratch copies of the
-project with a measure of the rail added to bench/stretch.sp, read by
-bench/scripts/phase_ends.py, and were not kept.
+A stiffer rail settles T at 2 MHz but raises the zero drift, because the
+rail's level at 1 MHz, and with it the switches' injected charge, then
+varies more with temperature. XMPR and the replica's width were varied
+together, with the results below. The stretch figures are from the
+stretch testbench at ss_cold and 2 MHz (x = 0.75, rail averaged over six
+cycles), the drift from the model bench (`signoff sim signoff/cdc.toml model
+--corner C`), all on the extracted integrator of commit 939be82 with the
+LIN circuits.
+
+| XMPR, replica width | Rail average at 2 MHz (V) | Net error (fC a cycle) | zero_drift tt | zero_drift ff_cold |
+|---|---|---|---|---|
+| 10 µm, 0.3 µm (first) | 2.053 | −152.4 | 1.56 | 1.78 |
+| 20 µm, 0.3 µm | 2.224 | −10.7 | 2.29 | 2.62 |
+| 20 µm, 0.6 µm | 2.119 | −3.7 | | 2.09 |
+| 20 µm, 0.9 µm | 2.072 | −35.9 | 1.56 | 1.77 |
+| 14 µm, 0.42 µm (kept) | 2.096 | −7.4 | 1.74 | 1.99 |
+
+The kept sizes give 0.7 of IB to the rail (3.5 µA at tt) and keep the
+replica's unloaded current density. The drift stays below 2 counts with
+little margin at ff_cold, and the 2 MHz error is below the −18.5 fC of the
+circuit before the LIN mode. The supply rises by about 1 µA. These runs
+used scratch copies of the project, with a measure of the rail added to
+bench/stretch.sp and read by bench/scripts/phase_ends.py, and were not kept.
