@@ -38,14 +38,15 @@ VSEL    xsel    0       PWL(0 {vdd} {(first+1.75)*tclk} {vdd} {(first+1.75)*tclk
 * =============================================================================
 
 * The operating point of a mismatch sample can fail in every stepping mode,
-* so the bistable parts (bias core, clock generator, comparator latch) and
-* the high-impedance nodes of the gate rail, A1 and A2 start from the levels
-* of a converged sample at tt in phi1. The A2 names are those of the
-* extracted integrator.
-.nodeset v(xbias.p)={vdd-0.82} v(xbias.n1)=0.67 v(xbias.vcn)=1.77 v(xbias.n3)=0.81 v(xbias.su)=0.02
-.nodeset v(xclk.late1)={vdd} v(xclk.late2)=0 v(xclk.slow1)=0 v(xclk.slow2)={vdd}
+* even from nodesets, so the bistable parts (bias core, clock generator,
+* comparator latch) and the high-impedance nodes of the gate rail, A1 and A2
+* are held at the levels of a converged sample at tt in phi1 while the
+* operating point is found, and released at time zero. The first integration
+* comes two cycles later. The A2 names are those of the extracted integrator.
+.ic v(xbias.p)={vdd-0.82} v(xbias.n1)=0.67 v(xbias.vcn)=1.77 v(xbias.n3)=0.81 v(xbias.su)=0.02
+.ic v(xclk.late1)={vdd} v(xclk.late2)=0 v(xclk.slow1)=0 v(xclk.slow2)={vdd}
 + v(xcmp.o1)=0 v(xcmp.o2)=0 v(xcmp.q)=0 v(xcmp.qb)={vdd} v(xcmp.qm)=0
-.nodeset v(rail)=2.21 v(xrail.r1)=1.19 v(xrail.r2)=1.08
+.ic v(rail)=2.21 v(xrail.r1)=1.19 v(xrail.r2)=1.08
 + v(xsh.xa1.tail)=1.61 v(xsh.xa1.d1)=0.77 v(xsh.xa1.d2)=0.76 v(xsh.xa1.nx)=0.7 v(xsh.xa1.sink)=0.53
 + v(xsh.xa1.p2)={vdd-0.81} v(xsh.xa1.adp)={vdd-0.62} v(xsh.xa1.src)={vdd-0.4} v(xsh.xa1.rdn)=0.32
 + v(out1)=1 v(sns)=1 v(t)=1 v(tb)=1 v(aout)=1 v(xint.s)=1

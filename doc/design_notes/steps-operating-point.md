@@ -28,3 +28,17 @@ ratios from 0.89848 to 0.89956, and the 19 samples that had run in CI gave
 the same ratios to within 3·10⁻⁶. A shunt of 1 TΩ on every node (rshunt)
 was tried as well and made sample 12 stop in its transient, so it was not
 kept.
+
+## Held levels after the LIN circuits
+
+With the LIN circuits in the extracted integrator, samples 1 and 14 failed
+their operating point again in every stepping mode, also with nodesets on A1,
+A2 and the gate rail taken from a converged sample. Some of the earlier
+nodesets (the clock generator's delay latches and the comparator's outputs)
+also stood opposite to the levels that a converged sample reaches in phi1.
+The steps testbench now holds those nodes with `.ic` at the converged levels
+while the operating point is found, without uic, and releases them at time
+zero, two cycles before the first integration. `signoff sim signoff/cdc.toml
+steps --corner tt --samples 20` then ran all 20 samples, 0.89910 to 0.89987.
+Starting from uic with the same levels instead gave ratios of 0.78 to 0.93,
+because the rest of the circuit had not settled by the first integration.
