@@ -221,43 +221,38 @@ failed Newton step"), on the signal path too, so every bench keeps trtol 1.
 
 The table below gives the plan for the runs of signoff/cdc.toml, with the
 cost of each run taken from single runs at tt (design note "CI schedule" and
-the steps and model notes). The clean-clone CI run of commit 0d0a33b
-measured only the total, in which every run of the configuration started at
-once (`-j 64`) and conv64 ran at nice 10.
+the steps and model notes), and where the LIN mode's additions were paid
+for. CI itself measures only the total, in which every run of the
+configuration starts at once (`-j 64`) and conv64 runs at nice 10.
 
 | Row or check | Runs | Cost a run | Planned core-minutes |
 |---|---|---|---|
 | conv64 at 1 MHz (count64_tt, count64, agree, agree_residue) | 4 | 3 conversions side by side and the block benches (about 2.5 core-minutes) | about 140 |
-| conv64 at 2 MHz (count64_2mhz) | 4 | 3 conversions side by side | about 125 |
+| conv64 at 2 MHz (count64_2mhz) | 4 | 3 conversions side by side, about 15 % fewer time points than before, because the clock rests during power-up | about 105, 20 less than before |
+| conv64 in LIN (count64_lin, lin_agree), added | 1 | 1 conversion and the block benches | about 16 |
 | overrange | 1 | 2 conversions in series | about 22 |
 | steps on the signal path | 20 samples | about 35 s | about 12 |
 | supply over ten cycles | 1 | 184 s | 3 |
-| model (block benches with drift and 1024-cycle records) | 4 | 6 to 10 core-minutes | about 30 |
-| loops, start-up, build, tests, faults and signoff/integrator.toml | | | about 40 |
-| logic bench and flow (added with commit adf40dd) | 2 | seconds; the flow about 2 core-minutes | about 3 |
-| total | | | about 375 planned; 369 measured in 2844 s at 0d0a33b, 431 in 3324 s at adf40dd, 443 in 3433 s at 1306211 |
+| model (block benches with drift, 1024-cycle records and both calibrations) | 4 | 6 core-minutes at tt | about 25 |
+| loops, start-up, build, tests, faults and signoff/integrator.toml; the LIN fault reruns the model at every corner, beside the other faults | | | about 60 |
+| logic bench and flow | 2 | seconds; the flow about 2 core-minutes | about 3 |
+| total | | | about 385 planned; 443 measured in 3433 s at 1306211 (R1), @CORE@ in @WALL@ s at @COMMIT@ (@RUNID@) |
+
+The LIN circuits added 42 MOS to the merged integrator (130 against 88) and
+an enable path to every converter run. Four changes kept a Newton iteration
+of a conversion at its earlier cost (2.87 against 2.85 ms, design note "CI
+schedule", section 7): KLU in place of the default solver, static level
+shifters for the trim pins that also give each bit's complement, couplings
+below 0.5 fF between nets other than S, T, TB, OUT, CIO and A2's inner nodes
+moved to ground in the extraction, and no input cells on the host-only logic
+pins. The clock's rest during power-up (section 6 of that note) removes
+about 15 % of the time points of a 2 MHz conversion and about 2 % at 1 MHz,
+which pays for the LIN conversion.
 
 A 64-cycle conversion took 629 to 665 s of CPU at tt on a lightly loaded
-machine. In the CI run the conversions of conv64 had used about 12.5
-minutes of CPU each some three minutes before they ended (read from the
-process table), so a conversion costs more with every core busy. A second clean-clone CI run, of commit d4d9207 (README, notes and the
-`make signoff` target changed since 0d0a33b), gave the same figures and
-verdicts in 3122 s of wall time and 402 core-minutes. The clean-clone CI
-run of commit adf40dd, with the logic bench, the flow and the logic fault
-added, took 3324 s and 431 core-minutes; its figures of the earlier rows were
-the same again. The flow alone took 363 s of wall time and about 2
-core-minutes inside that run, against 87 s on an idle machine. CI would
-take about three hours on a machine with two cores, over CI's limit of two
-hours.
-
-The clean-clone CI run of commit 1306211 (R1), with the class-AB A1, the
-resized A2, the wider T switches and the adaptive-loop bench, took 3433 s
-and 443 core-minutes. Its 24 conversions ran side by side and had each used
-about 13.3 minutes of CPU after 49 minutes of wall time (read from the
-process table). A conversion at 2 MHz now starts 8 us after power-up, as at
-1 MHz, which adds three reset cycles to each of the twelve 2 MHz
-conversions; the class-AB A1 left the time points a microsecond unchanged
-(1631 against 1624 a microsecond in six-cycle runs at tt and 2 MHz).
+machine (commit 0d0a33b), and about 13.3 minutes with every core busy in R1.
+CI would take about three hours on a machine with two cores, over CI's
+limit of two hours.
 
 CI prints its core-minutes beside its wall time at the end of `bash .ci/run`.
 

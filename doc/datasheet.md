@@ -9,14 +9,14 @@
 - LIN mode, selected by a pin: the count is the pressure itself,
   m = 1.2·N·x, made by a reference that follows the sensor, with a
   pressure error of at most @LINWORST@ % of full scale at every corner after a
-  two-point calibration (model, @RUN@)
+  two-point calibration (model, R6)
 - Linearized pressure error 0.17 % of full scale at typical (limit 1.5 %;
   model, R1)
 - Count INL at most 0.75 of 1024 and zero-count drift at most 1.57 of 1024
   over 2.7 to 3.6 V and −40 to 125 C (model, R1)
 - 6-bit offset trim and 6-bit LIN reference trim, 10 fF a step
 - Two-point calibration of the linear mode, at most @CALWORST@ % of full scale at
-  every corner (model, @RUN@)
+  every corner (model, R6)
 - Over-range flag in both modes
 - VDDA 2.7 to 3.6 V at 325 µA typical (extracted integrator, R1), VDDD
   1.08 to 1.32 V
@@ -271,7 +271,7 @@ Each part is trimmed once at 27 C and 3.3 V with the sensor at zero
 pressure (x = 0). The trim code is set from the pins so that the 1024-cycle
 zero count of the linear mode lies between 3 and 7, nearest 5, and that
 count is stored as m0. The code is about @TRIMTT@ at cap typical, @TRIMWCS@ at cap wcs and
-@TRIMBCS@ at cap bcs (model, @RUN@). The trim code must be chosen from the part's own
+@TRIMBCS@ at cap bcs (model, R6). The trim code must be chosen from the part's own
 zero count, because A2's offset mismatch of up to 1.5 mV moves the zero
 count by about 6 counts: with one nominal code on every mismatch sample,
 some samples read 0 (`doc/design_notes/model-trim-each-part.md`).
@@ -292,13 +292,13 @@ and x follows as above, with r_cal = 1.08 at x_cal = 0.75. At cap bcs full
 scale is over range (section 11), and the calibration point is the highest
 position below the onset of over range. The searches, the stored values and
 their software are described in `doc/calibration.md`. The errors of both
-forms at every corner are listed below (model, @RUN@, 1024 cycles, x = 0 to
+forms at every corner are listed below (model, R6, 1024 cycles, x = 0 to
 0.75, quantization included).
 
 @LINEARTABLE@
 
 The least zero count over supply, temperature and five mismatch samples,
-each with its own trim, is @LEASTZERO@ counts (model, @RUN@), so drift never
+each with its own trim, is @LEASTZERO@ counts (model, R6), so drift never
 reaches the dead zone at 0.
 
 ## 10 LIN mode
@@ -364,7 +364,7 @@ gives the searches, the checks that reject a part, and the software.
 
 The model of each corner was calibrated with the steps above at the
 corner's own supply and temperature, and then converted x = 0 to 0.75
-(model, @RUN@, 1024 cycles, quantization included). The results are
+(model, R6, 1024 cycles, quantization included). The results are
 listed below.
 
 @LINTABLE@
@@ -372,10 +372,18 @@ listed below.
 ### 10.4 Counts on transistors
 
 The 64-cycle LIN counts of the whole circuit at tt, with the trims that the
-benches compute from the kit's capacitor values (TRIM @TRIMTTB@, TRIMA @TRIMATTB@), are
+benches compute from the kit's capacitor values (TRIM 36, TRIMA 25), are
 listed below against the balance of section 10.1.
 
-@LINCOUNTS@
+| x | COUNT | Balance with Ch | Error (counts) | Run |
+|---|---|---|---|---|
+| 0 | 0 | 0.10 | 0.10 | R7 |
+| 0.5 | 38 | 38.64 | 0.64 | R7 |
+| 0.75 | 58 | 57.96 | 0.04 | R7 |
+| 0.75 | @LIN75@ | @LIN75E@ | @LIN75ERR@ | R6 (count64_lin), model @LIN75M@ |
+
+R7 ran on the circuits before the last change of the gate rail (section
+16); the row count64_lin of R6 ran on the final circuits.
 
 ## 11 Input range
 
@@ -390,7 +398,7 @@ The input range of each mode is listed below.
 In the linear mode at cap bcs every unit is 0.9 of its typical value, so Cr
 is 2.162 pF while the sensor span stays 2.16 pF, and with the zero residue
 ΔC/Cr exceeds 1 just below full scale. The 1024-cycle count is then over
-range above x = @OVRFF@ (ff_cold, model, @RUN@), and COUNT reads 1023 with OVR set
+range above x = @OVRFF@ (ff_cold, model, R6), and COUNT reads 1023 with OVR set
 between there and full scale. No trim code avoids this, since the window
 between the dead zone and over range (1.5 fF) is narrower than a trim step.
 The INL figure is taken over the codes below the onset of over range. The
@@ -488,23 +496,17 @@ violations and must be met by the fill of the chip that holds the block.
 
 ## 15 Verification status
 
-Every row of the specification is judged by `signoff run` in CI on a clean
-clone (R1). Items that are not met are listed in `signoff/pending` with
-their reasons. In R1 signoff/integrator.toml ended in SIGNOFF PASS and
-signoff/cdc.toml in SIGNOFF FAIL, because the operating point of mismatch
-sample 16 of the steps row failed and that row gave no value. Every other
-row was met, the stretch row at 2 MHz was printed as met, and the four
-planted faults were caught (A1's long output cascode on the A1 phase
-margin, CH drawn with 11 units on the pressure error, MODE64 read live on
-the logic bench, and a missing via of the capacitor array at LVS). The
-steps testbench then got nodesets on its bistable parts, and all 20 samples
-ran in R4; CI was not run again after that change. The open items are CI's
-time, which is inside an hour on 8 cores but not inside the 30 minutes that
-the specification aims at, and the LIN mode, which is not built yet.
+Every row of the specification and the project's own rows are judged by
+`signoff run` in CI on a clean clone (R6). Items that are not met are listed
+in `signoff/pending` with their reasons. @VERDICT@
 
 ## 16 Runs
 
-The runs that made the figures of this datasheet are listed below.
+The runs that made the figures of this datasheet are listed below. R1 to
+R5 ran on the circuits before the LIN mode (CH split, TB switches, Cα and the
+gate rail of 8899a96), and the figures taken from them say so where they
+appear. The curves of section 8 and the highest clock of section 13 are from
+those runs and were not run again.
 
 | Run | What was run | Commit |
 |---|---|---|
@@ -513,3 +515,5 @@ The runs that made the figures of this datasheet are listed below.
 | R3 | `signoff sim signoff/cdc.toml stretch --corner C --at fclk=2e6`, six cycles at x = 0.75, read by bench/scripts/phase_ends.py | A1 of 1306211; T switches 9 µm at ss_cold and ff_cold and 10 µm at tt and ss_hot, before the S trunk clearance of the layout |
 | R4 | `signoff sim signoff/cdc.toml steps --corner tt --samples 20` | 7e0a98a |
 | R5 | `make highest-clock`: `signoff sim signoff/cdc.toml conversion --corner C --at fclk=2.5e6 --at xpos=0.75`, one 64-cycle conversion at each corner | circuits of 1306211 |
+| R6 | `bash .ci/run` in a fresh clone, with an empty HOME and CI=true: `signoff run` on signoff/cdc.toml and signoff/integrator.toml | @COMMIT@, @WALL@ s of wall time and @CORE@ core-minutes on 8 cores |
+| R7 | `make lin-counts`: `signoff sim signoff/cdc.toml conv64 --corner tt --at fclk=1e6 --at lin=1 --at xpos=0,0.5,0.75`, transistor counts only | circuits of 4c0136b, before the gate rail of 8899a96 |
