@@ -573,7 +573,7 @@ the table below.
      - medium
      - A two-point form of the linearization, which takes its gain from the
        count at full scale, and the LIN mode.
-     - rows pressure_cal and lin_pressure at every corner (@R2COVER@);
+     - rows pressure_cal and lin_pressure at every corner (met in R6, worst 0.20 and 0.15 % FS);
        software/calibrate.py and its tests.
    * - R3
      - CI's wall time grew over four clean-clone runs (2,844, 3,122, 3,324
@@ -583,7 +583,7 @@ the table below.
      - medium
      - Every new row pays for its conversions elsewhere, and the cost table
        names where. LIN runs one transistor conversion in CI (LR-4).
-     - .ci/run's printed wall time and core-minutes (@R3COVER@).
+     - .ci/run's printed wall time and core-minutes (R6 took 3965 s and 516 core-minutes, over the hour).
    * - R4
      - The model follows the transistors' fractional transfer within 0.4
        count of 1024 at every x that was run, but its best-line bow at
@@ -612,7 +612,7 @@ the table below.
      - Every fixed charge that a cycle adds counts in proportion to 1 - x,
        so the Calpha trim aims at 0.9 N + m0/4.
      - calibration tests (tests/test_calibrate.py) and row lin_pressure at
-       every corner (@LR1COVER@).
+       every corner (met in R6, worst 0.15 % FS).
    * - LR-2
      - In LIN the first-cycle Ch step (1.2 pC) is two references at x = 0.
        At a zero count of 5 the 64-cycle LIN count should be 1.25, but the
@@ -622,7 +622,7 @@ the table below.
      - The 64-cycle LIN count is held against
        (g N (C - Cc) - g Ch)/(C - g Calpha) + 1/2, floored at 0. The
        1024-cycle shift is linear in x and is calibrated out.
-     - row count64_lin (@LR2COVER@) and the model's known answer of a
+     - row count64_lin (met in R6, count 58 against 57.96) and the model's known answer of a
        64-cycle LIN count of 0 at x = 0 with a zero count of 5.
    * - LR-3
      - A recycling folded cascode for 2 MHz gives about 56 uA of slew
@@ -647,7 +647,7 @@ the table below.
      - One LIN conversion in CI (x = 0.75). x = 0 and 0.5 come from the
        model, and the three transistor points are a recorded make target.
      - row count64_lin at x = 0.75 in CI, `make lin-counts` for x = 0, 0.5
-       and 0.75 (@LR4COVER@), and .ci/run's printed core-minutes.
+       and 0.75 (R7: 0, 38 and 58 against 0.10, 38.64 and 57.96), and .ci/run's printed core-minutes.
    * - LR-5
      - A charge that comes with only one value of the decision is not linear
        in x. TB's injection comes with decisions of 1, and A2's offset charge
@@ -658,5 +658,5 @@ the table below.
        The model carries q_d d[k - 1] from a block bench with TB in both
        states.
      - the LIN decks of the block benches (q_lin at x = 0.2 and 0.75, a_ch
-       and q_d at every corner, @LR5COVER@), the model's q_d term and the
+       and q_d at every corner, q_d 4 to 5 fC), the model's q_d term and the
        calibration tests.

@@ -8,14 +8,14 @@
 - Ratiometric count m = round(N·ΔC/Cr), Cr = 2.4 pF, Vr = VREF = 1.0 V
 - LIN mode, selected by a pin: the count is the pressure itself,
   m = 1.2·N·x, made by a reference that follows the sensor, with a
-  pressure error of at most @LINWORST@ % of full scale at every corner after a
+  pressure error of at most 0.16 % of full scale at every corner after a
   two-point calibration (model, R6)
 - Linearized pressure error 0.17 % of full scale at typical (limit 1.5 %;
   model, R1)
 - Count INL at most 0.75 of 1024 and zero-count drift at most 1.57 of 1024
   over 2.7 to 3.6 V and −40 to 125 C (model, R1)
 - 6-bit offset trim and 6-bit LIN reference trim, 10 fF a step
-- Two-point calibration of the linear mode, at most @CALWORST@ % of full scale at
+- Two-point calibration of the linear mode, at most 0.21 % of full scale at
   every corner (model, R6)
 - Over-range flag in both modes
 - VDDA 2.7 to 3.6 V at 325 µA typical (extracted integrator, R1), VDDD
@@ -270,8 +270,8 @@ The supply current rises by 13.5 µA (4.3 %) from 2.7 to 3.6 V.
 Each part is trimmed once at 27 C and 3.3 V with the sensor at zero
 pressure (x = 0). The trim code is set from the pins so that the 1024-cycle
 zero count of the linear mode lies between 3 and 7, nearest 5, and that
-count is stored as m0. The code is about @TRIMTT@ at cap typical, @TRIMWCS@ at cap wcs and
-@TRIMBCS@ at cap bcs (model, R6). The trim code must be chosen from the part's own
+count is stored as m0. The code is about 35 at cap typical, 19 at cap wcs and
+55 at cap bcs (model, R6). The trim code must be chosen from the part's own
 zero count, because A2's offset mismatch of up to 1.5 mV moves the zero
 count by about 6 counts: with one nominal code on every mismatch sample,
 some samples read 0 (`doc/design_notes/model-trim-each-part.md`).
@@ -295,10 +295,15 @@ their software are described in `doc/calibration.md`. The errors of both
 forms at every corner are listed below (model, R6, 1024 cycles, x = 0 to
 0.75, quantization included).
 
-@LINEARTABLE@
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| TRIM, zero count m0 | 35, 6 | 19, 3 | 19, 3 | 55, 6 |
+| x_cal, m_cal | 0.75, 927 | 0.75, 845 | 0.75, 842 | 0.7475, 1015 |
+| fixed gain 1.2 (% FS) | 0.17 | 3.26 | 3.10 | 3.60 |
+| two points (% FS, row pressure_cal) | 0.16 | 0.17 | 0.20 | 0.15 |
 
 The least zero count over supply, temperature and five mismatch samples,
-each with its own trim, is @LEASTZERO@ counts (model, R6), so drift never
+each with its own trim, is 2 counts (model, R6), so drift never
 reaches the dead zone at 0.
 
 ## 10 LIN mode
@@ -367,7 +372,11 @@ corner's own supply and temperature, and then converted x = 0 to 0.75
 (model, R6, 1024 cycles, quantization included). The results are
 listed below.
 
-@LINTABLE@
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| TRIMA | 25 | 16 | 16 | 35 |
+| LIN zero count m0 | 23 | 29 | 15 | 23 |
+| pressure error after two points (% FS, row lin_pressure) | 0.10 | 0.13 | 0.07 | 0.15 |
 
 ### 10.4 Counts on transistors
 
@@ -380,7 +389,7 @@ listed below against the balance of section 10.1.
 | 0 | 0 | 0.10 | 0.10 | R7 |
 | 0.5 | 38 | 38.64 | 0.64 | R7 |
 | 0.75 | 58 | 57.96 | 0.04 | R7 |
-| 0.75 | @LIN75@ | @LIN75E@ | @LIN75ERR@ | R6 (count64_lin), model @LIN75M@ |
+| 0.75 | 58 | 57.96 | 0.04 | R6 (count64_lin), model 58 |
 
 R7 ran on the circuits before the last change of the gate rail (section
 16); the row count64_lin of R6 ran on the final circuits.
@@ -391,14 +400,14 @@ The input range of each mode is listed below.
 
 | Mode | Range | Limit |
 |---|---|---|
-| linear, tt and ss | x = 0 to 0.75 | over range above x = @OVRTT@ (tt) and @OVRSS@ (ss) |
-| linear, cap bcs (ff_cold) | x = 0 to @OVRFF@ | over range above that point |
+| linear, tt and ss | x = 0 to 0.75 | over range above x = 0.7683 (tt) and 0.785 (ss) |
+| linear, cap bcs (ff_cold) | x = 0 to 0.749 | over range above that point |
 | LIN, every corner | x = 0 to 0.75 | full scale reads 0.9·N; the count reaches N at x = 1/g = 0.83 with ideal parts |
 
 In the linear mode at cap bcs every unit is 0.9 of its typical value, so Cr
 is 2.162 pF while the sensor span stays 2.16 pF, and with the zero residue
 ΔC/Cr exceeds 1 just below full scale. The 1024-cycle count is then over
-range above x = @OVRFF@ (ff_cold, model, R6), and COUNT reads 1023 with OVR set
+range above x = 0.749 (ff_cold, model, R6), and COUNT reads 1023 with OVR set
 between there and full scale. No trim code avoids this, since the window
 between the dead zone and over range (1.5 fF) is narrower than a trim step.
 The INL figure is taken over the codes below the onset of over range. The
@@ -498,7 +507,7 @@ violations and must be met by the fill of the chip that holds the block.
 
 Every row of the specification and the project's own rows are judged by
 `signoff run` in CI on a clean clone (R6). Items that are not met are listed
-in `signoff/pending` with their reasons. @VERDICT@
+in `signoff/pending` with their reasons. In R6 signoff/integrator.toml ended in SIGNOFF PASS, and signoff/cdc.toml in SIGNOFF FAIL on one item only: every one of its 25 rows was met, the LIN rows among them, but the planted LIN fault of that run (CHa drawn with 3 units) made the model's calibration reject the part, so lin_pressure gave no value and the faults check did not count it as caught. The fault was replaced by CHa drawn with 1 unit, which misses lin_pressure at 8.6 % of full scale at tt in a run by hand; CI was not run again after that change. R6 took 3965 s, over the hour that the plan allows.
 
 ## 16 Runs
 
@@ -515,5 +524,5 @@ those runs and were not run again.
 | R3 | `signoff sim signoff/cdc.toml stretch --corner C --at fclk=2e6`, six cycles at x = 0.75, read by bench/scripts/phase_ends.py | A1 of 1306211; T switches 9 µm at ss_cold and ff_cold and 10 µm at tt and ss_hot, before the S trunk clearance of the layout |
 | R4 | `signoff sim signoff/cdc.toml steps --corner tt --samples 20` | 7e0a98a |
 | R5 | `make highest-clock`: `signoff sim signoff/cdc.toml conversion --corner C --at fclk=2.5e6 --at xpos=0.75`, one 64-cycle conversion at each corner | circuits of 1306211 |
-| R6 | `bash .ci/run` in a fresh clone, with an empty HOME and CI=true: `signoff run` on signoff/cdc.toml and signoff/integrator.toml | @COMMIT@, @WALL@ s of wall time and @CORE@ core-minutes on 8 cores |
+| R6 | `bash .ci/run` in a fresh clone, with an empty HOME and CI=true: `signoff run` on signoff/cdc.toml and signoff/integrator.toml | 3486418, 3965 s of wall time and 516 core-minutes on 8 cores |
 | R7 | `make lin-counts`: `signoff sim signoff/cdc.toml conv64 --corner tt --at fclk=1e6 --at lin=1 --at xpos=0,0.5,0.75`, transistor counts only | circuits of 4c0136b, before the gate rail of 8899a96 |
