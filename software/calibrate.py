@@ -26,6 +26,7 @@ class LinCalibration:
     zero_count: int
     full_count: int
     target: float
+    saturated: bool = False
 
 
 @dataclass
@@ -83,14 +84,18 @@ def zero_trim(measure, target=ZERO_TARGET, window=ZERO_WINDOW):
     return code, count
 
 
-def alpha_trim(measure, target):
+def alpha_trim(measure, target, saturate=False):
     """Calpha trim code and count nearest target, for measure(code) giving the LIN count at full scale.
 
     The count rises by about 4 counts of 1024 a code. A target outside the
-    counts of codes 0 and 63 fails, because the trim cannot reach it.
+    counts of codes 0 and 63 fails, because the trim cannot reach it, or with
+    saturate gives the end code nearer the target, as a tester's trim stops
+    at its end, so that the part's error can still be read.
     """
     low, high = count_of(measure, 0), count_of(measure, CODES - 1)
     if not low <= target <= high:
+        if saturate and low < high:
+            return (0, low) if target < low else (CODES - 1, high)
         raise CalibrationError(f"codes 0 and {CODES - 1} give {low} and {high}, which leave out {target:g}")
     return nearest(measure, first_code(measure, lambda count: count >= target), target)
 
@@ -109,15 +114,20 @@ def calibrate_lin(trim, lin_count, cycles=1024, reread=True):
 
     lin_count(x, trima) is the LIN count with the sensor at x = 0 or at full
     scale. The zero count is read first with the design's Calpha code and,
-    with reread, again once the Calpha trim is set.
+    with reread, again once the Calpha trim is set. A target that the trim
+    cannot reach leaves the trim at its end code, marked saturated.
     """
     first = count_of(lambda code: lin_count(0.0, code), TRIMA_START)
     target = lin_target(first, cycles)
-    trima, full = alpha_trim(lambda code: lin_count(FULL_SCALE, code), target)
+    def measure(code):
+        return lin_count(FULL_SCALE, code)
+
+    saturated = not count_of(measure, 0) <= target <= count_of(measure, CODES - 1)
+    trima, full = alpha_trim(measure, target, saturate=True)
     zero = count_of(lambda code: lin_count(0.0, code), trima) if reread else first
     if not full > zero:
         raise CalibrationError(f"the LIN count at full scale, {full}, is not above the zero count {zero}")
-    return LinCalibration(trim, trima, first, zero, full, target)
+    return LinCalibration(trim, trima, first, zero, full, target, saturated)
 
 
 def two_point(zero_count, cal_count, cal_x=FULL_SCALE, over=False):

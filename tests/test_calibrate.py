@@ -96,6 +96,20 @@ def test_alpha_trim_out_of_reach_fails(target):
         calibrate.alpha_trim(Counts(880 + 4 * code for code in range(64)), target)
 
 
+@pytest.mark.parametrize("target, code, count", [(879.0, 0, 880), (1133.0, 63, 1132)])
+def test_alpha_trim_saturates_at_the_end_nearer_the_target(target, code, count):
+    assert calibrate.alpha_trim(Counts(880 + 4 * code for code in range(64)), target, saturate=True) == (code, count)
+
+
+def test_lin_procedure_marks_a_saturated_trim():
+    # Calpha 400 fF high: code 0 already reads above the target
+    part = lin_part(unit=1.2e-12)
+    found = calibrate.calibrate_lin(30, part)
+    assert found.saturated and found.trima == 0
+    assert found.full_count > found.target + 2
+    assert not calibrate.calibrate_lin(30, lin_part()).saturated
+
+
 def test_lin_target():
     assert calibrate.lin_target(18) == pytest.approx(926.1)
     assert calibrate.lin_target(0, cycles=64) == pytest.approx(57.6)

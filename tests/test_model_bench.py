@@ -68,6 +68,7 @@ def test_calibration_of_the_made_up_case(tmp_path):
     assert found["lin_target"] == pytest.approx(921.6 + 27 / 4)
     assert abs(found["lin_full_count"] - found["lin_target"]) <= 2
     assert found["lin_trima_code"] == 26
+    assert found["lin_trima_saturated"] == 0
     assert 0.05 < found["lin_pressure_pct"] < 0.5
     assert 0.05 < found["pressure_cal_pct"] < 0.5
     assert found["a_ch"] == 0.1665
@@ -83,17 +84,37 @@ def test_lin_zero_read_again(tmp_path):
     assert found["lin_pressure_zero_first_pct"] > found["lin_pressure_pct"]
 
 
-def test_cha_of_three_units_fails_the_lin_calibration(tmp_path, monkeypatch, capsys):
-    # 9 units of 12 off S: code 0 already reads above 0.9 N, so no Calpha code reaches the target
+def test_cha_of_three_units_saturates_the_lin_calibration(tmp_path, monkeypatch, capsys):
+    # 9 units of 12 off S: code 0 already reads above 0.9 N, so the trim stops at code 0 and LIN misses
     blocks = made_up()
     blocks["a_ch"] = 0.25
     found, failures = model_bench.figures(blocks, tmp_path)
-    assert "lin_pressure_pct" not in found
+    assert failures == []
+    assert found["lin_trima_code"] == 0 and found["lin_trima_saturated"] == 1
+    assert found["lin_full_count"] > found["lin_target"] + 2
+    assert found["lin_pressure_pct"] > 1.5
     assert found["pressure_cal_pct"] < 0.5
-    assert len(failures) == 1 and failures[0].startswith("LIN calibration")
     code, lines = run_main(tmp_path, monkeypatch, capsys, blocks)
-    assert code == 1
-    assert "lin_pressure_pct" not in lines and "inl_counts" in lines
+    assert code == 0
+    assert lines["lin_trima_saturated"] == "1" and float(lines["lin_pressure_pct"]) > 1.5
+
+
+def test_cha_of_one_unit_misses_lin_with_and_without_saturation(tmp_path):
+    # 11 units of 12 off S: the trim still reaches the target near the top code, and LIN misses by its bow
+    blocks = made_up()
+    blocks["a_ch"] = 1 / 12
+    found, failures = model_bench.figures(blocks, tmp_path / "reached")
+    assert failures == []
+    assert found["lin_trima_code"] == 60 and found["lin_trima_saturated"] == 0
+    assert found["lin_pressure_pct"] > 1.5
+
+    # with Calpha 40 fF low as well, code 63 reads below the target
+    blocks["calpha"] -= 40e-15
+    found, failures = model_bench.figures(blocks, tmp_path / "saturated")
+    assert failures == []
+    assert found["lin_trima_code"] == 63 and found["lin_trima_saturated"] == 1
+    assert found["lin_full_count"] < found["lin_target"] - 2
+    assert found["lin_pressure_pct"] > 1.5
 
 
 def test_gain_slip_moves_the_pressure_error(tmp_path):

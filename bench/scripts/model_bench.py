@@ -154,6 +154,7 @@ def lin_figures(blocks, folder, part, span, trim):
     counts = [result.count for result in results]
     return {
         "lin_trima_code": lin.trima,
+        "lin_trima_saturated": int(lin.saturated),
         "lin_target": lin.target,
         "lin_zero_first": lin.zero_first,
         "lin_zero_count": lin.zero_count,

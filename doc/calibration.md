@@ -47,8 +47,10 @@ TRIMA code at full scale.
 TRIMA = 27 is the design's code for g Cα = α C0 at typical capacitors
 (0.8 pF and 27 steps of 10 fF). The search of step 3 keeps the nearer of the
 two codes about the target and, on a tie, the higher count. A target
-outside the counts of codes 0 and 63 fails, because the trim cannot reach
-it. The part also fails when m_fs is not above m0.
+outside the counts of codes 0 and 63 leaves the trim at the end code nearer
+it, marked saturated, because the trim cannot reach it; the part is then
+judged, and rejected, by its LIN error at that code, which the software
+reports like any other. The part fails outright when m_fs is not above m0.
 
 The target holds a quarter of the zero count because every fixed charge a
 cycle (the zero residue δ = C0 − Cc and the first cycle's Ch step) converts

@@ -107,6 +107,7 @@ below.
 | pressure_cal_x, pressure_cal_count | calibration point of the linear mode's two-point form and its count |
 | pressure_cal_pct | pressure error of the two-point form, over x = 0 to pressure_cal_x |
 | lin_trima_code, lin_target | Cα code that the calibration picks, and the count that it aims at |
+| lin_trima_saturated | 1 where no Cα code reaches the target and the trim stays at its end code (a part that the tester rejects on its LIN error), else 0 |
 | lin_zero_first, lin_zero_count | LIN zero count before the Cα trim (code 27) and after it |
 | lin_full_count | LIN count at full scale with the chosen code (m_fs) |
 | lin_pressure_pct | LIN pressure error with the zero count read after the Cα trim |
@@ -127,10 +128,12 @@ product's search and formulas (the document "Calibration and
 linearization"). Each step of a search is one model conversion of its own,
 about 15 at tt, and each sweep (LIN over the 125 line and bend points to
 0.75, and the linear mode again when the calibrated code differs from
-trim_code) is one Icarus run. When a calibration rejects the part (a trim
-that cannot reach its target, or a LIN count over range in the span), that
-mode's figures are left out, the others are printed, and the bench exits
-with the reason.
+trim_code) is one Icarus run. A Cα target that no code reaches leaves the
+trim at its end code (lin_trima_saturated = 1), and the LIN figures are
+those of that code, so that the part misses on its error. When a
+calibration rejects the part (a Cc trim outside its window, or a LIN count
+over range in the span), that mode's figures are left out, the others are
+printed, and the bench exits with the reason.
 
 Every part is trimmed from its own pins, so each seed gets the trim code of
 its own zero charge. With the nominal code, A2's offset mismatch of up to
