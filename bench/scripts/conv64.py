@@ -14,12 +14,14 @@ import blocks as block_benches
 import model
 from conversion import level, report, results
 from residue import fractional_count, last_strobes
+from slots import Slot
 from wavedata import DataError, column, logged_value, logged_values, main_guard, read_table, run_folder, say
 
 ROOT = Path(__file__).resolve().parents[2]
 POSITIONS = (0, 0.5, 0.75)
 CYCLES = 64
 MODEL_CLOCK = 1e6
+SLOTS = ROOT / "build" / "slots"
 STOPPED = re.compile(r"timestep too small|simulation\(s\) aborted|^\s*error\b", re.IGNORECASE | re.MULTILINE)
 
 
@@ -166,30 +168,53 @@ def outcome(folder, logic_high, analog_high):
 class Conversion:
     """One conversion deck, run as its own ngspice process in its own folder."""
 
-    def __init__(self, folder, index, count, position, lin):
+    def __init__(self, folder, index, count, position, lin, slots=SLOTS):
         self.folder = folder / f"conversion_{index}"
         self.index = index
         self.count = count
         self.position = position
         self.lin = lin
         self.process = None
+        self.thread = None
+        self.stopped = threading.Event()
+        self.slot = Slot(slots)
 
     def start(self, header, netlist, fclk):
+        """Write the deck and start ngspice once a place is free (slots.py), in a thread of its own.
+
+        The place is given back as soon as ngspice ends, so that a run whose
+        other conversions still wait for places never holds one idle.
+        """
         self.folder.mkdir(parents=True, exist_ok=True)
         write_logic(self.folder)
         (self.folder / "conv.sp").write_text(deck(self.index, self.count, self.position, header, netlist, fclk,
                                                   self.lin))
-        with open(self.folder / "run.log", "wb") as log:
-            self.process = subprocess.Popen(["ngspice", "-b", "conv.sp"], cwd=self.folder, stdin=subprocess.DEVNULL,
-                                            stdout=log, stderr=subprocess.STDOUT)
+        self.thread = threading.Thread(target=self.simulate, daemon=True)
+        self.thread.start()
+
+    def simulate(self):
+        try:
+            if self.slot.take(self.stopped) is None:
+                return
+            with open(self.folder / "run.log", "wb") as log:
+                self.process = subprocess.Popen(["ngspice", "-b", "conv.sp"], cwd=self.folder,
+                                                stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
+            self.process.wait()
+        finally:
+            self.slot.release()
 
     def wait(self):
-        return self.process.wait()
+        self.thread.join()
+        if self.process is None:
+            raise DataError(f"conversion {self.index} did not start")
+        return self.process.returncode
 
     def stop(self):
+        self.stopped.set()
         if self.process and self.process.poll() is None:
             self.process.kill()
-            self.process.wait()
+        if self.thread:
+            self.thread.join()
 
     def finish(self, logic_high, analog_high):
         check_run(self.folder, self.process.returncode)
@@ -254,10 +279,10 @@ def main():
     lin, wanted = lin_mode(), positions()
     runs = [Conversion(folder, index, len(wanted), position, lin) for index, position in enumerate(wanted, 1)]
     try:
-        for run in runs:
-            run.start(header, netlist, fclk)
         if benches:
             benches.start()
+        for run in runs:
+            run.start(header, netlist, fclk)
         for run in runs:
             run.wait()
         if benches:

@@ -143,3 +143,15 @@ machine, took 2.87 ms an iteration for the final circuit (130 MOS in the
 integrator) against 2.85 ms for bff23f6, with 49,551 against 55,061
 iterations, the difference being the clock's rest during power-up. The
 probe decks were scratch files and were not kept.
+
+## 8 One place a core for the conversions
+
+CI run R6 (commit 3486418) took 3965 s and 516 core-minutes, and the run
+after it 4222 s and 549, over the hour; the machine was busy on its eight
+cores the whole time, so the wall time followed the CPU. Every conversion of
+conv64 now waits for one of nine places (bench/scripts/slots.py), because a
+probe of the same 14 us deck cost 23 % more CPU with 24 copies at once than
+with 8 (doc/attempts/ci-budget-5.md). A conversion's place is given back as
+soon as its ngspice ends, so that a run whose other conversions still wait
+never holds one idle. The other benches and the over-range bench do not take
+places; they end within the first quarter hour except over range.

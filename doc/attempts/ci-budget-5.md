@@ -1,0 +1,34 @@
+# CI budget, attempt 5: one place a core for the conversions
+
+## Change
+
+`.ci/run` starts every run of signoff/cdc.toml at once, so about 27 ngspice
+conversions and the other benches shared 8 cores. Each conversion of conv64
+now waits for one of nine places (the usable cores and one more), each an
+exclusive lock on a file in build/slots, taken before ngspice starts and
+given back when it ends (bench/scripts/slots.py). Nine places put the 25
+conversions of conv64 into three rounds, the last 7 wide, where eight would
+leave a fourth round of one conversion alone. The benches, the circuits and
+the simulator options are unchanged.
+
+## Run
+
+A probe of the cost of sharing: the deck of the first conversion of conv64 at
+tt from CI run R6 (x changed to 0.5, stopped at 14 us: power-up, START and
+six cycles; 15,470 time points and 49,514 iterations), run with signoff's
+start-up file, as 8 and then as 24 copies at once on the otherwise idle
+machine.
+
+| Copies at once | CPU a copy | Wall time |
+|---|---|---|
+| 8 | 126.6 to 138.5 s, 2.66 ms an iteration | 127 to 139 s |
+| 24 | 160.8 s on average | 482 s on average |
+
+The same deck costs 23 % more CPU when three processes share each core. A
+first probe ran without signoff's start-up file and so without
+`num_threads=1`; it took 880 s a copy with 8 copies, which shows what a
+run with more than one thread a process would cost here.
+
+## Result
+
+CI with this change: see the design note on the CI schedule, section 8.
