@@ -175,7 +175,12 @@ a Python session, CH drawn with 11 units (A1's charges at 11/12 and
 a_ch = 2/11) gave pressure_error_pct 2.985, pressure_cal_pct 0.330 and
 lin_pressure_pct 1.019. CHa drawn with 3 units (a_ch = 0.25) left no Cα
 code that reaches the LIN target (code 0 already read 961 against 929.85),
-so the bench lists that failure and prints no lin_pressure_pct.
+so the bench of that commit listed that failure and printed no
+lin_pressure_pct. The calibration now leaves such a trim at its end code,
+marked by lin_trima_saturated, and prints the LIN error at that code; in
+the tests' made-up block figures a_ch = 0.25 gives code 0 and a
+lin_pressure_pct above 1.5, and a_ch = 1/12 with Cα 40 fF low gives code 63
+and above 1.5 as well.
 
 The run at tt took 186 s of wall time and 362 s of CPU on two cores of a
 shared machine, about 2.6 s of it in the model. The paragraphs below were
