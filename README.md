@@ -56,13 +56,15 @@ the extracted cell. The figure below shows the layout.
 
 ## 2  Results
 
-`bash .ci/run` in a fresh clone of commit 3486418, beside a read-only copy of
-shared/, with an empty HOME and CI=true (run R6 of the datasheet), took 3965 s
-of wall time and 516 core-minutes on 8 cores. signoff/integrator.toml ended in
-SIGNOFF PASS. signoff/cdc.toml met all 25 rows and ended in SIGNOFF FAIL on
-the faults check alone, because the LIN fault of that commit gave no value
-in place of a miss; it was then replaced (datasheet, section 15), and CI was
-not run again. The worst figures of R6 are: count64 0.728 (ss_hot),
+`bash .ci/run` in a fresh clone of commit b7cf7d3, beside a read-only copy of
+shared/, with an empty HOME and CI=true (run R8 of the datasheet), took 3771 s
+of wall time and 467 core-minutes on 8 cores, over the hour of the plan
+(listed in signoff/pending). Both configurations ended in SIGNOFF PASS:
+signoff/cdc.toml met all 25 rows and caught all 4 planted faults, the LIN
+fault (CHa drawn with 1 unit) by lin_pressure at 5.39 to 8.99 % FS.
+The figures of R8 equal those of R6 (commit 3486418, the same circuits,
+3965 s and 516 core-minutes, where the LIN fault of that commit gave no
+value and the faults check failed). The worst figures of R8 are: count64 0.728 (ss_hot),
 count64_2mhz 0.728, count64_lin 0.042 and lin_agree 0 at tt, lin_pressure
 0.154 and pressure_cal 0.201 % FS, zero_drift 1.986 (ff_cold), inl 0.559,
 pressure 0.165 % FS, steps 0.8991 to 0.8999, idd 327.3 µA, pm_sh 70.8 deg,
@@ -249,7 +251,7 @@ configuration starts at once (`-j 64`) and conv64 runs at nice 10.
 | model (block benches with drift, 1024-cycle records and both calibrations) | 4 | 6 core-minutes at tt | about 25 |
 | loops, start-up, build, tests, faults and signoff/integrator.toml; the LIN fault reruns the model at every corner, beside the other faults | | | about 60 |
 | logic bench and flow | 2 | seconds; the flow about 2 core-minutes | about 3 |
-| total | | | about 385 planned; 443 measured in 3433 s at 1306211 (R1), 516 in 3965 s at 3486418 (R6) |
+| total | | | about 385 planned; 443 measured in 3433 s at 1306211 (R1), 516 in 3965 s at 3486418 (R6), 467 in 3771 s at b7cf7d3 with one place a core for the conversions (R8) |
 
 The LIN circuits added 42 MOS to the merged integrator (130 against 88) and
 an enable path to every converter run. Four changes kept a Newton iteration

@@ -506,8 +506,17 @@ violations and must be met by the fill of the chip that holds the block.
 ## 15 Verification status
 
 Every row of the specification and the project's own rows are judged by
-`signoff run` in CI on a clean clone (R6). Items that are not met are listed
-in `signoff/pending` with their reasons. In R6 signoff/integrator.toml ended in SIGNOFF PASS, and signoff/cdc.toml in SIGNOFF FAIL on one item only: every one of its 25 rows was met, the LIN rows among them, but the planted LIN fault of that run (CHa drawn with 3 units) made the model's calibration reject the part, so lin_pressure gave no value and the faults check did not count it as caught. The fault was replaced by CHa drawn with 1 unit, which misses lin_pressure at 8.6 % of full scale at tt in a run by hand; CI was not run again after that change. R6 took 3965 s, over the hour that the plan allows.
+`signoff run` in CI on a clean clone (R8). Items that are not met are listed
+in `signoff/pending` with their reasons. In R8 both configurations ended in
+SIGNOFF PASS: signoff/cdc.toml met all 25 rows and caught all 4 planted
+faults, and signoff/integrator.toml passed DRC, LVS, extraction and its 2
+rows. The planted LIN fault is CHa drawn with 1 unit; it missed lin_pressure
+at every corner, from 5.39 % of full scale at ss_cold (where the Cα trim
+saturates at code 63) to 8.99 % at ss_hot. In R6 the fault was CHa drawn
+with 3 units, which the calibration of that commit rejected with no value,
+so the faults check failed there. R8 took 3771 s, over the hour that the
+plan allows; that item stays open in `signoff/pending`. The figures of R8
+equal those of R6, on the same circuits.
 
 ## 16 Runs
 
@@ -525,4 +534,5 @@ those runs and were not run again.
 | R4 | `signoff sim signoff/cdc.toml steps --corner tt --samples 20` | 7e0a98a |
 | R5 | `make highest-clock`: `signoff sim signoff/cdc.toml conversion --corner C --at fclk=2.5e6 --at xpos=0.75`, one 64-cycle conversion at each corner | circuits of 1306211 |
 | R6 | `bash .ci/run` in a fresh clone, with an empty HOME and CI=true: `signoff run` on signoff/cdc.toml and signoff/integrator.toml | 3486418, 3965 s of wall time and 516 core-minutes on 8 cores |
+| R8 | `bash .ci/run` in a fresh clone beside a read-only copy of shared/, with an empty HOME and CI=true: `signoff run` on signoff/cdc.toml and signoff/integrator.toml, both SIGNOFF PASS | b7cf7d3 (the circuits of 3486418), 3771 s of wall time and 467 core-minutes on 8 cores |
 | R7 | `make lin-counts`: `signoff sim signoff/cdc.toml conv64 --corner tt --at fclk=1e6 --at lin=1 --at xpos=0,0.5,0.75`, transistor counts only | circuits of 4c0136b, before the gate rail of 8899a96 |

@@ -31,4 +31,20 @@ run with more than one thread a process would cost here.
 
 ## Result
 
-CI with this change: see the design note on the CI schedule, section 8.
+`bash .ci/run` in a fresh clone of commit b7cf7d3 beside a read-only copy
+of shared/, with an empty HOME and CI=true (run R8), took 3771 s of wall
+time and 467 core-minutes, against 3965 s and 516 for R6 on the same
+circuits and 4222 s and 549 for the CI run of commit 573e574. Both
+configurations ended in SIGNOFF PASS. Watched in the process table: the
+other benches held most of the cores for the first 12 minutes, with the
+first nine conversions at nice 10 beside them; the rounds of conversions
+ended near 27, 44 and 58 minutes, the last 7 wide with one core idle; the
+faults check then took 239 s. A conversion cost 14 to 14.5 core-minutes in
+the second round.
+
+## Best figure
+
+3771 s on 8 cores, over the plan's 60 minutes and under the hard limit of
+120. What is left is CPU: about 25 conversions of 14 core-minutes, the
+block benches that conv64 and the model each run at every corner, and the
+faults check after the rows.

@@ -155,3 +155,9 @@ with 8 (doc/attempts/ci-budget-5.md). A conversion's place is given back as
 soon as its ngspice ends, so that a run whose other conversions still wait
 never holds one idle. The other benches and the over-range bench do not take
 places; they end within the first quarter hour except over range.
+
+CI run R8 (commit b7cf7d3) took 3771 s and 467 core-minutes and ended in
+SIGNOFF PASS on both configurations. The rounds of conversions ended near
+27, 44 and 58 minutes of the run, the third with 7 conversions and one core
+idle, and the faults check took 239 s after them. The hour is still missed by
+about 3 minutes.
