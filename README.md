@@ -64,97 +64,95 @@ signoff/cdc.toml met all 25 rows and caught all 4 planted faults, the LIN
 fault (CHa drawn with 1 unit) by lin_pressure at 5.39 to 8.99 % FS.
 The figures of R8 equal those of R6 (commit 3486418, the same circuits,
 3965 s and 516 core-minutes, where the LIN fault of that commit gave no
-value and the faults check failed). The worst figures of R8 are: count64 0.728 (ss_hot),
-count64_2mhz 0.728, count64_lin 0.042 and lin_agree 0 at tt, lin_pressure
-0.154 and pressure_cal 0.201 % FS, zero_drift 1.986 (ff_cold), inl 0.559,
-pressure 0.165 % FS, steps 0.8991 to 0.8999, idd 327.3 µA, pm_sh 70.8 deg,
-pm_int 65.5 deg, agree 0, agree_residue 0.148. The tables below are of R1, on
-the circuits before the LIN mode.
-
-The table below comes from `bash .ci/run` in a fresh clone of commit 1306211,
-beside a read-only copy of shared/, with an empty HOME and CI=true (run R1,
-3433 s of wall time and 443 core-minutes on 8 cores). signoff/integrator.toml
-ended in SIGNOFF PASS. signoff/cdc.toml ended in SIGNOFF FAIL, because the
-operating point of mismatch sample 16 of the steps row failed, so that row
-gave no value. Every other row was met and all four planted faults were
-caught: A1's long output cascode on pm_sh (47.5 deg at ff_cold), CH with 11
-units on pressure (2.94 %FS), MODE64 read live on logic_failures (3), and the
-missing via of the capacitor array at LVS. Commit 7e0a98a gave the steps
-testbench nodesets on its bistable parts (design note "Steps testbench:
-operating point of a mismatch sample"), and `signoff sim signoff/cdc.toml
-steps --corner tt --samples 20` then ran all 20 samples (run R4 of the
-datasheet). CI was not run again after that commit. The datasheet
-(doc/datasheet.md) gives the figures with their conditions and curves.
+value and the faults check failed). The datasheet (doc/datasheet.md) gives
+the figures with their conditions and curves.
 
 The Source column says what each figure comes from. Extracted means that the
 deck simulated the drawn integrator, extracted by Magic with each device's
 fingers merged, with every other block as its schematic netlist. Model means
 the real-number model, whose parameters came from block benches on that
-extracted integrator at the same corner.
+extracted integrator at the same corner. The table below is of R8.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Source |
 |---|---|---|---|---|---|---|---|
-| count64_tt, 64-cycle count against 64 dC/Cr at x = 0, 0.5, 0.75, typical | at most 1 | 0.5995 | counts | tt | 0.0201 | 0.5995 | extracted |
-| count64, the same at every corner | at most 1 | 0.6485 | counts | ss_hot | 0.0201 | 0.6485 | extracted |
-| count64_2mhz, the same with a 2 MHz clock (stretch) | at most 1 | 0.6485 | counts | ss_hot | 0.0201 | 0.6485 | extracted, met |
-| pm_sh, charge-amplifier OTA phase margin, real load | at least 55 | 60.45 | deg | ff_cold | 60.45 | 87.56 | schematic |
-| pm_int, integrator OTA phase margin, real load | at least 55 | 65.39 | deg | ff_cold | 65.39 | 112.99 | extracted |
-| startup, bias start-up after a supply ramp | at most 20 | 0 | us | tt | 0 | 0 | schematic |
-| steps, step difference over the Cr step, 20 mismatch samples | 0.8955 to 0.9045 | 0.89848 | | tt sample 17 | 0.89848 | 0.89956 | extracted, signal path, run R4 of the datasheet |
-| idd, VDDA current during conversion, 3.3 V, 27 C | at most 350 | 325.35 | uA | tt | 325.35 | 325.35 | extracted |
-| inl, count INL of 1024 | at most 2 | 0.7533 | counts | ff_cold | 0.5343 | 0.7533 | model |
+| count64_tt, 64-cycle count against 64 dC/Cr at x = 0, 0.5, 0.75, typical | at most 1 | 0.584 | counts | tt | 0.0452 | 0.584 | extracted |
+| count64, the same at every corner | at most 1 | 0.7283 | counts | ff_cold | 0.0452 | 0.7283 | extracted |
+| count64_2mhz, the same with a 2 MHz clock (stretch) | at most 1 | 0.7283 | counts | ff_cold | 0.0452 | 0.7283 | extracted, met |
+| pm_sh, charge-amplifier OTA phase margin, real load | at least 55 | 70.77 | deg | ff_cold | 70.77 | 92.63 | schematic |
+| pm_int, integrator OTA phase margin, real load | at least 55 | 65.45 | deg | ff_cold | 65.45 | 106.30 | extracted |
+| startup, bias start-up after a supply ramp | at most 20 | 0 | us | every corner | 0 | 0 | schematic |
+| steps, step difference over the Cr step, 20 mismatch samples | 0.8955 to 0.9045 | 0.89910 | | tt sample 10 | 0.89910 | 0.89987 | extracted, signal path |
+| idd, VDDA current during conversion, 3.3 V, 27 C | at most 350 | 327.35 | uA | tt | 327.35 | 327.35 | extracted |
+| inl, count INL of 1024 | at most 2 | 0.5593 | counts | tt | 0.4900 | 0.5593 | model |
 | pressure, linearized pressure error with quantization | at most 1.5 | 0.1655 | %FS | tt | 0.1655 | 0.1655 | model |
-| zero_drift, zero count drift of 1024, 2.7 to 3.6 V, -40 to 125 C | at most 2 | 1.5658 | counts | ff_cold | 1.1785 | 1.5658 | model |
+| zero_drift, zero count drift of 1024, 2.7 to 3.6 V, -40 to 125 C | at most 2 | 1.9862 | counts | ff_cold | 1.5358 | 1.9862 | model |
 | agree, model against transistors, 64-cycle count | at most 1 | 0 | counts | every corner | 0 | 0 | model and extracted |
-| agree_residue, the same on the fractional count (project row) | at most 2 | 0.5974 | counts of 1024 | ff_cold | 0.2602 | 0.5974 | model and extracted |
+| agree_residue, the same on the fractional count (project row) | at most 2 | 0.1482 | counts of 1024 | ss_cold | 0.0753 | 0.1482 | model and extracted |
+| count64_lin, 64-cycle LIN count at x = 0.75 against the balance with Ch (project row) | at most 1 | 0.0422 | counts | tt | 0.0422 | 0.0422 | extracted |
+| lin_agree, model against transistors, that LIN count (project row) | at most 1 | 0 | counts | tt | 0 | 0 | model and extracted |
+| lin_pressure, LIN pressure error after two-point calibration (project row) | at most 1.5 | 0.1540 | %FS | ff_cold | 0.0738 | 0.1540 | model |
+| pressure_cal, linear-mode pressure error after two-point calibration (project row) | at most 1.5 | 0.2005 | %FS | ss_cold | 0.1484 | 0.2005 | model |
 | adaptive_loop, peak return ratio of A1's adaptive tail (project row) | at most 0.8 | 0.4800 | | ss_cold | 0.3788 | 0.4800 | schematic |
-| logic_failures, self-checking bench of the control logic (144 checks) | at most 0 | 0 | | no corner | 0 | 0 | logic bench, Icarus |
+| logic_failures, self-checking bench of the control logic (254 checks) | at most 0 | 0 | | no corner | 0 | 0 | logic bench, Icarus |
 | logic_unknown, outputs unknown after reset | at most 0 | 0 | | no corner | 0 | 0 | logic bench, Icarus |
 | flow_violations, routing, antenna and DRC violations of the logic | at most 0 | 0 | | slow and fast | 0 | 0 | routed logic |
-| flow_setup, worst setup slack, 5 % derate, 2 MHz clock | at least 0 | 16.383 | ns | slow | 16.383 | 17.278 | routed logic |
-| flow_hold, worst hold slack, 5 % derate | at least 0 | 0.20043 | ns | fast | 0.20043 | 0.62238 | routed logic |
+| flow_setup, worst setup slack, 5 % derate, 2 MHz clock | at least 0 | 16.591 | ns | slow | 16.591 | 17.364 | routed logic |
+| flow_hold, worst hold slack, 5 % derate | at least 0 | 0.20415 | ns | fast | 0.20415 | 0.63193 | routed logic |
 | overrange_flag, OVR after a conversion at x = 0.85 | at least 1 | 1 | bit | tt | 1 | 1 | extracted |
 | overrange_count, COUNT after a conversion at x = 0.85 | 64 | 64 | counts | tt | 64 | 64 | extracted |
-| overrange_after, count at x = 0.5 after over range | at most 1 | 0.5995 | counts | tt | 0.5995 | 0.5995 | extracted |
+| overrange_after, count at x = 0.5 after over range | at most 1 | 0.584 | counts | tt | 0.584 | 0.584 | extracted |
 
-The drawn integrator's own configuration held the row below on the extracted
-cell in the same run, with zero DRC errors and an LVS match.
+The faults check caught the four planted faults of signoff/cdc.toml: A1's
+long output cascode on pm_sh (49.1 deg at ff_cold), CH with 11 units on
+pressure (2.94 %FS), CHa with 1 unit on lin_pressure (5.39 to 8.99 %FS, the
+Calpha trim saturated at code 63 at ff_cold) and MODE64 read live on
+logic_failures (3). The drawn integrator's own configuration held the row
+below on the extracted cell in the same run, with zero DRC errors and an LVS
+match, and caught its planted fault, the missing via of the capacitor array,
+at LVS.
 
 | Row | Limit | Worst | Unit | Where | Source |
 |---|---|---|---|---|---|
-| pm_int_drawn, integrator OTA phase margin, drawn core extracted | at least 55 | 65.39 | deg | ff_cold | extracted |
+| pm_int_drawn, integrator OTA phase margin, drawn core extracted | at least 55 | 65.45 | deg | ff_cold | extracted |
 
-conv64 gave the counts and fractional counts below in R1, with the model's
+conv64 gave the counts and fractional counts below in R8, with the model's
 beside them at 1 MHz. The fractional count is m − d[N] + 0.5 + v[N] Ci/(Cr Vr),
 from the residue on the integrator after the last counted strobe. The model
 is not run at 2 MHz.
 
 | Corner | Clock | Counts | Errors (counts) | Fractional counts | Model counts | Model fractional counts |
 |---|---|---|---|---|---|---|
-| tt | 1 MHz | 0, 19, 58 | 0.41, 0.60, 0.02 | 0.197, 19.388, 57.766 | 0, 19, 58 | 0.193, 19.366, 57.740 |
-| ss_hot | 1 MHz | 0, 17, 52 | 0.18, 0.65, 0.58 | −0.036, 17.421, 52.335 | 0, 17, 52 | −0.039, 17.408, 52.319 |
-| ss_cold | 1 MHz | 0, 17, 52 | 0.18, 0.65, 0.58 | 0.027, 17.494, 52.429 | 0, 17, 52 | 0.023, 17.478, 52.411 |
-| ff_cold | 1 MHz | 0, 22, 64 | 0.45, 0.25, 0.34 | 0.269, 21.567, 64.164 | 0, 22, 64 | 0.262, 21.538, 64.126 |
-| tt | 2 MHz | 0, 19, 58 | 0.41, 0.60, 0.02 | 0.189, 19.372, 57.714 | | |
-| ss_hot | 2 MHz | 0, 17, 52 | 0.18, 0.65, 0.58 | −0.071, 17.357, 52.092 | | |
-| ss_cold | 2 MHz | 0, 17, 52 | 0.18, 0.65, 0.58 | −0.034, 17.423, 52.115 | | |
-| ff_cold | 2 MHz | 0, 22, 64 | 0.45, 0.25, 0.34 | 0.276, 21.572, 64.163 | | |
+| tt | 1 MHz | 0, 19, 58 | 0.40, 0.58, 0.05 | 0.098, 19.285, 57.655 | 0, 19, 58 | 0.094, 19.280, 57.649 |
+| ss_hot | 1 MHz | 0, 17, 52 | 0.17, 0.63, 0.55 | −0.116, 17.338, 52.245 | 0, 17, 52 | −0.119, 17.335, 52.241 |
+| ss_cold | 1 MHz | 0, 17, 52 | 0.17, 0.63, 0.55 | −0.036, 17.428, 52.355 | 0, 17, 52 | −0.042, 17.421, 52.346 |
+| ff_cold | 1 MHz | 0, 21, 64 | 0.44, 0.73, 0.31 | 0.155, 21.449, 64.036 | 0, 21, 64 | 0.148, 21.440, 64.026 |
+| tt | 2 MHz | 0, 19, 58 | 0.40, 0.58, 0.05 | 0.115, 19.326, 57.688 | | |
+| ss_hot | 2 MHz | 0, 17, 52 | 0.17, 0.63, 0.55 | −0.087, 17.431, 52.298 | | |
+| ss_cold | 2 MHz | 0, 18, 52 | 0.17, 0.37, 0.55 | 0.032, 17.821, 52.287 | | |
+| ff_cold | 2 MHz | 0, 21, 64 | 0.44, 0.73, 0.31 | 0.171, 21.474, 64.059 | | |
 
-The model command printed the figures below in R1. The trim code is chosen
+The model command printed the figures below in R8. The trim code is chosen
 from the total zero charge at 27 C and 3.3 V, and each mismatch sample of
 A2's offset is trimmed from its own zero charge (doc/model.md). The pressure
 row is judged at tt only. At ss and ff the linearization's fixed 1.2 meets a
-Cr of 1.1 and 0.9 times its typical value, which sets the figures there.
+Cr of 1.1 and 0.9 times its typical value, which sets the figures there; the
+two-point calibration (pressure_cal) and LIN remove it.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| trim_code | 36 | 19 | 19 | 56 |
-| zero_count (m0) | 3 | 4 | 5 | 4 |
-| least zero count over supply, temperature and samples | 3 | 3 | 3 | 3 |
-| zero_drift_counts | 1.378 | 1.179 | 1.178 | 1.566 |
-| inl_counts | 0.694 | 0.622 | 0.534 | 0.753 |
-| ovr_x | 0.7688 | 0.7850 | 0.7848 | 0.7496 |
-| pressure_error_pct | 0.165 | 3.255 | 3.236 | 3.487 |
+| trim_code | 35 | 19 | 19 | 55 |
+| zero_count (m0) | 6 | 3 | 3 | 6 |
+| least zero count over supply, temperature and samples | 3 | 2 | 3 | 2 |
+| zero_drift_counts | 1.742 | 1.540 | 1.536 | 1.986 |
+| inl_counts | 0.559 | 0.528 | 0.528 | 0.490 |
+| ovr_x | 0.7683 | 0.7853 | 0.7850 | 0.7490 |
+| pressure_error_pct (fixed gain 1.2) | 0.165 | 3.255 | 3.100 | 3.598 |
+| pressure_cal_pct (two points) | 0.159 | 0.169 | 0.201 | 0.148 |
+| lin_trima_code | 25 | 16 | 16 | 35 |
+| lin_pressure_pct | 0.097 | 0.134 | 0.074 | 0.154 |
+
+R1 (commit 1306211, 3433 s and 443 core-minutes, before the LIN mode) is
+listed in the datasheet's runs; its tables are in the history of this file.
 
 ## 3  Ports
 

@@ -11,17 +11,17 @@
   pressure error of at most 0.16 % of full scale at every corner after a
   two-point calibration (model, R6)
 - Linearized pressure error 0.17 % of full scale at typical (limit 1.5 %;
-  model, R1)
-- Count INL at most 0.75 of 1024 and zero-count drift at most 1.57 of 1024
-  over 2.7 to 3.6 V and −40 to 125 C (model, R1)
+  model, R8)
+- Count INL at most 0.56 of 1024 and zero-count drift at most 1.99 of 1024
+  over 2.7 to 3.6 V and −40 to 125 C (model, R8)
 - 6-bit offset trim and 6-bit LIN reference trim, 10 fF a step
 - Two-point calibration of the linear mode, at most 0.21 % of full scale at
   every corner (model, R6)
 - Over-range flag in both modes
-- VDDA 2.7 to 3.6 V at 325 µA typical (extracted integrator, R1), VDDD
+- VDDA 2.7 to 3.6 V at 327 µA typical (extracted integrator, R8), VDDD
   1.08 to 1.32 V
 - 1 MHz clock; the 64-cycle count also holds at 2 MHz at every corner
-  (extracted, R1), with a class-AB charge amplifier
+  (extracted, R8), with a class-AB charge amplifier
 - IHP SG13G2: sg13_hv MOS, cap_cmim capacitors, sg13g2_stdcell logic
 
 ## 2 Description
@@ -145,33 +145,33 @@ integrator at the same corner. The runs are listed in section 16.
 
 | Parameter | Conditions | Typ | Worst | Limit | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| 64-cycle count error against 64·ΔC/Cr | x = 0, 0.5, 0.75, tt | 0.60 | | at most 1 | counts | extracted | R1 |
-| 64-cycle count error against 64·ΔC/Cr | x = 0, 0.5, 0.75, every corner | | 0.65 (ss_hot) | at most 1 | counts | extracted | R1 |
-| 64-cycle count error at 2 MHz (stretch) | x = 0, 0.5, 0.75, every corner | 0.60 (tt) | 0.65 (ss_hot) | at most 1, met | counts | extracted | R1 |
-| Count INL, 1024 cycles | codes below over range, every corner | 0.69 (tt) | 0.75 (ff_cold) | at most 2 | counts | model | R1 |
-| Linearized pressure error | x = 0 to 0.75, tt, quantization included | 0.17 | | at most 1.5 | % FS | model | R1 |
-| Zero-count drift, 1024 cycles | 2.7 to 3.6 V, −40 to 125 C, nominal part and five mismatch samples | 1.38 (tt) | 1.57 (ff_cold) | at most 2 | counts | model | R1 |
-| Zero count m0 | x = 0, 3.3 V, 27 C, trim chosen for 5 | 3 (tt) | 3 to 5 | | counts | model | R1 |
-| Step ratio (step at x = 0.75 − step at x = 0)/Cr step | tt, 20 mismatch samples | | 0.8985 to 0.8996 | 0.8955 to 0.9045 | | extracted, signal path | R4 |
-| Onset of over range, 1024 cycles | cap bcs (ff_cold) | | x = 0.7496 | | | model | R1 |
-| Onset of over range, 1024 cycles | tt, ss | 0.7688 (tt) | 0.7850 (ss) | | | model | R1 |
-| Model against transistors, 64-cycle count | x = 0, 0.5, 0.75, every corner | 0 | 0 | at most 1 | counts | model and extracted | R1 |
-| Model against transistors, fractional count | x = 0, 0.5, 0.75, every corner | 0.41 | 0.60 | at most 2 | counts of 1024 | model and extracted | R1 |
-| VDDA supply current | conversion at x = 0.5, 3.3 V, 27 C | 325.4 | | at most 350 | µA | extracted | R1 |
-| VDDA supply current | 2.7 to 3.6 V, 27 C, tt | 316.6 to 330.1 | | | µA | extracted | R2 |
-| Bias start-up | 10 µs and 10 ms supply ramps, every corner | 0 | 0 | at most 20 | µs | schematic | R1 |
-| A1 phase margin | transfer and reset, real loads, every corner | | 60.5 (ff_cold) | at least 55 | deg | schematic | R1 |
-| A1 GBW·β, transfer at x = 0.75 | every corner | 9.6 (tt) | 7.8 (ss_hot) | | MHz | schematic | R1 |
+| 64-cycle count error against 64·ΔC/Cr | x = 0, 0.5, 0.75, tt | 0.58 | | at most 1 | counts | extracted | R8 |
+| 64-cycle count error against 64·ΔC/Cr | x = 0, 0.5, 0.75, every corner | | 0.73 (ff_cold) | at most 1 | counts | extracted | R8 |
+| 64-cycle count error at 2 MHz (stretch) | x = 0, 0.5, 0.75, every corner | 0.58 (tt) | 0.73 (ff_cold) | at most 1, met | counts | extracted | R8 |
+| Count INL, 1024 cycles | codes below over range, every corner | 0.56 (tt) | 0.56 (tt) | at most 2 | counts | model | R8 |
+| Linearized pressure error | x = 0 to 0.75, tt, quantization included | 0.17 | | at most 1.5 | % FS | model | R8 |
+| Zero-count drift, 1024 cycles | 2.7 to 3.6 V, −40 to 125 C, nominal part and five mismatch samples | 1.74 (tt) | 1.99 (ff_cold) | at most 2 | counts | model | R8 |
+| Zero count m0 | x = 0, 3.3 V, 27 C, trim chosen for 5 | 6 (tt) | 3 to 6 | | counts | model | R8 |
+| Step ratio (step at x = 0.75 − step at x = 0)/Cr step | tt, 20 mismatch samples | | 0.8991 to 0.8999 | 0.8955 to 0.9045 | | extracted, signal path | R8 |
+| Onset of over range, 1024 cycles | cap bcs (ff_cold) | | x = 0.749 | | | model | R8 |
+| Onset of over range, 1024 cycles | tt, ss | 0.7683 (tt) | 0.7850 (ss) | | | model | R8 |
+| Model against transistors, 64-cycle count | x = 0, 0.5, 0.75, every corner | 0 | 0 | at most 1 | counts | model and extracted | R8 |
+| Model against transistors, fractional count | x = 0, 0.5, 0.75, every corner | 0.10 | 0.15 (ss_cold) | at most 2 | counts of 1024 | model and extracted | R8 |
+| VDDA supply current | conversion at x = 0.5, 3.3 V, 27 C | 327.3 | | at most 350 | µA | extracted | R8 |
+| VDDA supply current | 2.7 to 3.6 V, 27 C, tt | 318.4 to 332.2 | | | µA | extracted | R10 |
+| Bias start-up | 10 µs and 10 ms supply ramps, every corner | 0 | 0 | at most 20 | µs | schematic | R8 |
+| A1 phase margin | transfer and reset, real loads, every corner | | 70.8 (ff_cold) | at least 55 | deg | schematic | R8 |
+| A1 GBW·β, transfer at x = 0.75 | every corner | 9.6 (tt) | 7.9 (ss_hot) | | MHz | schematic | R8 |
 | A1 slew current, sourced in φ2 and sunk in φ1 | x = 0.75, 2 MHz, every corner | 156, 220 (tt) | 117, 166 (ss_cold) | | µA | extracted | R3 |
-| A1 adaptive tail loop, peak return ratio | 100 µA sourced or sunk, every corner | 0.41 (tt) | 0.48 (ss_cold) | at most 0.8 | | schematic | R1 |
-| A2 phase margin | integration, hold and reset, real loads, every corner | | 65.4 (ff_cold) | at least 55 | deg | extracted | R1 |
-| A2 crossover in integration | every corner | 8.4 (tt) | 6.5 (ss_hot) | | MHz | extracted | R1 |
-| Over-range flag | 64 cycles, x = 0.85, tt | OVR = 1, COUNT = 64 | | OVR = 1, COUNT = 64 | | extracted | R1 |
-| Count after over range | 64 cycles, x = 0.5 right after x = 0.85, tt | 0.60 | | at most 1 | counts | extracted | R1 |
-| Logic checks | conversions, modes, over range, reset, START and MODE64 sequences | 0 failures of 144 checks, 0 unknown outputs | | 0 | | logic bench (Icarus) | R1 |
-| Logic setup slack | routed, slow and fast, 5 % derate, 2 MHz clock | | 16.38 (slow) | at least 0 | ns | routed logic | R1 |
-| Logic hold slack | routed, slow and fast, 5 % derate | | 0.20 (fast) | at least 0 | ns | routed logic | R1 |
-| Logic routing, antenna and DRC violations | routed cdc_ctrl, density rules apart | 0 | | 0 | | routed logic | R1 |
+| A1 adaptive tail loop, peak return ratio | 100 µA sourced or sunk, every corner | 0.41 (tt) | 0.48 (ss_cold) | at most 0.8 | | schematic | R8 |
+| A2 phase margin | integration, hold and reset, real loads, every corner | | 65.5 (ff_cold) | at least 55 | deg | extracted | R8 |
+| A2 crossover in integration | every corner | 6.8 (tt) | 5.3 (ss_hot) | | MHz | extracted | R8 |
+| Over-range flag | 64 cycles, x = 0.85, tt | OVR = 1, COUNT = 64 | | OVR = 1, COUNT = 64 | | extracted | R8 |
+| Count after over range | 64 cycles, x = 0.5 right after x = 0.85, tt | 0.58 | | at most 1 | counts | extracted | R8 |
+| Logic checks | conversions, modes, LIN, over range, reset, START, MODE64 and LIN sequences | 0 failures of 254 checks, 0 unknown outputs | | 0 | | logic bench (Icarus) | R8 |
+| Logic setup slack | routed, slow and fast, 5 % derate, 2 MHz clock | | 16.59 (slow) | at least 0 | ns | routed logic | R8 |
+| Logic hold slack | routed, slow and fast, 5 % derate | | 0.20 (fast) | at least 0 | ns | routed logic | R8 |
+| Logic routing, antenna and DRC violations | routed cdc_ctrl, density rules apart | 0 | | 0 | | routed logic | R8 |
 
 The VDDD current and the noise of the converter were not simulated. The
 kT/C noise on the T node (10.6 pF) is estimated from .noise at 2.1·10⁻¹⁶ C rms
@@ -252,7 +252,7 @@ with the 1024-cycle counts of the model and the stored zero count.
 ![Pressure error against x](plots/pressure_error.png)
 
 The deviation of the 1024-cycle count from its best straight line is
-dominated by quantization and stays within 0.8 count at every corner.
+dominated by quantization and stays within 0.6 count at every corner (R8).
 
 ![INL against code](plots/inl.png)
 
@@ -261,7 +261,7 @@ and temperature.
 
 ![Zero count against temperature](plots/zero_count.png)
 
-The supply current rises by 13.5 µA (4.3 %) from 2.7 to 3.6 V.
+The supply current rises by 13.8 µA (4.3 %) from 2.7 to 3.6 V (R10).
 
 ![Supply current](plots/supply_current.png)
 
@@ -386,13 +386,13 @@ listed below against the balance of section 10.1.
 
 | x | COUNT | Balance with Ch | Error (counts) | Run |
 |---|---|---|---|---|
-| 0 | 0 | 0.10 | 0.10 | R7 |
-| 0.5 | 38 | 38.64 | 0.64 | R7 |
-| 0.75 | 58 | 57.96 | 0.04 | R7 |
-| 0.75 | 58 | 57.96 | 0.04 | R6 (count64_lin), model 58 |
+| 0 | 0 | 0.10 | 0.10 | R9, model 0 |
+| 0.5 | 38 | 38.64 | 0.64 | R9, model 38 |
+| 0.75 | 58 | 57.96 | 0.04 | R9, model 58 |
+| 0.75 | 58 | 57.96 | 0.04 | R8 (count64_lin), model 58 |
 
-R7 ran on the circuits before the last change of the gate rail (section
-16); the row count64_lin of R6 ran on the final circuits.
+R9 and R8 ran on the final circuits. R7, on the circuits before the last
+change of the gate rail (section 16), gave the same counts.
 
 ## 11 Input range
 
@@ -436,28 +436,31 @@ COUNT of 0 marks a fault and not a pressure.
 
 ## 13 Operation at 2 MHz
 
-The 64-cycle count holds ±1 with a 2 MHz clock at every corner (R1). The
-counts at x = 0, 0.5 and 0.75 are the same as at 1 MHz at every corner,
-and the worst error is 0.65 count (ss_hot, x = 0.5). The fractional counts
-below show how much of the margin the faster clock uses. This row is a
-stretch goal of the specification and gates nothing.
+The 64-cycle count holds ±1 with a 2 MHz clock at every corner (R8). The
+counts at x = 0, 0.5 and 0.75 are the same as at 1 MHz at every corner but
+one: at ss_cold and x = 0.5 the 2 MHz count is 18 against 17 at 1 MHz, on
+either side of the ideal 17.37. The worst error is 0.73 count (ff_cold,
+x = 0.5, at both clocks). The fractional counts below show how much of the
+margin the faster clock uses. This row is a stretch goal of the
+specification and gates nothing.
 
 | Corner | Counts | Errors (counts) | Fractional counts at 2 MHz | Shift from 1 MHz at x = 0.75 |
 |---|---|---|---|---|
-| tt | 0, 19, 58 | 0.41, 0.60, 0.02 | 0.189, 19.372, 57.714 | −0.05 |
-| ss_hot | 0, 17, 52 | 0.18, 0.65, 0.58 | −0.071, 17.357, 52.092 | −0.24 |
-| ss_cold | 0, 17, 52 | 0.18, 0.65, 0.58 | −0.034, 17.423, 52.115 | −0.31 |
-| ff_cold | 0, 22, 64 | 0.45, 0.25, 0.34 | 0.276, 21.572, 64.163 | 0.00 |
+| tt | 0, 19, 58 | 0.40, 0.58, 0.05 | 0.115, 19.326, 57.688 | +0.03 |
+| ss_hot | 0, 17, 52 | 0.17, 0.63, 0.55 | −0.087, 17.431, 52.298 | +0.05 |
+| ss_cold | 0, 18, 52 | 0.17, 0.37, 0.55 | 0.032, 17.821, 52.287 | −0.07 |
+| ff_cold | 0, 21, 64 | 0.44, 0.73, 0.31 | 0.171, 21.474, 64.059 | +0.02 |
 
 A1 must move 2·C(x)·Vr, 8.3 pC at x = 0.75, in each phase of about
 235 ns. It is a class-AB current-mirror amplifier whose tail current rises
 with the imbalance of its input pair, so it sources 117 µA and sinks
 166 µA while it slews at ss_cold (156 and 220 µA at tt, six-cycle runs at
 x = 0.75, R3), from a quiescent current of 99 µA at ss_cold and 135 µA at
-tt. It then settles with a GBW·β of at least 7.8 MHz (ss_hot) in the
+tt. It then settles with a GBW·β of at least 7.9 MHz (ss_hot, R8) in the
 transfer phase. The T switches are 9 µm wide so that T follows A1 within
-the phase, and A2's integration loop crosses over at 6.5 to 11.3 MHz.
-The supply current at 1 MHz is 325 µA at tt (R1).
+the phase, and A2's integration loop crosses over at 5.3 to 9.0 MHz (R8),
+against 6.5 to 11.3 MHz before the LIN circuits loaded it.
+The supply current at 1 MHz is 327 µA at tt (R8).
 
 The gate rail reaches its level about 8.5 µs after VDDA at ss_cold, so the
 first START must come at least 8 µs after power-up at either clock; the
@@ -466,7 +469,7 @@ settled the T and reset switches are weak, and at 2 MHz the first cycles
 of a conversion then lose charge.
 
 The highest clock at which the 64-cycle count holds was measured by counts.
-At 2 MHz it holds at x = 0, 0.5 and 0.75 at every corner (R1). One more
+At 2 MHz it holds at x = 0, 0.5 and 0.75 at every corner (R8). One more
 conversion at x = 0.75 and 2.5 MHz at each corner (R5) gave the counts
 below, so the highest clock lies between 2 and 2.5 MHz at ss_hot and
 ss_cold, and at tt it is 2.5 MHz or more at x = 0.75 with no margin left.
@@ -511,7 +514,7 @@ in `signoff/pending` with their reasons. In R8 both configurations ended in
 SIGNOFF PASS: signoff/cdc.toml met all 25 rows and caught all 4 planted
 faults, and signoff/integrator.toml passed DRC, LVS, extraction and its 2
 rows. The planted LIN fault is CHa drawn with 1 unit; it missed lin_pressure
-at every corner, from 5.39 % of full scale at ss_cold (where the Cα trim
+at every corner, from 5.39 % of full scale at ff_cold (where the Cα trim
 saturates at code 63) to 8.99 % at ss_hot. In R6 the fault was CHa drawn
 with 3 units, which the calibration of that commit rejected with no value,
 so the faults check failed there. R8 took 3771 s, over the hour that the
@@ -523,8 +526,11 @@ equal those of R6, on the same circuits.
 The runs that made the figures of this datasheet are listed below. R1 to
 R5 ran on the circuits before the LIN mode (CH split, TB switches, Cα and the
 gate rail of 8899a96), and the figures taken from them say so where they
-appear. The curves of section 8 and the highest clock of section 13 are from
-those runs and were not run again.
+appear: A1's slew currents (R3), the highest clock (R5) and the open and
+shorted sensor (R2). The table of section 6, the curves of section 8 and
+the 2 MHz table come from R8 and the hand runs R9 and R10 on the final
+circuits. No figure comes from R1 or R4 any longer; they are kept for the
+record.
 
 | Run | What was run | Commit |
 |---|---|---|
@@ -535,4 +541,6 @@ those runs and were not run again.
 | R5 | `make highest-clock`: `signoff sim signoff/cdc.toml conversion --corner C --at fclk=2.5e6 --at xpos=0.75`, one 64-cycle conversion at each corner | circuits of 1306211 |
 | R6 | `bash .ci/run` in a fresh clone, with an empty HOME and CI=true: `signoff run` on signoff/cdc.toml and signoff/integrator.toml | 3486418, 3965 s of wall time and 516 core-minutes on 8 cores |
 | R8 | `bash .ci/run` in a fresh clone beside a read-only copy of shared/, with an empty HOME and CI=true: `signoff run` on signoff/cdc.toml and signoff/integrator.toml, both SIGNOFF PASS | b7cf7d3 (the circuits of 3486418), 3771 s of wall time and 467 core-minutes on 8 cores |
+| R9 | `make lin-counts`: `signoff sim signoff/cdc.toml conv64 --corner tt --at fclk=1e6 --at lin=1 --at xpos=0,0.5,0.75`, transistor counts and their model counts | circuits of 3486418 (run from 7d6ad9b) |
+| R10 | `signoff sim signoff/cdc.toml supply --corner tt --at vdd=2.7,3.0,3.3,3.6` and `signoff sim signoff/cdc.toml zero_grid --corner tt`, read by `make datasheet-data` with R8 | circuits of 3486418 (run from 7d6ad9b) |
 | R7 | `make lin-counts`: `signoff sim signoff/cdc.toml conv64 --corner tt --at fclk=1e6 --at lin=1 --at xpos=0,0.5,0.75`, transistor counts only | circuits of 4c0136b, before the gate rail of 8899a96 |
