@@ -84,20 +84,29 @@ def zero_trim(measure, target=ZERO_TARGET, window=ZERO_WINDOW):
     return code, count
 
 
-def alpha_trim(measure, target, saturate=False):
-    """Calpha trim code and count nearest target, for measure(code) giving the LIN count at full scale.
+def alpha_search(measure, target):
+    """(code, count, saturated): the Calpha code and count nearest target, for measure(code) giving the LIN count at full scale.
 
     The count rises by about 4 counts of 1024 a code. A target outside the
-    counts of codes 0 and 63 fails, because the trim cannot reach it, or with
-    saturate gives the end code nearer the target, as a tester's trim stops
-    at its end, so that the part's error can still be read.
+    counts of codes 0 and 63 leaves the end code nearer it, saturated, as a
+    tester's trim stops at its end, so that the part's error can still be read.
     """
     low, high = count_of(measure, 0), count_of(measure, CODES - 1)
-    if not low <= target <= high:
-        if saturate and low < high:
-            return (0, low) if target < low else (CODES - 1, high)
-        raise CalibrationError(f"codes 0 and {CODES - 1} give {low} and {high}, which leave out {target:g}")
-    return nearest(measure, first_code(measure, lambda count: count >= target), target)
+    if not low < high:
+        raise CalibrationError(f"codes 0 and {CODES - 1} give {low} and {high}, so the count does not rise with the code")
+    if target < low:
+        return 0, low, True
+    if target > high:
+        return CODES - 1, high, True
+    return (*nearest(measure, first_code(measure, lambda count: count >= target), target), False)
+
+
+def alpha_trim(measure, target):
+    """(code, count) of alpha_search; a target that the trim cannot reach fails."""
+    code, count, saturated = alpha_search(measure, target)
+    if saturated:
+        raise CalibrationError(f"code {code} gives {count}, the end of the trim, short of {target:g}")
+    return code, count
 
 
 # =============================================================================
@@ -119,11 +128,7 @@ def calibrate_lin(trim, lin_count, cycles=1024, reread=True):
     """
     first = count_of(lambda code: lin_count(0.0, code), TRIMA_START)
     target = lin_target(first, cycles)
-    def measure(code):
-        return lin_count(FULL_SCALE, code)
-
-    saturated = not count_of(measure, 0) <= target <= count_of(measure, CODES - 1)
-    trima, full = alpha_trim(measure, target, saturate=True)
+    trima, full, saturated = alpha_search(lambda code: lin_count(FULL_SCALE, code), target)
     zero = count_of(lambda code: lin_count(0.0, code), trima) if reread else first
     if not full > zero:
         raise CalibrationError(f"the LIN count at full scale, {full}, is not above the zero count {zero}")

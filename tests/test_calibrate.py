@@ -96,9 +96,17 @@ def test_alpha_trim_out_of_reach_fails(target):
         calibrate.alpha_trim(Counts(880 + 4 * code for code in range(64)), target)
 
 
-@pytest.mark.parametrize("target, code, count", [(879.0, 0, 880), (1133.0, 63, 1132)])
-def test_alpha_trim_saturates_at_the_end_nearer_the_target(target, code, count):
-    assert calibrate.alpha_trim(Counts(880 + 4 * code for code in range(64)), target, saturate=True) == (code, count)
+@pytest.mark.parametrize("target, code, count, saturated", [
+    (879.0, 0, 880, True), (1133.0, 63, 1132, True), (880.0, 0, 880, False), (928.35, 12, 928, False)])
+def test_alpha_search_saturates_at_the_end_nearer_the_target(target, code, count, saturated):
+    part = Counts(880 + 4 * code for code in range(64))
+    assert calibrate.alpha_search(part, target) == (code, count, saturated)
+    assert len(part.read) <= 10
+
+
+def test_alpha_search_fails_on_a_count_that_does_not_rise():
+    with pytest.raises(CalibrationError):
+        calibrate.alpha_search(Counts(1000 - 4 * code for code in range(64)), 900.0)
 
 
 def test_lin_procedure_marks_a_saturated_trim():

@@ -194,7 +194,7 @@ class Conversion:
 
     def simulate(self):
         try:
-            if self.slot.take(self.stopped) is None:
+            if self.slot.take(self.stopped) is None or self.stopped.is_set():
                 return
             with open(self.folder / "run.log", "wb") as log:
                 self.process = subprocess.Popen(["ngspice", "-b", "conv.sp"], cwd=self.folder,

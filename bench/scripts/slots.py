@@ -1,5 +1,5 @@
 # =============================================================================
-# slots.py    Places for converter runs, one a core, shared by every bench
+# slots.py    Places for the conversions of conv64, shared by all its runs
 # =============================================================================
 
 # signoff starts every run of the converter's configuration at once, which put
