@@ -612,7 +612,7 @@ the table below.
      - Every fixed charge that a cycle adds counts in proportion to 1 - x,
        so the Calpha trim aims at 0.9 N + m0/4.
      - calibration tests (tests/test_calibrate.py) and row lin_pressure at
-       every corner (met in R6, worst 0.15 % FS).
+       every corner (met in R6 and in R8, worst 0.15 % FS).
    * - LR-2
      - In LIN the first-cycle Ch step (1.2 pC) is two references at x = 0.
        At a zero count of 5 the 64-cycle LIN count should be 1.25, but the
@@ -622,7 +622,7 @@ the table below.
      - The 64-cycle LIN count is held against
        (g N (C - Cc) - g Ch)/(C - g Calpha) + 1/2, floored at 0. The
        1024-cycle shift is linear in x and is calibrated out.
-     - row count64_lin (met in R6, count 58 against 57.96) and the model's known answer of a
+     - row count64_lin (met in R6 and R8, count 58 against 57.96) and the model's known answer of a
        64-cycle LIN count of 0 at x = 0 with a zero count of 5.
    * - LR-3
      - A recycling folded cascode for 2 MHz gives about 56 uA of slew
@@ -632,13 +632,13 @@ the table below.
      - medium
      - A1 with a class-AB output that gives at least 105 uA at ss_cold, and
        GBW x beta of at least 7.6 MHz for A1 and A2, budgeted as a cascade.
-     - count64_2mhz at every corner (met in the CI run of 1306211); A1's
+     - count64_2mhz at every corner (met in the CI run of 1306211 and in R8, worst 0.73); A1's
        slew current in the stretch testbench (117 uA sourced and 166 uA
        sunk at ss_cold); loop_sh (A1 GBW x beta 7.8 MHz at ss_hot in the
        transfer at x = 0.75) and loop_int (A2 integration crossover 6.5 MHz
        at ss_hot and 7.3 MHz at ss_cold, below 7.6 MHz once the wider T
        switches took A2 off the shelf of its loop gain; the count is met all
-       the same).
+       the same; 5.3 MHz at ss_hot in R8 with the LIN loads, count64_2mhz met).
    * - LR-4
      - Three LIN conversions at tt add about 49 core-minutes to a CI of 431,
        which brings it to the hour before the new switches and drawn cells
@@ -647,7 +647,9 @@ the table below.
      - One LIN conversion in CI (x = 0.75). x = 0 and 0.5 come from the
        model, and the three transistor points are a recorded make target.
      - row count64_lin at x = 0.75 in CI, `make lin-counts` for x = 0, 0.5
-       and 0.75 (R7: 0, 38 and 58 against 0.10, 38.64 and 57.96), and .ci/run's printed core-minutes.
+       and 0.75 (R7, and R9 on the final circuits: 0, 38 and 58 against 0.10, 38.64
+       and 57.96), and .ci/run's printed wall time and core-minutes (R8: 3771 s and
+       467, over the hour, listed in signoff/pending).
    * - LR-5
      - A charge that comes with only one value of the decision is not linear
        in x. TB's injection comes with decisions of 1, and A2's offset charge

@@ -145,7 +145,7 @@ The functions below carry the procedures and formulas.
 |---|---|---|
 | zero_trim | calibrate | Cc trim search of section 2 |
 | calibrate_lin | calibrate | steps 1 to 5 of section 3.1 |
-| alpha_trim, lin_target | calibrate | step 3 and its target |
+| alpha_search, lin_target | calibrate | step 3 and its target; alpha_search marks a trim saturated at an end code, alpha_trim fails there |
 | two_point | calibrate | checks of the linear mode's calibration point |
 | lin_position | linearize | x of a LIN count |
 | two_point_ratio, position | linearize | x of a linear count with two points |
