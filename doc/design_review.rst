@@ -528,6 +528,13 @@ below. Each was checked in a run before it was accepted.
      - The datasheet's table of electrical characteristics names the source
        and the run of every figure.
      - datasheet section 6.
+   * - G5
+     - The datasheet omitted which Cc and Cr its count reference takes, and
+       that its typical pressure error is of a part whose zero count (5.99,
+       R8) is nearly whole.
+     - low
+     - It states both.
+     - datasheet sections 1, 6, 8, 9.
 
 1.6  Review of the model, logic and datasheet, and of the plan beyond the specification
 =======================================================================================

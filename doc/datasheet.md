@@ -10,7 +10,8 @@
   m = 1.2·N·x, made by a reference that follows the sensor, with a
   pressure error of at most 0.16 % of full scale at every corner after a
   two-point calibration (model, R6)
-- Linearized pressure error 0.17 % of full scale at typical (limit 1.5 %;
+- Linearized pressure error 0.17 % of full scale at typical for the
+  model's part, whose zero count of 5.99 is stored as 6 (limit 1.5 %;
   model, R8)
 - Count INL at most 0.56 of 1024 and zero-count drift at most 1.99 of 1024
   over 2.7 to 3.6 V and −40 to 125 C (model, R8)
@@ -149,7 +150,7 @@ integrator at the same corner. The runs are listed in section 16.
 | 64-cycle count error against 64·ΔC/Cr | x = 0, 0.5, 0.75, every corner | | 0.73 (ff_cold) | at most 1 | counts | extracted | R8 |
 | 64-cycle count error at 2 MHz (stretch) | x = 0, 0.5, 0.75, every corner | 0.58 (tt) | 0.73 (ff_cold) | at most 1, met | counts | extracted | R8 |
 | Count INL, 1024 cycles | codes below over range, every corner | 0.56 (tt) | 0.56 (tt) | at most 2 | counts | model | R8 |
-| Linearized pressure error | x = 0 to 0.75, tt, quantization included | 0.17 | | at most 1.5 | % FS | model | R8 |
+| Linearized pressure error | x = 0 to 0.75, tt, the model's part, whose zero count of 5.99 is stored as 6, quantization included | 0.17 | | at most 1.5 | % FS | model | R8 |
 | Zero-count drift, 1024 cycles | 2.7 to 3.6 V, −40 to 125 C, nominal part and five mismatch samples | 1.74 (tt) | 1.99 (ff_cold) | at most 2 | counts | model | R8 |
 | Zero count m0 | x = 0, 3.3 V, 27 C, trim chosen for 5 | 6 (tt) | 3 to 6 | | counts | model | R8 |
 | Step ratio (step at x = 0.75 − step at x = 0)/Cr step | tt, 20 mismatch samples | | 0.8991 to 0.8999 | 0.8955 to 0.9045 | | extracted, signal path | R8 |
@@ -172,6 +173,13 @@ integrator at the same corner. The runs are listed in section 16.
 | Logic setup slack | routed, slow and fast, 5 % derate, 2 MHz clock | | 16.59 (slow) | at least 0 | ns | routed logic | R8 |
 | Logic hold slack | routed, slow and fast, 5 % derate | | 0.20 (fast) | at least 0 | ns | routed logic | R8 |
 | Logic routing, antenna and DRC violations | routed cdc_ctrl, density rules apart | 0 | | 0 | | routed logic | R8 |
+
+The reference 64·ΔC/Cr of the count rows above and of section 13 takes Cc
+and Cr as drawn, each unit at the kit's cap_cmim value for the corner plus
+the capacitance that the extracted array adds between its plates (2.1 fF a
+Cr unit, 2.6 fF a Cc unit, 0.6 fF a trim unit; 2.0, 2.5 and 0.6 fF on the
+circuits of R5), at the TRIM code of each run (36 at tt, 20 at ss, 56 at
+ff).
 
 The VDDD current and the noise of the converter were not simulated. The
 kT/C noise on the T node (10.6 pF) is estimated from .noise at 2.1·10⁻¹⁶ C rms
@@ -246,8 +254,9 @@ every corner.
 
 ![Count against x](plots/count_against_x.png)
 
-The linearized pressure error at typical stays within ±0.2 % of full scale,
-with the 1024-cycle counts of the model and the stored zero count.
+The linearized pressure error at typical stays within ±0.2 % of full scale
+for the model's part, with its 1024-cycle counts and its stored zero count
+(section 9).
 
 ![Pressure error against x](plots/pressure_error.png)
 
@@ -301,6 +310,10 @@ forms at every corner are listed below (model, R6, 1024 cycles, x = 0 to
 | x_cal, m_cal | 0.75, 927 | 0.75, 845 | 0.75, 842 | 0.7475, 1015 |
 | fixed gain 1.2 (% FS) | 0.17 | 3.26 | 3.10 | 3.60 |
 | two points (% FS, row pressure_cal) | 0.16 | 0.17 | 0.20 | 0.15 |
+
+Because m0 is stored as a whole count, a part whose zero count lies between
+two integers reads up to half a count more error near zero pressure, in
+either form of the linearization.
 
 The least zero count over supply, temperature and five mismatch samples,
 each with its own trim, is 2 counts (model, R6), so drift never
@@ -381,8 +394,9 @@ listed below.
 ### 10.4 Counts on transistors
 
 The 64-cycle LIN counts of the whole circuit at tt, with the trims that the
-benches compute from the kit's capacitor values (TRIM 36, TRIMA 25), are
-listed below against the balance of section 10.1.
+benches compute from the capacitors as drawn (section 6, and 1.7 fF a Cα
+unit; TRIM 36, TRIMA 25), are listed below against the balance of
+section 10.1.
 
 | x | COUNT | Balance with Ch | Error (counts) | Run |
 |---|---|---|---|---|
