@@ -530,11 +530,10 @@ below. Each was checked in a run before it was accepted.
      - datasheet section 6.
    * - G5
      - The datasheet omitted which Cc and Cr its count reference takes, and
-       that its typical pressure error is of a part whose zero count (5.99,
-       R8) is nearly whole.
+       that its typical pressure error is of one part (zero count 5.99).
      - low
-     - It states both.
-     - datasheet sections 1, 6, 8, 9.
+     - Both stated.
+     - conv64 and model in R8; datasheet sections 1, 6, 8, 9.
 
 1.6  Review of the model, logic and datasheet, and of the plan beyond the specification
 =======================================================================================
