@@ -177,9 +177,9 @@ integrator at the same corner. The runs are listed in section 16.
 The reference 64·ΔC/Cr of the count rows above and of section 13 takes Cc
 and Cr as drawn, each unit at the kit's cap_cmim value for the corner plus
 the capacitance that the extracted array adds between its plates (2.1 fF a
-Cr unit, 2.6 fF a Cc unit, 0.6 fF a trim unit; 2.0, 2.5 and 0.6 fF on the
-circuits of R5), at the TRIM code of each run (36 at tt, 20 at ss, 56 at
-ff).
+Cr unit, 2.6 fF a Cc unit, 0.6 fF a trim unit, from the extraction of
+9e0e74b; 2.0, 2.5 and 0.6 fF on the circuits of R5, from that of da9d987),
+at the TRIM code of each run (36 at tt, 20 at ss, 56 at ff).
 
 The VDDD current and the noise of the converter were not simulated. The
 kT/C noise on the T node (10.6 pF) is estimated from .noise at 2.1·10⁻¹⁶ C rms
